@@ -1,0 +1,43 @@
+PYTHON ?= python3
+CONFIG := signoff/ctdsm.toml
+CELLS := ota
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+SOURCES := $(wildcard hyaline_loop/*.py hyaline_loop/*/*.py)
+
+.PHONY: all netlist design layout extract ring-check test signoff clean
+.DELETE_ON_ERROR:
+
+all: netlist design layout
+
+netlist: $(NETLISTS)
+design: build/netlist/design.spice
+layout: $(LAYOUTS)
+extract: $(EXTRACTED)
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym sizes/%.toml $(SOURCES)
+	$(PYTHON) -m hyaline_loop.cli netlist $*
+
+build/netlist/design.spice: build/netlist/ota.spice sizes/ota.toml benches/iq.sp signoff/ctdsm.limits.toml $(SOURCES)
+	$(PYTHON) -m hyaline_loop.cli design
+
+build/gds/%.gds: build/netlist/%.spice $(SOURCES)
+	$(PYTHON) -m hyaline_loop.cli layout $*
+
+# signoff's own extraction, the netlist that the benches simulate
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
+	signoff extract $(CONFIG) $*
+
+ring-check: $(LAYOUTS)
+	for cell in $(CELLS); do $(PYTHON) -m hyaline_loop.layout.guard_ring_check build/gds/$$cell.gds $$cell || exit 1; done
+
+test: all extract
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,43 @@
+import math
+import sys
+from pathlib import Path
+
+from hyaline_loop import spice
+from hyaline_loop.blocks import design
+from hyaline_loop.blocks.netlist import BuildError
+
+
+def last(figures_seen, name, log):
+    if name not in figures_seen or not math.isfinite(figures_seen[name]):
+        raise BuildError(f"{log}: no line '{name} = number'")
+    return figures_seen[name]
+
+
+def judge(current, nominal, tolerance):
+    if not (nominal > 0 and tolerance >= 0 and math.isfinite(current)):
+        raise BuildError(f"can't judge iq {current} against {nominal} within {tolerance}")
+    return int(abs(current - nominal) <= tolerance * nominal)
+
+
+def main(environment, parameters):
+    try:
+        corner = environment.get("SIGNOFF_CORNER")
+        folder = environment.get("SIGNOFF_DIR")
+        if not corner or not folder:
+            raise BuildError("SIGNOFF_CORNER and SIGNOFF_DIR must be set")
+        log = Path(folder, "run.log")
+        if not log.is_file():
+            raise BuildError(f"{log}: no such log")
+        seen = spice.figures(log.read_text())
+        current = last(seen, "iq_ua", log)
+        tolerance = last(seen, "iq_tolerance", log)
+        values = design.read(parameters)
+        key = f"iq_{corner}_ua"
+        if key not in values:
+            raise BuildError(f"{parameters}: no {key} for corner {corner}")
+        print(f"iq_nominal_ua = {values[key]:.6g}")
+        print(f"iq_within = {judge(current, values[key], tolerance)}")
+    except BuildError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -1,0 +1,138 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import tomllib
+from pathlib import Path
+
+PORTS = {"ota": ["inp", "inm", "out", "ibias", "vdd", "vddo", "vss"]}
+MOS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+MIN_W = 0.42
+MIN_L = 0.5
+# diffusion length beside a gate, as the kit's xschem symbols take it
+DIFFUSION = 0.29
+
+
+class BuildError(Exception):
+    pass
+
+
+def read_sizes(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BuildError(f"{path}: no such sizes file")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise BuildError(f"{path}: {error}") from None
+    for device, entry in table.items():
+        if device == "bias":
+            continue
+        if not isinstance(entry, dict):
+            raise BuildError(f"{path}: {device} is not a table")
+        for key, value in entry.items():
+            if key not in ("w", "l", "nf") or isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+                raise BuildError(f"{path}: {device}.{key} = {value!r} is not a positive size")
+        if "nf" in entry and entry["nf"] != int(entry["nf"]):
+            raise BuildError(f"{path}: {device}.nf = {entry['nf']} is not a whole number")
+    return table
+
+
+def xschem_netlist(schematic, folder):
+    schematic = Path(schematic)
+    if not schematic.is_file():
+        raise BuildError(f"{schematic}: no such schematic")
+    if shutil.which("xschem") is None:
+        raise BuildError("xschem is not on PATH")
+    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/xschem/xschemrc")
+    if not rc.is_file():
+        raise BuildError(f"{rc}: the kit's xschemrc is missing")
+    # xschem exits without a netlist when HOME has no .xschem
+    Path(os.path.expanduser("~"), ".xschem").mkdir(parents=True, exist_ok=True)
+    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc),
+               "--tcl", "set top_subckt 1; set undo_type memory", "-o", str(folder), str(schematic.resolve())]
+    done = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    result = Path(folder, schematic.stem + ".spice")
+    if done.returncode != 0 or not result.is_file():
+        raise BuildError(f"xschem gave no netlist for {schematic}: {done.stderr.strip()[-300:]}")
+    return result.read_text()
+
+
+def cards(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def size(sizes, device, key, instance):
+    entry = sizes.get(device)
+    if entry is None or key not in entry:
+        raise BuildError(f"{instance}: the sizes file has no {device}.{key}")
+    return entry[key]
+
+
+def numeric(card, sizes, used):
+    words = card.split()
+    instance = words[0]
+    device = instance[1:].lower()
+    model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
+    if model is None:
+        raise BuildError(f"{instance}: no kit model on the card")
+    nodes = words[1:words.index(model)]
+    fields = dict(word.split("=", 1) for word in words[words.index(model) + 1:] if "=" in word)
+    for key in ("mult", "m", "MF"):
+        if fields.get(key, "1") != "1":
+            raise BuildError(f"{instance}: {key}={fields[key]}; repeat the instance instead")
+    used.add(device)
+    if model in MOS:
+        if len(nodes) != 4:
+            raise BuildError(f"{instance}: a MOSFET needs four nodes, not {len(nodes)}")
+        w = size(sizes, device, "w", instance)
+        l = size(sizes, device, "l", instance)
+        nf = int(size(sizes, device, "nf", instance))
+        if w / nf < MIN_W or l < MIN_L:
+            raise BuildError(f"{instance}: w/nf = {w / nf:g} or l = {l:g} is below the device's minimum")
+        finger = w / nf
+        drains, sources = (nf + 1) // 2, (nf + 2) // 2
+        geometry = (f"ad={drains * finger * DIFFUSION:.6g} as={sources * finger * DIFFUSION:.6g} "
+                    f"pd={2 * drains * (finger + DIFFUSION):.6g} ps={2 * sources * (finger + DIFFUSION):.6g}")
+        return f"{instance} {' '.join(nodes)} {model} L={l:g} W={w:g} nf={nf} {geometry}"
+    if model == MIM:
+        if len(nodes) != 2:
+            raise BuildError(f"{instance}: a MiM capacitor needs two nodes, not {len(nodes)}")
+        w = size(sizes, device, "w", instance)
+        l = size(sizes, device, "l", instance)
+        return f"{instance} {' '.join(nodes)} {model} W={w:g} L={l:g}"
+    raise BuildError(f"{instance}: {model} is not a device of this design")
+
+
+def build(cell, schematic, sizes_path, output):
+    sizes = read_sizes(sizes_path)
+    with tempfile.TemporaryDirectory() as folder:
+        text = xschem_netlist(schematic, folder)
+    header = re.search(r"^\*\*\.subckt (\S+) (.*)$", text, re.M)
+    if header is None or header[1] != cell:
+        raise BuildError(f"{schematic}: xschem wrote no subcircuit {cell}")
+    ports = header[2].split()
+    if ports != PORTS[cell]:
+        raise BuildError(f"{schematic}: ports {' '.join(ports)}, where {' '.join(PORTS[cell])} is meant")
+    used = set()
+    body = [numeric(card, sizes, used) for card in cards(text) if card[:1].upper() == "X"]
+    unused = sorted(set(sizes) - used - {"bias"})
+    if unused:
+        raise BuildError(f"{sizes_path}: no instance uses {', '.join(unused)}")
+    lines = [f"* {cell}, written by hyaline_loop.blocks from {schematic} and {sizes_path}",
+             f".subckt {cell} {' '.join(ports)}", *body, ".ends", ""]
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    partial = output.with_suffix(".partial")
+    partial.write_text("\n".join(lines))
+    partial.replace(output)
+    return output

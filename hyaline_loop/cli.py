@@ -1,0 +1,55 @@
+import argparse
+import sys
+
+from hyaline_loop import spice
+from hyaline_loop.blocks import design, netlist
+
+LIMITS = "signoff/ctdsm.limits.toml"
+
+
+def build_netlist(options):
+    written = netlist.build(options.cell, f"xschem/{options.cell}.sch", options.sizes,
+                            f"build/netlist/{options.cell}.spice")
+    print(f"wrote {written}")
+
+
+def build_design(options):
+    written = design.build(options.sizes, "build/netlist/ota.spice", "benches/iq.sp", LIMITS,
+                           "build/netlist/design.spice")
+    print(f"wrote {written}")
+    for name, value in design.read(written).items():
+        print(f"  {name:<18} {value:.6g}")
+
+
+def build_layout(options):
+    # imported here so that the netlist commands run without the klayout module
+    from hyaline_loop.layout import cells
+    written = cells.build(options.cell, f"build/netlist/{options.cell}.spice", f"build/gds/{options.cell}.gds")
+    print(f"wrote {written}")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="hyaline-loop", description="Builds the netlists, design parameters "
+                                     "and layouts of the ctdsm modulator.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("netlist", help="numeric netlist of a cell from its schematic and sizes")
+    command.add_argument("cell", choices=sorted(netlist.PORTS))
+    command.add_argument("--sizes", default="sizes/ota.toml")
+    command.set_defaults(run=build_netlist)
+    command = commands.add_parser("design", help="the design parameter file, from the sizes and mismatch-free runs")
+    command.add_argument("--sizes", default="sizes/ota.toml")
+    command.set_defaults(run=build_design)
+    command = commands.add_parser("layout", help="the layout of a cell, from its numeric netlist")
+    command.add_argument("cell", choices=sorted(netlist.PORTS))
+    command.set_defaults(run=build_layout)
+    options = parser.parse_args(arguments)
+    try:
+        options.run(options)
+    except (netlist.BuildError, spice.SimulationError) as error:
+        print(f"hyaline-loop: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,458 @@
+import os
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from hyaline_loop.blocks.netlist import BuildError, cards
+
+from . import tech
+from .primitives import device, guard_ring, label, matched_pair, mim, wire
+from .shapes import nm
+
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+KINDS = {NFET: "nfet", PFET: "pfet"}
+
+# placement by instance name, while sizes and nodes come from the netlist
+PLANS = {
+    "ota": {
+        "pairs": [("mn1", "mn2"), ("mp1", "mp2")],
+        "order": ["mc2", "mb4", "mb5", "mb6", "md3", "md4", "mn3", "mn1", "mn6", "mn7", "mn8", "mn9",
+                  "mn4", "mn5", "mno",
+                  "mc1", "mb0", "mb1", "mb2", "mb3", "md1", "mp3", "mp4", "mp5", "mp6", "mp7",
+                  "md2", "mp1", "mp8", "mp9", "mpo"],
+    },
+}
+
+# spacing in um
+UNIT_GAP = 0.3
+WELL_GAP = 2.5
+ROW_GAP = 1.5
+ROW_SPACE_MIN = 3.0
+TRACK_WIDTH = 0.4
+TRACK_PITCH = 0.8
+TRACK_OFFSET = 0.6
+RISER_WIDTH = 0.4
+RISER_PITCH = 1.0
+RISER_END = 0.2
+TRACK_END = 0.3
+CAP_CLEARANCE = 3.0
+CAP_GAP = 3.0
+# magic wants 1.34 um from capm to other met3, klayout 1.2 um from the plate
+CAP_KEEP = 2.0
+LEG_WIDTH = 1.0
+LEG_PITCH = 2.0
+LEG_RISE = 1.5
+RING_CLEARANCE = 1.5
+LABEL_LENGTH = 1.0
+
+
+@dataclass
+class Element:
+    name: str
+    model: str
+    nodes: list
+    w: float
+    l: float
+    nf: int = 1
+
+
+@dataclass
+class Unit:
+    names: list
+    kind: str
+    body: str
+    nets: dict
+    block: object = None
+    x: float = 0.0
+    y: float = 0.0
+
+
+@dataclass
+class Channel:
+    edge: float = 0.0
+    direction: int = 1
+    strips: dict = field(default_factory=dict)
+    tracks: dict = field(default_factory=dict)
+
+    def height(self):
+        return TRACK_OFFSET * 2 + (len(self.strips) - 1) * TRACK_PITCH if self.strips else 0.0
+
+
+def read_netlist(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise BuildError(f"{path}: no such netlist")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BuildError(f"{path}: cannot read the netlist ({error})") from None
+
+    ports, elements, inside = None, [], False
+    for card in cards(text):
+        words = card.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2 or words[1] != cell:
+                continue
+            ports, inside = words[2:], True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x"):
+            elements.append(_element(path, words))
+        elif inside:
+            raise BuildError(f"{path}: cannot read the card {card[:60]!r}")
+    if ports is None:
+        raise BuildError(f"{path}: no subcircuit {cell}")
+    if not elements:
+        raise BuildError(f"{path}: subcircuit {cell} has no devices")
+    names = [element.name for element in elements]
+    repeated = sorted(name for name, count in Counter(names).items() if count > 1)
+    if repeated:
+        raise BuildError(f"{path}: instances {', '.join(repeated)} appear twice")
+    return ports, elements
+
+
+def _element(path, words):
+    name = words[0][1:].lower()
+    model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
+    if model not in (NFET, PFET, MIM):
+        raise BuildError(f"{path}: {words[0]} has no model this layout can draw")
+    at = words.index(model)
+    nodes = words[1:at]
+    fields = {}
+    for word in words[at + 1:]:
+        key, equals, value = word.partition("=")
+        if not equals:
+            raise BuildError(f"{path}: {words[0]}: cannot read {word!r}")
+        fields[key.lower()] = value
+    for key in ("m", "mult"):
+        if key in fields:
+            raise BuildError(f"{path}: {words[0]}: {key}= is not drawn; repeat the instance instead")
+
+    def number(key, default=None):
+        if key not in fields and default is not None:
+            return default
+        try:
+            value = float(fields[key])
+        except (KeyError, ValueError):
+            raise BuildError(f"{path}: {words[0]}: {key.upper()} is missing or not a number") from None
+        if not value > 0:
+            raise BuildError(f"{path}: {words[0]}: {key.upper()} = {value:g} is not positive")
+        return value
+
+    w, l = number("w"), number("l")
+    if model == MIM:
+        if len(nodes) != 2:
+            raise BuildError(f"{path}: {words[0]}: a MiM capacitor needs two nodes, not {len(nodes)}")
+        return Element(name, model, nodes, w, l)
+    if len(nodes) != 4:
+        raise BuildError(f"{path}: {words[0]}: a MOSFET needs four nodes, not {len(nodes)}")
+    nf = number("nf", 1.0)
+    if nf != int(nf):
+        raise BuildError(f"{path}: {words[0]}: nf = {nf:g} is not a whole number")
+    return Element(name, model, nodes, w, l, int(nf))
+
+
+def _units(cell, elements):
+    plan = PLANS[cell]
+    mos = {element.name: element for element in elements if element.model in KINDS}
+    units, taken = {}, set()
+    for first, second in plan["pairs"]:
+        if first not in mos or second not in mos:
+            raise BuildError(f"{cell}: the matched pair {first}/{second} is not in the netlist")
+        a, b = mos[first], mos[second]
+        if (a.model, a.w, a.l, a.nf) != (b.model, b.w, b.l, b.nf):
+            raise BuildError(f"{cell}: {first} and {second} differ in model or size, so cannot be matched")
+        if a.nodes[2:] != b.nodes[2:]:
+            raise BuildError(f"{cell}: {first} and {second} do not share source and body")
+        nets = {"da": a.nodes[0], "ga": a.nodes[1], "db": b.nodes[0], "gb": b.nodes[1],
+                "s": a.nodes[2], "b": a.nodes[3]}
+        units[first] = Unit([first, second], KINDS[a.model], a.nodes[3], nets)
+        taken |= {first, second}
+    for name, element in mos.items():
+        if name not in taken:
+            d, g, s, b = element.nodes
+            units[name] = Unit([name], KINDS[element.model], b, {"d": d, "g": g, "s": s, "b": b})
+    ranked = {name: index for index, name in enumerate(plan["order"])}
+    return sorted(units.values(), key=lambda unit: (ranked.get(unit.names[0], len(ranked)), unit.names[0]))
+
+
+def _rows(cell, units):
+    nmos = [unit for unit in units if unit.kind == "nfet"]
+    pmos = [unit for unit in units if unit.kind == "pfet"]
+    substrate = Counter(unit.body for unit in nmos).most_common(1)
+    stray = sorted({unit.names[0] for unit in nmos if substrate and unit.body != substrate[0][0]})
+    if stray:
+        raise BuildError(f"{cell}: nfet bodies other than {substrate[0][0]} need isolation "
+                         f"that this layout does not draw ({', '.join(stray)})")
+    main = Counter(unit.body for unit in pmos).most_common(1)
+    main = main[0][0] if main else None
+    rows = [nmos, [unit for unit in pmos if unit.body == main],
+            [unit for unit in pmos if unit.body != main]]
+    return [row for row in rows if row], substrate[0][0] if substrate else None
+
+
+def _draw_units(layout, cell, mos, units):
+    for unit in units:
+        element = mos[unit.names[0]]
+        name = f"{cell}_{'_'.join(unit.names)}"
+        try:
+            if len(unit.names) == 2:
+                unit.block = matched_pair(layout, name, unit.kind, element.w, element.l, element.nf)
+            else:
+                unit.block = device(layout, name, unit.kind, element.w, element.l, element.nf)
+        except ValueError as error:
+            raise BuildError(f"{cell}: {'/'.join(unit.names)}: {error}") from None
+
+
+def _place_row(row):
+    x = 0.0
+    groups = []
+    for index, unit in enumerate(row):
+        if index:
+            x += UNIT_GAP if unit.body == row[index - 1].body else WELL_GAP
+        unit.x = x - unit.block.bbox.left
+        x = unit.x + unit.block.bbox.right
+        if not groups or groups[-1][0] != unit.body:
+            groups.append((unit.body, []))
+        groups[-1][1].append(unit)
+    return groups
+
+
+def _strips(row, below, above):
+    for unit in row:
+        for pin_name, pins in unit.block.pins.items():
+            net = unit.nets[pin_name]
+            for pin in pins:
+                channel = above if pin.reach == "top" else below
+                side = "top" if pin.reach == "top" else "bottom"
+                channel.strips.setdefault(net, []).append((unit, pin, side))
+
+
+def _assign_tracks(channel):
+    ordered = sorted(channel.strips, key=lambda net: (-len(channel.strips[net]), net))
+    for index, net in enumerate(ordered):
+        channel.tracks[net] = channel.edge + channel.direction * (TRACK_OFFSET + index * TRACK_PITCH)
+
+
+def _via(cell, pair, x, y, size):
+    half = nm(size / 2)
+    cell.shapes(cell.layout().layer(*pair)).insert(db.Box(nm(x) - half, nm(y) - half, nm(x) + half, nm(y) + half))
+
+
+def _pad(cell, pair, x, y, width, height):
+    cell.shapes(cell.layout().layer(*pair)).insert(
+        db.Box(nm(x - width / 2), nm(y - height / 2), nm(x + width / 2), nm(y + height / 2)))
+
+
+def build(cell, netlist_path, gds_path):
+    if cell not in PLANS:
+        raise BuildError(f"no layout plan for cell {cell}")
+    ports, elements = read_netlist(netlist_path, cell)
+    gds_path = Path(gds_path)
+    partial = gds_path.with_name(gds_path.name + ".partial")
+    try:
+        layout = _layout(cell, ports, elements)
+        gds_path.parent.mkdir(parents=True, exist_ok=True)
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        layout.write(str(partial), options)
+        os.replace(partial, gds_path)
+    finally:
+        if partial.exists():
+            partial.unlink()
+    return gds_path
+
+
+def _layout(cell, ports, elements):
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    top = layout.create_cell(cell)
+    mos = {element.name: element for element in elements if element.model in KINDS}
+    capacitors = sorted((element for element in elements if element.model == MIM), key=lambda e: e.name)
+
+    units = _units(cell, elements)
+    rows, substrate = _rows(cell, units)
+    _draw_units(layout, cell, mos, units)
+
+    # rows along x, each with a routing channel below and above
+    bands = []
+    wells = []
+    for row in rows:
+        groups = _place_row(row)
+        if row[0].kind == "pfet":
+            wells.append(groups)
+        below, above = Channel(direction=-1), Channel(direction=1)
+        _strips(row, below, above)
+        bands.append((row, below, above))
+
+    # rows up the y axis
+    y = 0.0
+    previous_top = None
+    channel_tops = []
+    for row, below, above in bands:
+        bottom = y + below.height()
+        if previous_top is not None:
+            bottom = max(bottom, previous_top + ROW_SPACE_MIN)
+        for unit in row:
+            unit.y = bottom - unit.block.bbox.bottom
+            top.insert(db.DCellInstArray(unit.block.cell.cell_index(), db.DTrans(unit.x, unit.y)))
+        height = max(unit.block.bbox.height() for unit in row)
+        below.edge, above.edge = bottom, bottom + height
+        _assign_tracks(below)
+        _assign_tracks(above)
+        previous_top = bottom + height
+        y = previous_top + above.height() + ROW_GAP
+        channel_tops.append(previous_top + above.height())
+
+    # one n-well over each run of devices with the same body
+    nwell = layout.layer(*tech.NWELL)
+    for groups in wells:
+        for _, members in groups:
+            box = db.DBox()
+            for unit in members:
+                box += unit.block.cell.dbbox_per_layer(nwell).moved(unit.x, unit.y)
+            top.shapes(nwell).insert(box)
+
+    tracks = _draw_strips(top, bands)
+
+    # capacitors beside the last row, or above a single row
+    if len(bands) > 1:
+        caps_bottom = channel_tops[-2] + CAP_CLEARANCE
+        last = db.DBox()
+        for unit in bands[-1][0]:
+            last += unit.block.bbox.moved(unit.x, unit.y)
+        caps_left = last.right + CAP_CLEARANCE
+    else:
+        caps_bottom = y + CAP_CLEARANCE
+        caps_left = 0.0
+    via_y = caps_bottom - LEG_RISE
+    ends, zone = _capacitors(layout, top, cell, capacitors, caps_left, caps_bottom, via_y)
+
+    # met3 risers: one across each net's channels, one down from each capacitor terminal
+    content = top.dbbox()
+    used = [x for points in ends.values() for x, _ in points]
+    for net in sorted(set(tracks) | set(ends)):
+        spans = tracks.get(net, [])
+        for x, reach in ends.get(net, []):
+            lower = [span for span in spans if span[0] < via_y - RISER_END]
+            if not lower:
+                raise BuildError(f"{cell}: net {net} has no track below its capacitor")
+            span = max(lower)
+            _riser(top, x, [span], reach)
+        if len(spans) > 1:
+            want = sum(low + high for _, low, high in spans) / (2 * len(spans))
+            highest = max(span[0] for span in spans)
+            blocked = zone if zone is not None and highest + RISER_END > via_y - RISER_PITCH else None
+            x = _free_column(want, used, content, blocked)
+            used.append(x)
+            _riser(top, x, spans)
+
+    for spans in tracks.values():
+        for ty, low, high in spans:
+            wire(top, "met2", [(low - TRACK_END + TRACK_WIDTH / 2, ty), (high + TRACK_END - TRACK_WIDTH / 2, ty)],
+                 TRACK_WIDTH)
+
+    # guard ring around it all, tied to the substrate net's tracks
+    inner = top.dbbox().enlarged(RING_CLEARANCE, RING_CLEARANCE)
+    ring = guard_ring(layout, f"{cell}_guard_ring", inner, "p")
+    top.insert(db.DCellInstArray(ring.cell.cell_index(), db.DTrans()))
+    ring_x = inner.left - tech.TAP_WIDTH / 2
+    for ty, low, _ in tracks.get(substrate, []):
+        wire(top, "met2", [(ring_x - TRACK_END + TRACK_WIDTH / 2, ty), (low, ty)], TRACK_WIDTH)
+        _via(top, tech.VIA1, ring_x, ty, tech.VIA1_SIZE)
+
+    # port labels at the left end of each port's lowest track
+    for port in ports:
+        if port not in tracks:
+            raise BuildError(f"{cell}: port {port} connects to no device")
+        ty, low, _ = min(tracks[port])
+        x0 = (ring_x if port == substrate else low) - TRACK_END
+        label(top, "met2", db.DBox(x0, ty - TRACK_WIDTH / 2, x0 + LABEL_LENGTH, ty + TRACK_WIDTH / 2), port)
+    return layout
+
+
+def _draw_strips(top, bands):
+    tracks = {}
+    for _, below, above in bands:
+        for channel in (below, above):
+            for net, entries in channel.strips.items():
+                ty = channel.tracks[net]
+                xs = []
+                for unit, pin, side in entries:
+                    xc = unit.x + pin.box.center().x
+                    edge = unit.y + (pin.box.top if side == "top" else pin.box.bottom)
+                    wire(top, "met1", [(xc, edge), (xc, ty)], tech.STRIP_WIDTH)
+                    _via(top, tech.VIA1, xc, ty, tech.VIA1_SIZE)
+                    _pad(top, tech.MET1, xc, ty, tech.VIA1_SIZE + 2 * tech.VIA1_ENCLOSURE,
+                         tech.VIA1_SIZE + 2 * tech.VIA1_ENCLOSURE_END)
+                    xs.append(xc)
+                tracks.setdefault(net, []).append([ty, min(xs), max(xs)])
+    return tracks
+
+
+def _capacitors(layout, top, cell, capacitors, left, bottom, via_y):
+    ends = {}
+    placed = []
+    for element in capacitors:
+        try:
+            block = mim(layout, f"{cell}_{element.name}", element.w, element.l, 1)
+        except ValueError as error:
+            raise BuildError(f"{cell}: {element.name}: {error}") from None
+        ox, oy = left - block.bbox.left, bottom - block.bbox.bottom
+        top.insert(db.DCellInstArray(block.cell.cell_index(), db.DTrans(ox, oy)))
+        left = ox + block.bbox.right + CAP_GAP
+        placed.append((element, block, ox, oy))
+    if not placed:
+        return ends, None
+    right = left - CAP_GAP
+    ceiling = max(block.pins["top"][0].box.top + oy for _, block, _, oy in placed)
+
+    # bottom plates straight down, top plates over to met4 legs on the right
+    for index, (element, block, ox, oy) in enumerate(placed):
+        plate = block.pins["bottom"][0].box.moved(ox, oy)
+        lid = block.pins["top"][0].box.moved(ox, oy)
+        ends.setdefault(element.nodes[1], []).append((plate.center().x, plate.center().y))
+        rank = len(placed) - 1 - index
+        leg_x = right + LEG_RISE + LEG_WIDTH / 2 + rank * LEG_PITCH
+        if rank:
+            rise = ceiling + LEG_RISE + rank * LEG_PITCH - LEG_WIDTH / 2
+            points = [(lid.center().x, lid.center().y), (lid.center().x, rise), (leg_x, rise), (leg_x, via_y)]
+        else:
+            points = [(lid.left + LEG_WIDTH / 2, lid.center().y), (leg_x, lid.center().y), (leg_x, via_y)]
+        wire(top, "met4", points, LEG_WIDTH)
+        _via(top, tech.VIA3, leg_x, via_y, tech.VIA3_SIZE)
+        ends.setdefault(element.nodes[0], []).append((leg_x, via_y))
+    zone = (placed[0][2] + placed[0][1].bbox.left - CAP_KEEP,
+            right + LEG_RISE + len(placed) * LEG_PITCH + CAP_KEEP)
+    return ends, zone
+
+
+def _riser(top, x, spans, reach=None):
+    levels = [span[0] for span in spans]
+    low, high = min(levels), max(levels)
+    if reach is not None:
+        low, high = min(low, reach), max(high, reach)
+    wire(top, "met3", [(x, low - RISER_END + RISER_WIDTH / 2), (x, high + RISER_END - RISER_WIDTH / 2)],
+         RISER_WIDTH)
+    for span in spans:
+        _via(top, tech.VIA2, x, span[0], tech.VIA2_SIZE)
+        span[1], span[2] = min(span[1], x), max(span[2], x)
+
+
+def _free_column(want, used, content, blocked):
+    start = content.left + RISER_PITCH
+    slots = int((content.right - start) / RISER_PITCH)
+    candidates = sorted((start + index * RISER_PITCH for index in range(slots + 1)), key=lambda x: abs(x - want))
+    for x in candidates:
+        if blocked is not None and blocked[0] <= x <= blocked[1]:
+            continue
+        if all(abs(x - other) >= RISER_PITCH - 1e-6 for other in used):
+            return round(x / tech.GRID) * tech.GRID
+    raise BuildError("no free column for a riser")

@@ -1,0 +1,119 @@
+DBU = 0.001
+GRID = 0.005
+
+# gds layers of sky130A
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+HVI = (75, 20)
+HVNTM = (125, 20)
+POLY = (66, 20)
+NPC = (95, 20)
+LICON = (66, 44)
+LI1 = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+
+METALS = {"li1": LI1, "met1": MET1, "met2": MET2, "met3": MET3, "met4": MET4}
+STACK = ["li1", "met1", "met2", "met3", "met4"]
+CUTS = {"li1": MCON, "met1": VIA1, "met2": VIA2, "met3": VIA3}
+
+# pin shapes on datatype 16 and label text on datatype 5, as Magic reads them
+PIN_DATATYPE = 16
+LABEL_DATATYPE = 5
+
+# diffusion and poly
+MV_DIFF_WIDTH = 0.29
+MV_DIFF_SPACE = 0.30
+FINGER_WIDTH_MIN = 0.42
+GATE_LENGTH_MIN = 0.50
+SOURCE_DRAIN_WIDTH = 0.29
+POLY_ENDCAP = 0.13
+DIFF_TAP_SPACE = 0.38
+
+# a p-tap between two nfets must be this wide, or magic's rebuilt hvntm (n diffusion
+# grown 0.185 minus p-tap grown 0.185) leaves a gap under the 0.7 hvntm spacing
+TAP_WIDTH = 0.34
+
+# contacts
+CONTACT = 0.17
+CONTACT_SPACE = 0.17
+CONTACT_PITCH = CONTACT + CONTACT_SPACE
+DIFF_CONTACT_ENCLOSURE = 0.06
+TAP_CONTACT_END = 0.12
+GATE_CONTACT_DIFF_SPACE = 0.235
+POLY_CONTACT_ENCLOSURE = 0.08
+NPC_ENCLOSURE = 0.10
+LI_CONTACT_END = 0.08
+LI_WIDTH = 0.17
+LI_SPACE = 0.17
+LI_AREA = 0.0561
+
+# local interconnect to metal 1
+MCON_SIZE = 0.17
+MCON_SPACE = 0.19
+MCON_PITCH = MCON_SIZE + MCON_SPACE
+MET1_MCON_SIDE = 0.03
+MET1_MCON_END = 0.06
+
+# metals and vias
+MET1_WIDTH = 0.14
+MET1_SPACE = 0.14
+MET1_AREA = 0.083
+STRIP_WIDTH = 0.23
+VIA1_SIZE = 0.15
+VIA1_SPACE = 0.17
+VIA1_ENCLOSURE = 0.055
+VIA1_ENCLOSURE_END = 0.085
+MET2_WIDTH = 0.14
+MET2_SPACE = 0.14
+MET2_AREA = 0.0676
+VIA2_SIZE = 0.20
+VIA2_SPACE = 0.20
+MET2_VIA2_ENCLOSURE = 0.085
+MET3_VIA2_ENCLOSURE = 0.065
+MET3_WIDTH = 0.30
+MET3_SPACE = 0.30
+MET3_WIDE_SPACE = 0.40
+MET3_AREA = 0.24
+VIA3_SIZE = 0.20
+VIA3_SPACE = 0.20
+MET3_VIA3_ENCLOSURE = 0.09
+MET4_VIA3_ENCLOSURE = 0.065
+MET4_WIDTH = 0.30
+MET4_SPACE = 0.30
+MET4_AREA = 0.24
+
+# implants, wells and the thick-oxide marker
+IMPLANT_ENCLOSURE = 0.125
+IMPLANT_WIDTH = 0.38
+HVI_ENCLOSURE = 0.185
+HVNTM_ENCLOSURE = 0.185
+NWELL_ENCLOSURE = 0.33
+NWELL_SPACE = 2.0
+NDIFF_NWELL_SPACE = 0.34
+PTAP_NWELL_SPACE = 0.13
+PTAP_PDIFF_SPACE = 0.76
+HVI_SPACE = 0.70
+
+# longest diffusion run between two taps, as latch-up wants a tap within 15 um
+LATCHUP_SPAN = 24.0
+
+# mim capacitor
+CAPM_WIDTH = 1.0
+CAPM_LENGTH_MAX = 20.0
+CAPM_SPACE = 0.84
+CAPM_MET3_ENCLOSURE = 0.14
+CAPM_VIA3_ENCLOSURE = 0.20
+CAPM_MET4_INSET = 0.10
+CAPM_MET3_SPACE = 1.34
+CAPM_VIA2_SPACE = 0.10

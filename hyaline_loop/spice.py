@@ -1,0 +1,73 @@
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|undefined parameter|"
+                     r"unable to open|could not find a valid modelname", re.I)
+
+
+class SimulationError(Exception):
+    pass
+
+
+def corners(limits):
+    limits = Path(limits)
+    if not limits.is_file():
+        raise SimulationError(f"{limits}: no such specification")
+    try:
+        table = tomllib.loads(limits.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SimulationError(f"{limits}: {error}") from None
+    found = table.get("corner", [])
+    if not found:
+        raise SimulationError(f"{limits}: names no corner")
+    for corner in found:
+        if not {"name", "process", "temp"} <= set(corner):
+            raise SimulationError(f"{limits}: a corner lacks name, process or temp: {corner}")
+    return found
+
+
+def header(process, temp, vdd):
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), LIBRARY)
+    if not library.is_file():
+        raise SimulationError(f"{library}: the kit's model library is missing")
+    return f".lib {library} {process}\n.temp {temp}\n.param vdd={vdd}\n"
+
+
+def environment(folder):
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    return {**os.environ, "SPICE_USERINIT_DIR": str(folder)}
+
+
+def run(deck, folder, name="run", timeout=600):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout, env=environment(folder))
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{path}: ngspice ran past {timeout} s") from None
+    text = done.stdout + done.stderr
+    (folder / f"{name}.out").write_text(text)
+    failures = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+    if done.returncode != 0 or failures:
+        raise SimulationError(f"{path}: {'; '.join(failures[:3]) or f'exit code {done.returncode}'}")
+    return text
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    return found

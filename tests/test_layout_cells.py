@@ -1,0 +1,100 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from hyaline_loop.blocks import netlist
+from hyaline_loop.blocks.netlist import BuildError
+from hyaline_loop.layout import cells, tech
+from hyaline_loop.layout.guard_ring_check import check
+
+ROOT = Path(__file__).resolve().parents[1]
+PORTS = ["inp", "inm", "out", "ibias", "vdd", "vddo", "vss"]
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ota")
+    spice = netlist.build("ota", ROOT / "xschem/ota.sch", ROOT / "sizes/ota.toml", folder / "ota.spice")
+    return cells.build("ota", spice, folder / "gds" / "ota.gds")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(BuildError, match="no such netlist"):
+        cells.build("ota", tmp_path / "absent.spice", tmp_path / "gds" / "ota.gds")
+    assert not list(tmp_path.rglob("*.gds*"))
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt ota inp inm out ibias vdd vddo vss\nXMB0 ibias ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 "
+    "L=four W=10 nf=2\n.ends\n",
+    ".subckt ota inp inm out ibias vdd vddo vss\nXMB0 ibias ibias vdd sky130_fd_pr__pfet_g5v0d10v5 "
+    "L=4 W=10 nf=2\n.ends\n",
+    ".subckt ota inp inm out ibias vdd vddo vss\nXMB0 ibias ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 "
+    "L=4 W=10 nf=2 m=2\n.ends\n",
+    "* no subcircuit here\n",
+])
+def test_garbled_netlist_fails(tmp_path, text):
+    path = tmp_path / "ota.spice"
+    path.write_text(text)
+    with pytest.raises(BuildError):
+        cells.build("ota", path, tmp_path / "gds" / "ota.gds")
+    assert not list(tmp_path.rglob("*.gds*"))
+
+
+def test_every_port_is_labelled_on_metal(built):
+    layout = db.Layout()
+    layout.read(str(built))
+    top = layout.cell("ota")
+    found = set()
+    for layer in layout.layer_indexes():
+        info = layout.get_info(layer)
+        if info.datatype != tech.LABEL_DATATYPE:
+            continue
+        metal = layout.find_layer(info.layer, 20)
+        if metal is None:
+            continue
+        drawn = db.Region(top.shapes(metal))
+        for shape in top.shapes(layer).each():
+            if shape.is_text():
+                spot = db.Region(db.Box(shape.text_pos, shape.text_pos).enlarged(1, 1))
+                if not (spot & drawn).is_empty():
+                    found.add(shape.text_string)
+    assert found >= set(PORTS)
+
+
+def test_guard_ring_closed(built):
+    passed, message = check(str(built), "ota")
+    assert passed, message
+
+
+def test_guard_ring_removed_fails(built, tmp_path):
+    layout = db.Layout()
+    layout.read(str(built))
+    top = layout.cell("ota")
+    ring = layout.cell("ota_guard_ring")
+    for instance in list(top.each_inst()):
+        if instance.cell_index == ring.cell_index():
+            instance.delete()
+    path = tmp_path / "no_ring.gds"
+    layout.write(str(path))
+    result = subprocess.run([sys.executable, "-m", "hyaline_loop.layout.guard_ring_check", str(path), "ota"],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode != 0
+    assert result.stdout.startswith("guard ring check failed")
+
+
+def test_netlist_sizes_are_drawn(built):
+    layout = db.Layout()
+    layout.read(str(built))
+    gates = db.Region()
+    top = layout.cell("ota")
+    for pair in (tech.DIFF, tech.POLY):
+        region = db.Region(top.begin_shapes_rec(layout.find_layer(*pair)))
+        gates = region if gates.is_empty() else gates & region
+    _, elements = cells.read_netlist(built.parent.parent / "ota.spice", "ota")
+    fingers = sum(element.nf for element in elements if element.model != cells.MIM)
+    dummies = 2 * 2
+    assert gates.merged().count() == fingers + dummies

@@ -1,0 +1,81 @@
+import re
+
+import numpy as np
+import pytest
+
+from hyaline_loop import spice
+
+# the stand-in ota of tests/cases
+GM1, RA, CA, GM2, ROUT, COUT = 100e-6, 10e6, 3e-12, 1e-3, 1e3, 20e-12
+INDUCTOR = 1e9
+
+
+def parallel(*impedances):
+    return 1 / sum(1 / z for z in impedances)
+
+
+def return_ratios(values, s):
+    p = values
+    front = GM1 * parallel(RA, 1 / (s * CA)) * GM2
+    feedback1 = parallel(1 / (s * p["c1"]), s * INDUCTOR)
+    load1 = parallel(ROUT, 1 / (s * (COUT + p["cload1"])), p["rnext"], feedback1 + p["r1"])
+    first = front * load1 * p["r1"] / (p["r1"] + feedback1)
+    feedback2 = parallel(p["rz"] + 1 / (s * p["c2"]), s * INDUCTOR)
+    ground2 = parallel(p["r2"], 1 / (s * p["cvg2"]))
+    load2 = parallel(ROUT, 1 / (s * (COUT + p["cload2"])), feedback2 + ground2)
+    second = front * load2 * ground2 / (ground2 + feedback2)
+    follower = front * parallel(ROUT, 1 / (s * (COUT + p["cvcm"])), p["rvcm"])
+    return first, second, follower
+
+
+def margin(frequency, ratio):
+    gain = 20 * np.log10(np.abs(ratio))
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    crossing = np.where((gain[:-1] >= 0) & (gain[1:] < 0))[0][-1]
+    share = gain[crossing] / (gain[crossing] - gain[crossing + 1])
+    ugf = frequency[crossing] * (frequency[crossing + 1] / frequency[crossing]) ** share
+    return ugf, 180 + np.interp(np.log(ugf), np.log(frequency), phase)
+
+
+def deck(tmp_path, changes):
+    text = open("benches/loop.sp").read()
+    values = {}
+    for line in re.findall(r"^\.param (.*)$", text, re.M):
+        for name, value in re.findall(r"(\w+)=(\S+)", line):
+            values[name] = float(value.replace("meg", "e6").replace("k", "e3").replace("p", "e-12"))
+    values.update(changes)
+    for name, value in changes.items():
+        text, count = re.subn(rf"\b{name}=\S+", f"{name}={value:g}", text)
+        assert count == 1, name
+    (tmp_path / "build/netlist").mkdir(parents=True)
+    (tmp_path / "build/netlist/design.spice").write_text(".param ibias_ota = 2e-06\n")
+    body = text.split("\n", 1)[1].replace("$ROOT", str(tmp_path))
+    stand_in = open("tests/cases/ota_two_pole.spice").read()
+    return f"* loop probe against a two-pole ota\n.param vdd=2.7\n{stand_in}{body}", values
+
+
+@pytest.mark.parametrize("changes, least", [
+    ({}, "pm_follower_deg"),
+    ({"cvg2": 3e-12}, "pm_int2_deg"),
+    ({"cload1": 60e-12}, "pm_int1_deg"),
+])
+def test_probe_matches_the_hand_return_ratio(tmp_path, changes, least):
+    text, values = deck(tmp_path, changes)
+    printed = spice.figures(spice.run(text, tmp_path / "run"))
+
+    frequency = np.logspace(3, 9, 6001)
+    first, second, follower = return_ratios(values, 2j * np.pi * frequency)
+    hand = {}
+    hand["ugf_hz"], hand["pm_int1_deg"] = margin(frequency, first)
+    hand["ugf_int2_hz"], hand["pm_int2_deg"] = margin(frequency, second)
+    hand["ugf_follower_hz"], hand["pm_follower_deg"] = margin(frequency, follower)
+    hand["loop_gain_db"] = 20 * np.log10(abs(return_ratios(values, 2j * np.pi * 31.25e3)[0]))
+
+    for name in ("ugf_hz", "ugf_int2_hz", "ugf_follower_hz"):
+        assert printed[name] == pytest.approx(hand[name], rel=0.02), name
+    for name in ("pm_int1_deg", "pm_int2_deg", "pm_follower_deg"):
+        assert printed[name] == pytest.approx(hand[name], abs=1.0), name
+    assert printed["loop_gain_db"] == pytest.approx(hand["loop_gain_db"], abs=0.2)
+    assert 20 < hand[least] < 85
+    assert min(hand[name] for name in ("pm_int1_deg", "pm_int2_deg", "pm_follower_deg")) == hand[least]
+    assert printed["pm_deg"] == pytest.approx(printed[least])

@@ -1,0 +1,94 @@
+import re
+import shutil
+
+import pytest
+
+from hyaline_loop.blocks import netlist
+from hyaline_loop.blocks.netlist import BuildError
+
+SCHEMATIC = "xschem/ota.sch"
+SIZES = "sizes/ota.toml"
+
+
+def built(tmp_path, sizes=SIZES):
+    return netlist.build("ota", SCHEMATIC, sizes, tmp_path / "ota.spice").read_text()
+
+
+def test_every_device_takes_its_size(tmp_path):
+    text = built(tmp_path)
+    sizes = netlist.read_sizes(SIZES)
+    cards = [line.split() for line in text.splitlines() if line.startswith("X")]
+    assert len(cards) == 35
+    for card in cards:
+        fields = dict(word.split("=") for word in card if "=" in word)
+        entry = sizes[card[0][1:].lower()]
+        assert float(fields["W"]) == pytest.approx(entry["w"])
+        assert float(fields["L"]) == pytest.approx(entry["l"])
+    assert " m=" not in text.lower()
+    assert text.splitlines()[1] == ".subckt ota inp inm out ibias vdd vddo vss"
+
+
+def test_finger_count_sets_the_diffusion_area(tmp_path):
+    # mpo, 60 um in ten fingers of 6 um: five drains and six sources of 6 um x 0.29 um
+    card = next(line for line in built(tmp_path).splitlines() if line.startswith("XMPO "))
+    assert "nf=10" in card
+    assert re.search(r"ad=8\.7\b", card) and re.search(r"as=10\.44\b", card)
+
+
+def test_missing_sizes_file_fails(tmp_path):
+    with pytest.raises(BuildError, match="no such sizes file"):
+        built(tmp_path, tmp_path / "none.toml")
+    assert not (tmp_path / "ota.spice").exists()
+
+
+def test_garbled_sizes_file_fails(tmp_path):
+    garbled = tmp_path / "sizes.toml"
+    garbled.write_text("[mno]\nw = 30\nl = \n")
+    with pytest.raises(BuildError):
+        built(tmp_path, garbled)
+    assert not (tmp_path / "ota.spice").exists()
+
+
+def test_a_device_without_size_fails(tmp_path):
+    text = open(SIZES).read()
+    cut = tmp_path / "sizes.toml"
+    cut.write_text(re.sub(r"\[mno\]\n(.*\n)*?\n", "", text))
+    with pytest.raises(BuildError, match="mno"):
+        built(tmp_path, cut)
+    assert not (tmp_path / "ota.spice").exists()
+
+
+def test_a_negative_or_fractional_finger_count_fails(tmp_path):
+    text = open(SIZES).read()
+    for bad in ("nf = 2.5", "nf = -2"):
+        changed = tmp_path / "sizes.toml"
+        changed.write_text(text.replace("[mno]\nw = 30\nl = 2\nnf = 6", f"[mno]\nw = 30\nl = 2\n{bad}"))
+        with pytest.raises(BuildError):
+            built(tmp_path, changed)
+
+
+def test_a_finger_under_the_minimum_width_fails(tmp_path):
+    text = open(SIZES).read()
+    narrow = tmp_path / "sizes.toml"
+    narrow.write_text(text.replace("[mno]\nw = 30\nl = 2\nnf = 6", "[mno]\nw = 2\nl = 2\nnf = 6"))
+    with pytest.raises(BuildError, match="minimum"):
+        built(tmp_path, narrow)
+
+
+def test_a_multiplier_on_the_schematic_fails(tmp_path):
+    schematic = tmp_path / "ota.sch"
+    shutil.copy("xschem/ota.sym", tmp_path / "ota.sym")
+    text = open(SCHEMATIC).read()
+    assert "name=MNO L=l_mno W=w_mno nf=nf_mno mult=1 " in text
+    schematic.write_text(text.replace("name=MNO L=l_mno W=w_mno nf=nf_mno mult=1 ",
+                                      "name=MNO L=l_mno W=w_mno nf=nf_mno mult=4 "))
+    with pytest.raises(BuildError, match="repeat the instance"):
+        netlist.build("ota", schematic, SIZES, tmp_path / "ota.spice")
+    assert not (tmp_path / "ota.spice").exists()
+
+
+def test_an_unused_size_entry_fails(tmp_path):
+    extra = tmp_path / "sizes.toml"
+    extra.write_text(open(SIZES).read() + "\n[mspare]\nw = 1\nl = 1\nnf = 1\n")
+    with pytest.raises(BuildError, match="mspare"):
+        built(tmp_path, extra)

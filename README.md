@@ -1,0 +1,44 @@
+# hyaline-loop
+
+hyaline-loop is a Python sizing tool for the loop and amplifiers of a continuous-time delta-sigma modulator. It is proved on one real block, `ctdsm`, a single-bit second-order active-RC modulator on the SKY130 thick-oxide devices (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`), which is sized, laid out and signed off cell by cell. The first cell is `ota`, the class-AB two-stage amplifier of both integrators and of the `vcm` follower (see docs/ota.md).
+
+## Running it
+
+On a fresh machine, the first command installs what is needed, builds every netlist, parameter file and layout, and runs the sign-off. The second installs what is needed and passes the tests.
+
+```
+python3 -m pip install numpy scipy optuna spicelib klayout pytest && make signoff
+python3 -m pip install numpy scipy optuna spicelib klayout pytest && make test
+```
+
+`.ci/run` runs the test command, then `signoff run signoff/ctdsm.toml` whole on what it has just built, and prints `signoff/pending`. It needs no HOME of its own.
+
+## Tools
+
+The project needs ngspice 45, xschem, Magic, Netgen and KLayout, the sky130A process kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` judges what the project builds: DRC, LVS and extraction of every cell, and the benches of `benches/` on the extracted netlists at every corner of the specification and over mismatch. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every figure not yet met and every part of the design not yet built.
+
+The specification is `signoff/ctdsm.limits.toml`, a locked copy that is never edited. `signoff/ctdsm.toml` includes it and adds the project's own rows, benches and planted faults.
+
+Every Python package that the project names (numpy, scipy, optuna, spicelib, klayout, pytest) is served by PyPI here, so none is replaced.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | schematics and symbols |
+| `sizes/` | device sizes, one file a cell |
+| `hyaline_loop/blocks/` | numeric netlists and the design parameter file |
+| `hyaline_loop/layout/` | layout primitives, cells and the guard-ring check |
+| `benches/` | ngspice decks and their post scripts |
+| `signoff/` | specification, sign-off configuration and the pending list |
+| `tests/` | tests, with project-written inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `docs/` | design notes and the review table |
+
+`make` writes `build/netlist/ota.spice`, `build/netlist/design.spice` and `build/gds/ota.gds`. `make extract` writes the extracted netlist that signoff simulates, `build/extracted/ota.spice`.
+
+## Time
+
+CI time and core count are recorded here after each change of the sign-off's scope.
+
+| Run | Cores | Time |
+|---|---|---|

@@ -1,0 +1,53 @@
+# ota
+
+`ota` is the amplifier of both integrators and of the `vcm` follower. It is a two-stage class-AB OTA after the rail-to-rail cell of Hogervorst and Huijsing: a complementary input pair, a folded-cascode summing stage, a floating class-AB control that sets the output quiescent current, and a Miller capacitor from each output gate path to the output. All devices are thick-oxide `nfet_g5v0d10v5` and `pfet_g5v0d10v5`. The schematic is `xschem/ota.sch`, the sizes are `sizes/ota.toml`, and `make` turns both into `build/netlist/ota.spice`.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| `inp`, `inm` | input | non-inverting and inverting inputs |
+| `out` | output | class-AB output |
+| `ibias` | input | 2 uA bias current, sunk from the cell |
+| `vdd` | supply | bias, input and summing stages |
+| `vddo` | supply | source and well of the output PMOS `mpo` only |
+| `vss` | supply | ground and substrate |
+
+## Circuit
+
+The bias current enters the PMOS diode `mb0`. PMOS mirrors feed the NMOS bias diode `mb4`, the two cascode bias diodes (`mc1` for the PMOS cascodes, `mc2` for the NMOS cascodes), the class-AB stacks and the PMOS tail `mp3`. The NMOS tail `mn3` mirrors `mb4`.
+
+The NMOS pair `mn1`/`mn2` folds into the PMOS summing sources `mp4`/`mp5`, and the PMOS pair `mp1`/`mp2` folds into the NMOS mirror `mn4`/`mn5`. Cascodes `mp6`, `mp7`, `mn6` and `mn7` lead to the two high-impedance nodes `gp` and `gn`, which drive the output PMOS `mpo` and NMOS `mno`. Between the two summing branches, the floating current source `mp8`/`mn8` biases the mirror branch and the class-AB control `mp9`/`mn9` joins `gp` to `gn`. The gates of the control pair are set by the stacks `md1`/`md2` and `md3`/`md4`, so the output current follows a translinear loop through `md3`, `md4`, `mn9` and `mno` (and its PMOS twin).
+
+The Miller capacitors `cmp` and `cmn` (20 um by 20 um MiM, 0.80 pF each at typical capacitance) run from the output to the cascode sources `fp2` and `fn2` rather than to the output gates. This keeps the right-half-plane zero out of the band of interest.
+
+PMOS threshold on this device is high (about 1.2 V at gm/ID of 10, tt; 1.36 V at ss and -40 C), so every PMOS stacked above another has its own n-well tied to its source: `mp1`/`mp2` (`tailp`), `md2` (`pd1`), `mp8` (`x1`), `mp9` (`gp`) and `mpo` (`vddo`).
+
+## Hand calculation
+
+The sizes are a hand calculation on gm/ID, made before the device tables and the optimiser exist. The input pairs run in weak to moderate inversion (gm/ID near 17) at 1 um length for gm per current and offset, the mirrors and tails at 4 um for output resistance and matching, and the class-AB stacks at 2 um. The operating point below is ngspice on the schematic netlist at tt, 27 C, 2.7 V, output at `vdd/2`, and the hand figures beside it are worked from it.
+
+| Quantity | Hand | Schematic, tt, 2.7 V |
+|---|---|---|
+| input pair currents | 2 uA each side | mn1 2.07 uA, mp1 1.94 uA |
+| input gm, both pairs | 2 x 16.6 uA/V x 2 uA = 66 uA/V | 37.7 + 32.2 = 69.9 uA/V |
+| GBW, gm / (2 pi (cmp + cmn)) | 69.9 uA/V / (2 pi 1.60 pF) = 6.95 MHz | 6.77 MHz (`loop`, first integrator) |
+| output quiescent current, translinear loop in strong inversion | 15.2 uA | 13.8 uA (`iq`) |
+| DC gain, 0.3 V from a rail | above 100 dB | 106.8 and 111.9 dB (`swing`) |
+
+The translinear estimate sets the gate-source sums of `md3` (W/L 2) and `md4` (W/L 4), which carry 1.97 uA, equal to those of `mn9` (W/L 3, 1.41 uA) and `mno` (W/L 15): sqrt(1.97/2) + sqrt(1.97/4) = sqrt(1.41/3) + sqrt(I/15), which gives I = 15.2 uA. Body effect raises the threshold of `md4`, whose source sits on `md3`, so the simulated current is lower.
+
+## Stand-in loads
+
+The loop model has not yet written the loop file, so the benches carry stand-in networks and say so in their first lines.
+
+| Bench | Stand-in |
+|---|---|
+| `loop` | first integrator r1 = 100 kOhm, c1 = 5 pF, 1 pF and 100 kOhm on the output; second integrator r2 = 100 kOhm, c2 = 3 pF, rz = 50 kOhm, 0.3 pF on the virtual ground; `vcm` follower with 2 pF and 200 kOhm |
+| `swing` | 100 kOhm to `vcm` and a 10 uA DAC current toward the nearer rail |
+
+`loop` prints the least phase margin of the three uses as `pm_deg`. In the schematic runs at tt the second integrator, with `rz` and the virtual-ground capacitance, has about 9 degrees less than the first (75.2 against 84.2 at 2.7 V, from `signoff sim signoff/ctdsm.toml loop --schematic --corner tt`).
+
+## Known weakness
+
+The planted fault that quarters the width of `mno` is not caught by `ota_gain_low` or `swing_low` with the stand-in loads. With `mno` in triode at 0.3 V from `vss`, the cascoded first stage still gives most of the gain, so the DC gain there stays above 80 dB and the 60 dB floor is crossed near 0.1 V. The fault is kept in the fault list and its misses stand in `signoff/pending` with their figures.

@@ -37,6 +37,20 @@ The sizes are a hand calculation on gm/ID, made before the device tables and the
 
 The translinear estimate sets the gate-source sums of `md3` (W/L 2) and `md4` (W/L 4), which carry 1.97 uA, equal to those of `mn9` (W/L 3, 1.41 uA) and `mno` (W/L 15): sqrt(1.97/2) + sqrt(1.97/4) = sqrt(1.41/3) + sqrt(I/15), which gives I = 15.2 uA. Body effect raises the threshold of `md4`, whose source sits on `md3`, so the simulated current is lower.
 
+## Sign-off figures
+
+The extracted cell, from `signoff run signoff/ctdsm.toml` on this schematic and these sizes, over the seven corners of the specification at 2.7 V and 3.6 V. The worst value and where it fell are given.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| `ota_gain_low` | at least 60 dB | 98.4 dB | ff_hot, 2.7 V |
+| `ota_gain_high` | at least 60 dB | 102.2 dB | ff_hot, 3.6 V |
+| `ota_pm` | at least 55 deg | 66.1 deg | ff_cold, 3.6 V |
+| `iq_mc` | at least 0.95 | 1 (every sample of 40 at every corner) | all |
+| `swing_low` | at most 0.3 V | 0.05 V (the end of the sweep) | every corner |
+
+The layout is 12189 um2 with 710.7 fF of extracted wiring capacitance. DRC (KLayout deck and Magic full rules), LVS and extraction are clean.
+
 ## Stand-in loads
 
 The loop model has not yet written the loop file, so the benches carry stand-in networks and say so in their first lines.
@@ -50,4 +64,4 @@ The loop model has not yet written the loop file, so the benches carry stand-in 
 
 ## Known weakness
 
-The planted fault that quarters the width of `mno` is not caught by `ota_gain_low` or `swing_low` with the stand-in loads. With `mno` in triode at 0.3 V from `vss`, the cascoded first stage still gives most of the gain, so the DC gain there stays above 80 dB and the 60 dB floor is crossed near 0.1 V. The fault is kept in the fault list and its misses stand in `signoff/pending` with their figures.
+The planted fault that quarters the width of `mno` is not caught by `ota_gain_low` or `swing_low` with the stand-in loads. With `mno` in triode at 0.3 V from `vss`, the cascoded first stage still carries most of the gain. In the fault pass of `signoff run signoff/ctdsm.toml` on the extracted cell, the least gain at 0.3 V from `vss` fell from 98.4 dB (ff_hot, 2.7 V) to 86.2 dB (ff_hot, 3.6 V), and `swing_low` rose from 0.05 V to 0.0885 V (ss_hot, 2.7 V). Both stay inside their limits, so the two fault entries stand in `signoff/pending` with these figures.

@@ -116,3 +116,11 @@ def test_swing_post_prints_figures_and_fails_without_its_log(tmp_path, capsys):
     assert swing.main({"SIGNOFF_DIR": str(tmp_path / "none"), "SIGNOFF_VDD": "2.7"}) == 1
     assert swing.main({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "two"}) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_posts_fail_without_their_settings(tmp_path, capsys):
+    assert within.main({"SIGNOFF_DIR": str(tmp_path)}, tmp_path / "design.spice") == 1
+    assert swing.main({"SIGNOFF_VDD": "2.7"}) == 1
+    captured = capsys.readouterr()
+    assert "SIGNOFF_CORNER must be set" in captured.err and "SIGNOFF_DIR must be set" in captured.err
+    assert captured.out == ""

@@ -1,9 +1,9 @@
 import math
 import re
 import sys
-from pathlib import Path
 
 from hyaline_loop import spice
+from hyaline_loop.benches import run_log, settings
 from hyaline_loop.blocks.netlist import BuildError
 
 POINT = re.compile(r"^\s*swing_point\b(.*)$")
@@ -56,18 +56,13 @@ def figures(text, vdd):
 
 def main(environment):
     try:
-        folder = environment.get("SIGNOFF_DIR")
-        vdd = environment.get("SIGNOFF_VDD")
-        if not folder or not vdd:
-            raise BuildError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
-        log = Path(folder, "run.log")
-        if not log.is_file():
-            raise BuildError(f"{log}: no such log")
+        folder, vdd = settings(environment, "SIGNOFF_DIR", "SIGNOFF_VDD")
+        text = run_log(folder)
         try:
             supply = float(vdd)
         except ValueError:
             raise BuildError(f"SIGNOFF_VDD = {vdd!r} is not a number") from None
-        for name, value in figures(log.read_text(), supply).items():
+        for name, value in figures(text, supply).items():
             print(f"{name} = {value:.4f}")
     except BuildError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -1,8 +1,8 @@
 import math
 import sys
-from pathlib import Path
 
 from hyaline_loop import spice
+from hyaline_loop.benches import run_log, settings
 from hyaline_loop.blocks import design
 from hyaline_loop.blocks.netlist import BuildError
 
@@ -21,14 +21,9 @@ def judge(current, nominal, tolerance):
 
 def main(environment, parameters):
     try:
-        corner = environment.get("SIGNOFF_CORNER")
-        folder = environment.get("SIGNOFF_DIR")
-        if not corner or not folder:
-            raise BuildError("SIGNOFF_CORNER and SIGNOFF_DIR must be set")
-        log = Path(folder, "run.log")
-        if not log.is_file():
-            raise BuildError(f"{log}: no such log")
-        seen = spice.figures(log.read_text())
+        corner, folder = settings(environment, "SIGNOFF_CORNER", "SIGNOFF_DIR")
+        seen = spice.figures(run_log(folder))
+        log = f"{folder}/run.log"
         current = last(seen, "iq_ua", log)
         tolerance = last(seen, "iq_tolerance", log)
         values = design.read(parameters)

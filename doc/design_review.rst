@@ -16,7 +16,7 @@ With 4096 points at 4 MHz the band ends at bin 32, so a tone above bin 10 loses 
 Phase margin of the second integrator and the follower
 ------------------------------------------------------
 
-``rz`` in series with the second integrating capacitor and the capacitance on the second virtual ground add a pole inside the OTA loop. ``loop`` now measures the first integrator, the second integrator with ``rz`` and its virtual-ground capacitance, and the ``vcm`` follower with its load, and prints the least margin as ``pm_deg``. On the schematic at tt and 2.7 V the second integrator had 75.2 degrees against 84.2 in the first, so the first alone overstated the margin.
+``rz`` in series with the second integrating capacitor and the capacitance on the second virtual ground add a pole inside the OTA loop. ``loop`` now measures the first integrator, the second integrator with ``rz`` and 0.3 pF on its virtual ground (a stand-in until ``ctdsm`` is extracted), and the ``vcm`` follower with its load, and prints the least margin as ``pm_deg``. On the schematic at tt and 2.7 V (``signoff sim signoff/ctdsm.toml loop --schematic --corner tt``) the second integrator had 75.2 degrees against 84.2 in the first, so the first alone overstated the margin.
 
 The slew limit leaves out the rz step
 -------------------------------------
@@ -26,4 +26,4 @@ When the second DAC current reverses, the second OTA must first step its output 
 CI time of the extracted modulator
 ----------------------------------
 
-Scaled by device count from the 38-transistor run, one ``fft`` run of a 160-transistor modulator takes about 13 minutes before parasitics, which breaks the 60-minute CI budget on any core count. ``fft`` must be timed on the whole transistor-level schematic with estimated parasitics before ``ctdsm`` is laid out. Pending as ``hyaline:build:ci_time``.
+Scaled by device count from the 38-transistor run, one ``fft`` run of a 160-transistor modulator takes about 13 minutes before parasitics, which breaks the 60-minute CI budget on two cores, and on eight as well once parasitics double it. ``fft`` must be timed on the whole transistor-level schematic with estimated parasitics before ``ctdsm`` is laid out. Pending as ``hyaline:build:ci_time``.

@@ -38,4 +38,4 @@ Every Python package that the project names (numpy, scipy, optuna, spicelib, kla
 
 ## Time
 
-`.ci/run` on a clean clone with an empty HOME took 9 minutes on this machine, which has 8 cores and 23 GiB. Of that, the sign-off's spec check took 147 s and its fault pass 398 s, and the tests and the build well under a minute. CI must end within 60 minutes.
+`.ci/run` on a clean clone with an empty HOME took 9 and 10 minutes in two runs on this machine, which has 8 cores and 23 GiB. Of that, the sign-off's spec check took 147 to 172 s and its fault pass 398 to 429 s, and the tests and the build well under a minute. CI must end within 60 minutes.

@@ -6,8 +6,10 @@ from pathlib import Path
 
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+# after gmin and source stepping both fail, ngspice falls back to a transient
+# operating point that it calls successful even when the solution is garbage
 FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|undefined parameter|"
-                     r"unable to open|could not find a valid modelname", re.I)
+                     r"unable to open|could not find a valid modelname|source stepping failed", re.I)
 
 
 class SimulationError(Exception):

@@ -54,12 +54,16 @@ def test_ring_with_one_gap_fails(tmp_path):
     assert "no closed tap ring" in message
 
 
-def test_missing_ring_fails(tmp_path):
+def _unringed(folder):
     layout = _layout()
-    top = layout.create_cell("top")
-    _with_device(layout, top)
-    passed, message = check(_write(layout, tmp_path), "top")
+    _with_device(layout, layout.create_cell("top"))
+    return _write(layout, folder)
+
+
+def test_missing_ring_fails(tmp_path):
+    passed, message = check(_unringed(tmp_path), "top")
     assert not passed
+    assert "no closed tap ring" in message
 
 
 def test_device_outside_ring_fails(tmp_path):
@@ -90,11 +94,9 @@ def test_garbled_file_fails(tmp_path, capsys):
 
 
 def test_missing_cell_fails(tmp_path):
-    layout = _layout()
-    top = layout.create_cell("top")
-    _with_device(layout, top)
-    passed, message = check(_write(layout, tmp_path), "other")
+    passed, message = check(_unringed(tmp_path), "other")
     assert not passed
+    assert "no cell other" in message
 
 
 def test_exit_code_from_command_line(tmp_path):

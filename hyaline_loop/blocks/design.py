@@ -1,12 +1,11 @@
 import os
 import re
 import tempfile
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from hyaline_loop import spice
-from hyaline_loop.blocks.netlist import BuildError
+from hyaline_loop.blocks.netlist import BuildError, read_sizes
 
 # the iq row and the parameter file both hold the class-ab current at this supply
 IQ_SUPPLY = 2.7
@@ -14,16 +13,10 @@ PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$")
 
 
 def bias(sizes_path):
-    path = Path(sizes_path)
-    if not path.is_file():
-        raise BuildError(f"{path}: no such sizes file")
-    try:
-        table = tomllib.loads(path.read_text()).get("bias", {})
-    except tomllib.TOMLDecodeError as error:
-        raise BuildError(f"{path}: {error}") from None
-    value = table.get("ibias_ua")
+    entry = read_sizes(sizes_path).get("bias", {})
+    value = entry.get("ibias_ua") if isinstance(entry, dict) else None
     if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-        raise BuildError(f"{path}: bias.ibias_ua = {value!r} is not a positive current")
+        raise BuildError(f"{sizes_path}: bias.ibias_ua = {value!r} is not a positive current")
     return {"ibias_ota": value * 1e-6}
 
 

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from hyaline_loop import spice
+from hyaline_loop import record, spice
 from hyaline_loop.blocks import design, netlist
 
 LIMITS = "signoff/ctdsm.limits.toml"
@@ -14,11 +14,18 @@ def build_netlist(options):
 
 
 def build_design(options):
-    written = design.build(options.sizes, "build/netlist/ota.spice", "benches/iq.sp", LIMITS,
-                           "build/netlist/design.spice")
+    written = design.build(options.sizes, options.record, LIMITS, "build/netlist/design.spice")
     print(f"wrote {written}")
     for name, value in design.read(written).items():
         print(f"  {name:<18} {value:.6g}")
+
+
+def write_record(options):
+    written = record.write(options.cell, f"sizes/{options.cell}.toml", "benches/iq.sp", LIMITS,
+                           f"sizes/{options.cell}.record.toml")
+    print(f"wrote {written}")
+    for name, value in record.read(written)["iq_ua"].items():
+        print(f"  iq_{name:<15} {value:.6g} uA")
 
 
 def build_layout(options):
@@ -36,9 +43,14 @@ def main(arguments=None):
     command.add_argument("cell", choices=sorted(netlist.PORTS))
     command.add_argument("--sizes", default="sizes/ota.toml")
     command.set_defaults(run=build_netlist)
-    command = commands.add_parser("design", help="the design parameter file, from the sizes and mismatch-free runs")
+    command = commands.add_parser("design", help="the design parameter file, from the sizes and the sizing record")
     command.add_argument("--sizes", default="sizes/ota.toml")
+    command.add_argument("--record", default="sizes/ota.record.toml")
     command.set_defaults(run=build_design)
+    command = commands.add_parser("record", help="the sizing record of a cell, from mismatch-free runs of its "
+                                  "schematic; run only when the sizes are changed on purpose")
+    command.add_argument("cell", choices=["ota"])
+    command.set_defaults(run=write_record)
     command = commands.add_parser("layout", help="the layout of a cell, from its numeric netlist")
     command.add_argument("cell", choices=sorted(netlist.PORTS))
     command.set_defaults(run=build_layout)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from hyaline_loop import spice
 from hyaline_loop.blocks import netlist
-from hyaline_loop.blocks.netlist import BuildError
+from hyaline_loop.blocks.netlist import BuildError, write_whole
 
 # the iq row and the record both hold the class-ab current at this supply
 IQ_SUPPLY = 2.7
@@ -89,12 +89,7 @@ def write(cell, sizes_path, bench, limits, output):
              "[iq_ua]",
              f"supply_v = {IQ_SUPPLY}"]
     lines += [f"{corner} = {current:.6g}" for corner, current in measured.items()]
-    output = Path(output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    partial = output.with_suffix(".partial")
-    partial.write_text("\n".join(lines) + "\n")
-    partial.replace(output)
-    return output
+    return write_whole(output, "\n".join(lines) + "\n")
 
 
 def read(path):

@@ -2,7 +2,7 @@ import re
 from pathlib import Path
 
 from hyaline_loop import record
-from hyaline_loop.blocks.netlist import BuildError
+from hyaline_loop.blocks.netlist import BuildError, write_whole
 
 PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$")
 
@@ -16,12 +16,7 @@ def build(sizes_path, record_path, limits, output):
              record.bias_lines(values).rstrip(),
              f"* mismatch-free class-ab quiescent current of ota at {record.IQ_SUPPLY} V, uA, from the sizing record"]
     lines += [f".param iq_{corner}_ua = {current:.6g}" for corner, current in currents.items()]
-    output = Path(output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    partial = output.with_suffix(".partial")
-    partial.write_text("\n".join(lines) + "\n")
-    partial.replace(output)
-    return output
+    return write_whole(output, "\n".join(lines) + "\n")
 
 
 def read(path):

@@ -20,6 +20,16 @@ class BuildError(Exception):
     pass
 
 
+def write_whole(output, text):
+    # through a partial file, so that a failed build leaves no half-written output
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    partial = output.with_suffix(".partial")
+    partial.write_text(text)
+    partial.replace(output)
+    return output
+
+
 def read_sizes(path):
     path = Path(path)
     if not path.is_file():
@@ -130,9 +140,4 @@ def build(cell, schematic, sizes_path, output):
         raise BuildError(f"{sizes_path}: no instance uses {', '.join(unused)}")
     lines = [f"* {cell}, written by hyaline_loop.blocks from {schematic} and {sizes_path}",
              f".subckt {cell} {' '.join(ports)}", *body, ".ends", ""]
-    output = Path(output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    partial = output.with_suffix(".partial")
-    partial.write_text("\n".join(lines))
-    partial.replace(output)
-    return output
+    return write_whole(output, "\n".join(lines))

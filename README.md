@@ -26,16 +26,16 @@ Every Python package that the project names (numpy, scipy, optuna, spicelib, kla
 | Folder | Contents |
 |---|---|
 | `xschem/` | schematics and symbols |
-| `sizes/` | device sizes, one file a cell |
+| `sizes/` | device sizes of each cell and the sizing record of the figures they are predicted to give |
 | `hyaline_loop/blocks/` | numeric netlists and the design parameter file |
 | `hyaline_loop/layout/` | layout primitives, cells and the guard-ring check |
 | `benches/` | ngspice decks and their post scripts |
 | `signoff/` | specification, sign-off configuration and the pending list |
 | `tests/` | tests, with project-written inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `docs/` | design notes and the review table |
+| `docs/` | design notes, the review table and the second reading of the design review |
 
-`make` writes `build/netlist/ota.spice`, `build/netlist/design.spice` and `build/gds/ota.gds`. `make extract` writes the extracted netlist that signoff simulates, `build/extracted/ota.spice`.
+`make` writes `build/netlist/ota.spice`, `build/netlist/design.spice` and `build/gds/ota.gds`. `make extract` writes the extracted netlist that signoff simulates, `build/extracted/ota.spice`. The design parameter file copies its nominal quiescent currents from the committed sizing record `sizes/ota.record.toml` and simulates nothing. `make record` rewrites the record from mismatch-free runs of the schematic, and is run only when the sizes are changed on purpose.
 
 ## Time
 
-`.ci/run` on a clean clone with an empty HOME took 9 and 10 minutes in two runs on this machine, which has 8 cores and 23 GiB. Of that, the sign-off's spec check took 147 to 172 s and its fault pass 398 to 429 s, and the tests and the build well under a minute. CI must end within 60 minutes.
+`.ci/run` on a clean clone with an empty HOME took 6 minutes on this machine, which has 8 cores and 23 GiB, with four fault entries. Of that, the sign-off's spec check took 100 s and its fault pass 279 s, and the tests and the build well under a minute. CI must end within 60 minutes.

@@ -62,6 +62,24 @@ The loop model has not yet written the loop file, so the benches carry stand-in 
 
 `loop` prints the least phase margin of the three uses as `pm_deg`. In the schematic runs at tt the second integrator, with `rz` and the virtual-ground capacitance, has about 9 degrees less than the first (75.2 against 84.2 at 2.7 V, from `signoff sim signoff/ctdsm.toml loop --schematic --corner tt`).
 
-## Known weakness
+## Sizing record
 
-The planted fault that quarters the width of `mno` is not caught by `ota_gain_low` or `swing_low` with the stand-in loads. With `mno` in triode at 0.3 V from `vss`, the cascoded first stage still carries most of the gain. In the fault pass of `signoff run signoff/ctdsm.toml` on the extracted cell, the least gain at 0.3 V from `vss` fell from 98.4 dB (ff_hot, 2.7 V) to 86.2 dB (ff_hot, 3.6 V), and `swing_low` rose from 0.05 V to 0.0885 V (ss_hot, 2.7 V). Both stay inside their limits, so the two fault entries stand in `signoff/pending` with these figures.
+The figures that the sizing step predicts are kept in `sizes/ota.record.toml`, beside the sizes. Today the record holds the mismatch-free class-AB quiescent current at each corner of the specification at 2.7 V, from ngspice on the schematic netlist. `make record` writes it and is run only when the sizes are changed on purpose. The record carries a digest of the sizes table, so a change of the sizes without a new record fails `tests/test_record.py`, as does a schematic current more than 2% from the record. The extracted cell is held within 5% by `tests/test_design_extracted.py`.
+
+The build copies the currents from the record into the design parameter file and never simulates them, because a nominal taken from the netlist under test would move with a sizing fault. The `iq` post script holds each mismatch sample against that nominal.
+
+| Corner | Quiescent current at 2.7 V |
+|---|---|
+| tt | 13.78 uA |
+| tt_cold | 13.26 uA |
+| tt_hot | 14.28 uA |
+| ss_cold | 13.06 uA |
+| ss_hot | 14.40 uA |
+| ff_cold | 13.22 uA |
+| ff_hot | 14.19 uA |
+
+## Planted fault
+
+The fault `tests/faults/output_nmos_quartered.patch` quarters the width of `mno`. Through the translinear loop this roughly halves the quiescent current, while the design parameter file stays byte-identical, so the fault entry `output_nmos_quartered_iq` is caught by `iq_mc`. In the fault pass of `.ci/run` on a clean clone, the faulted extracted cell drew 4.75 to 8.58 uA over the 40 samples of each of the seven corners, against nominals of 13.06 to 14.40 uA, and `iq_mc` read 0 at every corner.
+
+The same fault is not caught by `ota_gain_low` or `swing_low`. With `mno` in triode at 0.3 V from `vss`, the cascoded first stage still carries most of the gain. Attempt 1 of three used the stand-in loads. In the fault pass of `signoff run signoff/ctdsm.toml` on the extracted cell, the least gain at 0.3 V from `vss` fell from 98.4 dB (ff_hot, 2.7 V) to 86.2 dB (ff_hot, 3.6 V), and `swing_low` rose from 0.05 V to 0.0885 V (ss_hot, 2.7 V). Both stay inside their limits, so the entries `output_nmos_quartered_gain` and `output_nmos_quartered_swing` stand in `signoff/pending` with these figures. Attempt 2 loads the bench with the loop file's network and the DAC current of each corner and supply, once the loop model has written them.

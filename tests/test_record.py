@@ -132,3 +132,21 @@ def test_bias_comes_from_the_sizes_file(tmp_path):
             record.bias(sizes)
     with pytest.raises(BuildError, match="no such sizes file"):
         record.bias(tmp_path / "none.toml")
+
+
+def test_written_record_reads_back_with_the_digest_of_its_sizes(tmp_path, monkeypatch):
+    sizes, _ = copy_of_sizes(tmp_path)
+    measured = {"tt": 13.78, "ss_hot": 14.4}
+    monkeypatch.setattr(record, "schematic_currents", lambda *arguments: measured)
+    written = record.write("ota", sizes, "benches/iq.sp", LIMITS, tmp_path / "out.record.toml")
+    assert written.read_text().startswith(f"# written by {record.COMMAND} ota")
+    assert record.read(written)["iq_ua"] == measured
+    assert record.stale(written, sizes) is None
+
+
+def test_iq_deck_needs_the_include_it_replaces(tmp_path):
+    bench = tmp_path / "iq.sp"
+    bench.write_text(open("benches/iq.sp").read().replace(".include $ROOT/build/netlist/design.spice\n", ""))
+    corner = {"name": "tt", "process": "tt", "temp": 27}
+    with pytest.raises(BuildError, match="no include of the design parameter file"):
+        record.iq_deck(bench, "build/netlist/ota.spice", {"ibias_ota": 2e-6}, corner)

@@ -49,7 +49,7 @@ def main(arguments=None):
     command.set_defaults(run=build_design)
     command = commands.add_parser("record", help="the sizing record of a cell, from mismatch-free runs of its "
                                   "schematic; run only when the sizes are changed on purpose")
-    command.add_argument("cell", choices=["ota"])
+    command.add_argument("cell", choices=sorted(netlist.PORTS))
     command.set_defaults(run=write_record)
     command = commands.add_parser("layout", help="the layout of a cell, from its numeric netlist")
     command.add_argument("cell", choices=sorted(netlist.PORTS))

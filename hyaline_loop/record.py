@@ -4,7 +4,6 @@ import math
 import os
 import re
 import tempfile
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -93,13 +92,7 @@ def write(cell, sizes_path, bench, limits, output):
 
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise BuildError(f"{path}: no sizing record; write it with {COMMAND}")
-    try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise BuildError(f"{path}: {error}") from None
+    table = netlist.read_toml(path, f"no sizing record; write it with {COMMAND}")
     for key in ("cell", "sizes", "sizes_digest"):
         if not isinstance(table.get(key), str) or not table[key]:
             raise BuildError(f"{path}: no {key}")

@@ -30,14 +30,18 @@ def write_whole(output, text):
     return output
 
 
-def read_sizes(path):
+def read_toml(path, missing):
     path = Path(path)
     if not path.is_file():
-        raise BuildError(f"{path}: no such sizes file")
+        raise BuildError(f"{path}: {missing}")
     try:
-        table = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise BuildError(f"{path}: {error}") from None
+
+
+def read_sizes(path):
+    table = read_toml(path, "no such sizes file")
     for device, entry in table.items():
         if device == "bias":
             continue

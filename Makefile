@@ -7,7 +7,7 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 SOURCES := $(wildcard hyaline_loop/*.py hyaline_loop/*/*.py)
 
-.PHONY: all netlist design layout extract record ring-check test signoff clean
+.PHONY: all netlist design layout extract record loop ring-check test signoff clean
 .DELETE_ON_ERROR:
 
 all: netlist design layout
@@ -20,12 +20,16 @@ extract: $(EXTRACTED)
 build/netlist/%.spice: xschem/%.sch xschem/%.sym sizes/%.toml $(SOURCES)
 	$(PYTHON) -m hyaline_loop.cli netlist $*
 
-build/netlist/design.spice: sizes/ota.toml sizes/ota.record.toml signoff/ctdsm.limits.toml $(SOURCES)
+build/netlist/design.spice: sizes/ota.toml sizes/ota.record.toml sizes/ctdsm.loop.toml signoff/ctdsm.limits.toml $(SOURCES)
 	$(PYTHON) -m hyaline_loop.cli design
 
 # the sizing record is committed; rewrite it only when the sizes are changed on purpose
 record:
 	for cell in $(CELLS); do $(PYTHON) -m hyaline_loop.cli record $$cell || exit 1; done
+
+# the loop file is committed too; the search and the limits take a few minutes on all cores
+loop:
+	$(PYTHON) -m hyaline_loop.cli loop
 
 build/gds/%.gds: build/netlist/%.spice $(SOURCES)
 	$(PYTHON) -m hyaline_loop.cli layout $*

@@ -1,12 +1,7 @@
 * loop: loop gain of the ota by a tian probe in its three uses
-* the network values stand in until the loop model writes the loop file:
-* r1 = 100 kohm and c1 = 5 pF in the first integrator, r2 = 100 kohm,
-* c2 = 3 pF, rz = 50 kohm and 0.3 pF on the second virtual ground, and
-* 2 pF with 200 kohm on the vcm follower
 .include $ROOT/build/netlist/design.spice
-.param r1=100k c1=5p cload1=1p rnext=100k
-.param r2=100k c2=3p rz=50k cvg2=0.3p cload2=0.2p
-.param cvcm=2p rvcm=200k
+* net capacitances held until ctdsm is extracted
+.param cload1=1p cvg2=0.3p cload2=0.2p cvcm=2p
 vdd vdd 0 {vdd}
 vddo vddo 0 {vdd}
 vcm vcm 0 {vdd/2}
@@ -16,23 +11,24 @@ ib1 ibias1 0 {ibias_ota}
 xint1 vcm vg1 out1 ibias1 vdd vddo 0 ota
 vprobe1 out1 fb1 dc 0 ac 1
 iprobe1 0 out1 dc 0 ac 0
-rin1 vcm vg1 {r1}
-cint1 fb1 vg1 {c1}
+rin1 vcm vg1 {r1_ohm}
+cint1 fb1 vg1 {c1_f}
 lint1 fb1 vg1 1e9
 cload1 out1 0 {cload1}
-rload1 out1 vcm {rnext}
+rload1 out1 vcm {r2_ohm}
 
-* second integrator with rz in series with c2
+* second integrator with rz in series with c2, loaded by the resonator divider
 ib2 ibias2 0 {ibias_ota}
 xint2 vcm vg2 out2 ibias2 vdd vddo 0 ota
 vprobe2 out2 fb2 dc 0 ac 1
 iprobe2 0 out2 dc 0 ac 0
-rin2 vcm vg2 {r2}
-rzero fb2 zero2 {rz}
-cint2 zero2 vg2 {c2}
+rin2 vcm vg2 {r2_ohm}
+rzero fb2 zero2 {rz_ohm}
+cint2 zero2 vg2 {c2_f}
 lint2 fb2 vg2 1e9
 cvg2 vg2 0 {cvg2}
 cload2 out2 0 {cload2}
+rload2 out2 vcm {divider_ohm}
 
 * vcm follower
 ib3 ibias3 0 {ibias_ota}
@@ -40,7 +36,7 @@ xbuf vcm fb3 out3 ibias3 vdd vddo 0 ota
 vprobe3 out3 fb3 dc 0 ac 1
 iprobe3 0 out3 dc 0 ac 0
 cload3 out3 0 {cvcm}
-rload3 out3 0 {rvcm}
+rload3 out3 vcm {divider_ohm}
 
 .control
 * voltage injection, then current injection

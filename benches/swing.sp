@@ -1,13 +1,9 @@
 * swing: open-loop dc gain of the ota with the output servoed across its range
-* r2 = 100 kohm and the 10 uA full-scale dac current stand in for the first
-* integrator's load until the loop model writes the loop file
 .include $ROOT/build/netlist/design.spice
-.param rload=100k idac=10u gain_floor_db=60
+.param gain_floor_db=60
 .csparam vddv={vdd}
 .csparam margin={rail_margin_v}
 .csparam floor={gain_floor_db}
-.csparam idacv={idac}
-.csparam sinkv={-idac}
 vdd vdd 0 {vdd}
 vddo vddo 0 {vdd}
 vcm vcm 0 {vdd/2}
@@ -24,9 +20,15 @@ eservo servo vcm out vset 10
 lservo servo inm 1e9
 cservo inm 0 1
 
-* load: r2 to the next virtual ground and the dac current toward the nearer rail
-rload out vcm {rload}
-idac 0 out dc {idac}
+* load: r2 to the second virtual ground and the first dac's full scale toward the nearer rail.
+* the dac puts a fraction of vdd across a res_xhigh_po copy of r1, so its current follows the
+* corner and the supply
+rload out vcm {r2_ohm}
+efull full 0 vdd 0 {fs_ratio*dac1_ratio}
+xcopy full sense 0 sky130_fd_pr__res_xhigh_po w={r1_w_um} l={r1_l_um}
+vsense sense 0 dc 0
+fdac 0 dac vsense 1
+vdac dac out dc 0
 
 .control
 echo "gain_floor_db = $&floor"
@@ -34,8 +36,10 @@ echo "gain_floor_db = $&floor"
 * gain at the rail margins
 let level = margin
 alter vset dc = $&level
-alter idac dc = $&idacv
+alter fdac gain = 1
 op
+let idac_ua = 1e6 * i(vdac)
+echo "idac_ua = $&idac_ua"
 let stray = abs(v(inm) - vddv/2)
 if stray > vddv/2 + 0.5
   echo "error: no operating point at $&margin V, inm at $&v(inm) V"
@@ -45,7 +49,7 @@ let gain = db(v(out))
 echo "gain_low_db = $&gain"
 let level = vddv - margin
 alter vset dc = $&level
-alter idac dc = $&sinkv
+alter fdac gain = -1
 op
 let stray = abs(v(inm) - vddv/2)
 if stray > vddv/2 + 0.5
@@ -56,7 +60,7 @@ let gain = db(v(out))
 echo "gain_high_db = $&gain"
 
 * gain across the range, each point printed for the swing figures
-alter idac dc = $&idacv
+alter fdac gain = 1
 foreach distance 0.05 0.06 0.07 0.08 0.09 0.1 0.11 0.12 0.13 0.14 0.15 0.16 0.17 0.18 0.19 0.2 0.21 0.22 0.23 0.24 0.25 0.26 0.27 0.28 0.29 0.3 0.31 0.32 0.33 0.34 0.35 0.36 0.37 0.38 0.39 0.4 0.41 0.42 0.43 0.44 0.45 0.46 0.47 0.48 0.49 0.5 0.51 0.52 0.53 0.54 0.55 0.56 0.57 0.58 0.59 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1 1.05 1.1 1.15 1.2 1.25 1.3
   alter vset dc = $distance
   op
@@ -69,7 +73,7 @@ foreach distance 0.05 0.06 0.07 0.08 0.09 0.1 0.11 0.12 0.13 0.14 0.15 0.16 0.17
   echo "swing_point low $distance $&gain"
   destroy all
 end
-alter idac dc = $&sinkv
+alter fdac gain = -1
 foreach distance 0.05 0.06 0.07 0.08 0.09 0.1 0.11 0.12 0.13 0.14 0.15 0.16 0.17 0.18 0.19 0.2 0.21 0.22 0.23 0.24 0.25 0.26 0.27 0.28 0.29 0.3 0.31 0.32 0.33 0.34 0.35 0.36 0.37 0.38 0.39 0.4 0.41 0.42 0.43 0.44 0.45 0.46 0.47 0.48 0.49 0.5 0.51 0.52 0.53 0.54 0.55 0.56 0.57 0.58 0.59 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1 1.05 1.1 1.15 1.2 1.25 1.3
   let level = vddv - $distance
   alter vset dc = $&level

@@ -16,15 +16,18 @@ class SimulationError(Exception):
     pass
 
 
-def corners(limits):
+def specification(limits):
     limits = Path(limits)
     if not limits.is_file():
         raise SimulationError(f"{limits}: no such specification")
     try:
-        table = tomllib.loads(limits.read_text())
+        return tomllib.loads(limits.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SimulationError(f"{limits}: {error}") from None
-    found = table.get("corner", [])
+
+
+def corners(limits):
+    found = specification(limits).get("corner", [])
     if not found:
         raise SimulationError(f"{limits}: names no corner")
     for corner in found:
@@ -33,11 +36,41 @@ def corners(limits):
     return found
 
 
-def header(process, temp, vdd):
+def supplies(limits):
+    # every supply that a corner or a row of the specification names
+    table = specification(limits)
+    found = [corner.get("vdd") for corner in table.get("corner", [])]
+    for row in table.get("spec", []):
+        at = row.get("at", {}).get("vdd", [])
+        found += at if isinstance(at, list) else [at]
+    if not found or any(isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or vdd <= 0 for vdd in found):
+        raise SimulationError(f"{limits}: a supply is missing or not a positive number")
+    return sorted(set(float(vdd) for vdd in found))
+
+
+def models(process, passives="typ"):
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), LIBRARY)
     if not library.is_file():
         raise SimulationError(f"{library}: the kit's model library is missing")
-    return f".lib {library} {process}\n.temp {temp}\n.param vdd={vdd}\n"
+    if passives == "typ":
+        return f".lib {library} {process}\n"
+    # the kit pairs its res and cap corners with typical devices only, so the section of the
+    # process is written out with the passives of the corner swapped in
+    section = re.search(rf"^\.lib {process}[ \t]*$(.*?)^\.endl", library.read_text(), re.S | re.M)
+    if section is None or "res_nom" not in section[1] or passives not in ("low", "high"):
+        raise SimulationError(f"{library}: no section {process} with passives {passives}")
+    lines = []
+    for line in section[1].strip().splitlines():
+        words = line.split()
+        if words[:1] == [".include"]:
+            line = f".include {library.parent / words[1]}"
+        lines.append(line.replace("res_nom", f"res_{passives}").replace("cap_nom", f"cap_{passives}")
+                     .replace("res_typical__cap_typical", f"res_{passives}__cap_{passives}"))
+    return "\n".join(lines) + "\n"
+
+
+def header(process, temp, vdd, passives="typ"):
+    return f"{models(process, passives)}.temp {temp}\n.param vdd={vdd}\n"
 
 
 def environment(folder):

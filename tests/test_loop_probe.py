@@ -8,6 +8,8 @@ from hyaline_loop import spice
 # the stand-in ota of tests/cases
 GM1, RA, CA, GM2, ROUT, COUT = 100e-6, 10e6, 3e-12, 1e-3, 1e3, 20e-12
 INDUCTOR = 1e9
+DESIGN = {"ibias_ota": 2e-6, "r1_ohm": 100e3, "c1_f": 15e-12, "r2_ohm": 100e3, "c2_f": 12e-12, "rz_ohm": 10e3,
+          "divider_ohm": 1e6}
 
 
 def parallel(*impedances):
@@ -17,14 +19,14 @@ def parallel(*impedances):
 def return_ratios(values, s):
     p = values
     front = GM1 * parallel(RA, 1 / (s * CA)) * GM2
-    feedback1 = parallel(1 / (s * p["c1"]), s * INDUCTOR)
-    load1 = parallel(ROUT, 1 / (s * (COUT + p["cload1"])), p["rnext"], feedback1 + p["r1"])
-    first = front * load1 * p["r1"] / (p["r1"] + feedback1)
-    feedback2 = parallel(p["rz"] + 1 / (s * p["c2"]), s * INDUCTOR)
-    ground2 = parallel(p["r2"], 1 / (s * p["cvg2"]))
-    load2 = parallel(ROUT, 1 / (s * (COUT + p["cload2"])), feedback2 + ground2)
+    feedback1 = parallel(1 / (s * p["c1_f"]), s * INDUCTOR)
+    load1 = parallel(ROUT, 1 / (s * (COUT + p["cload1"])), p["r2_ohm"], feedback1 + p["r1_ohm"])
+    first = front * load1 * p["r1_ohm"] / (p["r1_ohm"] + feedback1)
+    feedback2 = parallel(p["rz_ohm"] + 1 / (s * p["c2_f"]), s * INDUCTOR)
+    ground2 = parallel(p["r2_ohm"], 1 / (s * p["cvg2"]))
+    load2 = parallel(ROUT, 1 / (s * (COUT + p["cload2"])), p["divider_ohm"], feedback2 + ground2)
     second = front * load2 * ground2 / (ground2 + feedback2)
-    follower = front * parallel(ROUT, 1 / (s * (COUT + p["cvcm"])), p["rvcm"])
+    follower = front * parallel(ROUT, 1 / (s * (COUT + p["cvcm"])), p["divider_ohm"])
     return first, second, follower
 
 
@@ -39,16 +41,18 @@ def margin(frequency, ratio):
 
 def deck(tmp_path, changes):
     text = open("benches/loop.sp").read()
-    values = {}
+    values = dict(DESIGN)
     for line in re.findall(r"^\.param (.*)$", text, re.M):
         for name, value in re.findall(r"(\w+)=(\S+)", line):
             values[name] = float(value.replace("meg", "e6").replace("k", "e3").replace("p", "e-12"))
-    values.update(changes)
     for name, value in changes.items():
-        text, count = re.subn(rf"\b{name}=\S+", f"{name}={value:g}", text)
-        assert count == 1, name
+        if name not in DESIGN:
+            text, count = re.subn(rf"\b{name}=\S+", f"{name}={value:g}", text)
+            assert count == 1, name
+    values.update(changes)
     (tmp_path / "build/netlist").mkdir(parents=True)
-    (tmp_path / "build/netlist/design.spice").write_text(".param ibias_ota = 2e-06\n")
+    parameters = "".join(f".param {name} = {values[name]:g}\n" for name in DESIGN)
+    (tmp_path / "build/netlist/design.spice").write_text(parameters)
     body = text.split("\n", 1)[1].replace("$ROOT", str(tmp_path))
     stand_in = open("tests/cases/ota_two_pole.spice").read()
     return f"* loop probe against a two-pole ota\n.param vdd=2.7\n{stand_in}{body}", values
@@ -58,6 +62,7 @@ def deck(tmp_path, changes):
     ({}, "pm_follower_deg"),
     ({"cvg2": 3e-12}, "pm_int2_deg"),
     ({"cload1": 60e-12}, "pm_int1_deg"),
+    ({"divider_ohm": 1e3}, "pm_int1_deg"),
 ])
 def test_probe_matches_the_hand_return_ratio(tmp_path, changes, least):
     text, values = deck(tmp_path, changes)

@@ -9,6 +9,7 @@ from hyaline_loop.blocks import design
 from hyaline_loop.blocks.netlist import BuildError
 
 LIMITS = "signoff/ctdsm.limits.toml"
+LOOP = "sizes/ctdsm.loop.toml"
 RECORD = """# written by python3 -m hyaline_loop.cli record ota
 cell = "ota"
 sizes = "sizes/ota.toml"
@@ -42,6 +43,7 @@ def copy_of_sizes(tmp_path, patch=None):
     (tmp_path / "sizes").mkdir()
     shutil.copy("sizes/ota.toml", tmp_path / "sizes")
     shutil.copy("sizes/ota.record.toml", tmp_path / "sizes")
+    shutil.copy(LOOP, tmp_path / "sizes")
     if patch:
         subprocess.run(["patch", "-s", "-p1", "-d", str(tmp_path), "-i", str(Path(patch).resolve())], check=True)
     return tmp_path / "sizes/ota.toml", tmp_path / "sizes/ota.record.toml"
@@ -66,7 +68,7 @@ def test_design_file_is_the_same_under_the_quartered_output_nmos(tmp_path, monke
         folder.mkdir()
         copy_of_sizes(folder, patch)
         monkeypatch.chdir(folder)
-        made[name] = design.build("sizes/ota.toml", "sizes/ota.record.toml", limits, "design.spice").read_bytes()
+        made[name] = design.build("sizes/ota.toml", "sizes/ota.record.toml", LOOP, limits, "design.spice").read_bytes()
         monkeypatch.undo()
     assert (tmp_path / "faulted/sizes/ota.toml").read_text() != (tmp_path / "design/sizes/ota.toml").read_text()
     assert made["faulted"] == made["design"]
@@ -75,7 +77,7 @@ def test_design_file_is_the_same_under_the_quartered_output_nmos(tmp_path, monke
 def test_design_file_copies_the_record(tmp_path):
     sizes, written = copy_of_sizes(tmp_path)
     written.write_text(RECORD)
-    values = design.read(design.build(sizes, written, LIMITS, tmp_path / "design.spice"))
+    values = design.read(design.build(sizes, written, tmp_path / LOOP, LIMITS, tmp_path / "design.spice"))
     assert values["iq_ss_hot_ua"] == 14.4 and values["iq_tt_ua"] == 13.78
     assert values["ibias_ota"] == pytest.approx(2e-6)
 
@@ -94,7 +96,7 @@ def test_design_build_fails_on_a_garbled_record_and_leaves_nothing(tmp_path, tex
     sizes, written = copy_of_sizes(tmp_path)
     written.write_text(text)
     with pytest.raises(BuildError, match=message):
-        design.build(sizes, written, LIMITS, tmp_path / "design.spice")
+        design.build(sizes, written, tmp_path / LOOP, LIMITS, tmp_path / "design.spice")
     assert not (tmp_path / "design.spice").exists() and not (tmp_path / "design.partial").exists()
 
 
@@ -102,7 +104,7 @@ def test_design_build_fails_without_a_record(tmp_path):
     sizes, written = copy_of_sizes(tmp_path)
     written.unlink()
     with pytest.raises(BuildError, match="no sizing record"):
-        design.build(sizes, written, LIMITS, tmp_path / "design.spice")
+        design.build(sizes, written, tmp_path / LOOP, LIMITS, tmp_path / "design.spice")
 
 
 @pytest.mark.parametrize("measured, distance, corner", [

@@ -1,0 +1,132 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hyaline_loop.loop import command, limits, loopfile, span
+
+LOOP_FILE = Path("sizes/ctdsm.loop.toml")
+PENDING = Path("signoff/pending")
+ROW = re.compile(r"^(hyaline:study:loop_\S+)\s")
+
+
+@pytest.fixture(scope="module")
+def table():
+    return loopfile.read(LOOP_FILE)
+
+
+def rc_name(rc):
+    return f"{rc:g}".replace(".", "p")
+
+
+def test_values_follow_from_the_chosen_ntf(table):
+    found = table["ntf"]
+    loop = command.derive((found["out_of_band_gain"], found["zero_fraction"], found["design_rc"]), found["a1"],
+                          found["second_scale"])
+    for key in loopfile.VALUES:
+        assert loop[key] == pytest.approx(table["values"][key], rel=1e-6), key
+
+
+@pytest.mark.parametrize("rc", [0.59, 1.0, 1.55])
+def test_span_figures_are_those_of_the_loop_file(table, rc):
+    # the simulator is deterministic for a seed, so a stale loop file or a changed model shows here
+    sweep = table["span"]
+    index = sweep["rc"].index(rc)
+    point = span.run(loopfile.loop_of(table), rc, records=sweep["records"], seed=sweep["seed"])
+    assert point.mean == pytest.approx(sweep["sqnr_db"][index], abs=0.002)
+    assert point.peak == pytest.approx([sweep["peak_v1_v"][index], sweep["peak_v2_v"][index]], abs=2e-4)
+
+
+def misses(table):
+    sweep = table["span"]
+    found = set()
+    for index, rc in enumerate(sweep["rc"]):
+        if sweep["sqnr_db"][index] < span.TARGETS[rc]:
+            found.add(f"hyaline:study:loop_sqnr_rc{rc_name(rc)}")
+        if not sweep["stable"][index]:
+            found.add(f"hyaline:study:loop_stable_rc{rc_name(rc)}")
+        if not sweep["within_swing"][index]:
+            found.add(f"hyaline:study:loop_swing_rc{rc_name(rc)}")
+    if not table["limits"]["gbw_met"]:
+        found.add("hyaline:study:loop_gbw")
+    if table["limits"]["rz_step_cost_db"] >= limits.COST_LIMIT:
+        found.add("hyaline:study:loop_rz_step")
+    if not table["overload"]["recovered"]:
+        found.add("hyaline:study:loop_overload")
+    return found
+
+
+def test_pending_lists_every_miss_of_the_loop_file_and_nothing_met(table):
+    listed = {match[1] for line in PENDING.read_text().splitlines() if (match := ROW.match(line))}
+    assert listed == misses(table)
+
+
+def test_misses_are_found_in_both_directions(table):
+    worse = {**table, "span": {**table["span"], "sqnr_db": [0.0] * len(table["span"]["rc"])},
+             "limits": {**table["limits"], "gbw_met": False, "rz_step_cost_db": 1.0}}
+    better = {**table, "span": {**table["span"], "sqnr_db": [99.0] * len(table["span"]["rc"]),
+                                "stable": [True] * 5, "within_swing": [True] * 5},
+              "limits": {**table["limits"], "gbw_met": True, "rz_step_cost_db": 0.999},
+              "overload": {**table["overload"], "recovered": True}}
+    assert {f"hyaline:study:loop_sqnr_rc{rc_name(rc)}" for rc in span.SPAN} | {
+        "hyaline:study:loop_gbw", "hyaline:study:loop_rz_step"} <= misses(worse)
+    assert misses(better) == set()
+
+
+def test_table_prints_every_figure_the_issue_names(table):
+    text = command.table(table)
+    for rc in ("0.59", "1", "1.55"):
+        assert re.search(rf"^{re.escape(rc)}\s+\d+\.\d\d", text, re.M), rc
+    for words in ("recovers in", "gbw", "slew, first", "slew, second", "rz step cost"):
+        assert words in text
+
+
+def run_command(*arguments, cwd=None):
+    found = shutil.which("hyaline-loop")
+    assert found, "hyaline-loop is not on the PATH; install the project as the README says"
+    return subprocess.run([found, *arguments], capture_output=True, text=True, cwd=cwd, timeout=120)
+
+
+def test_command_prints_the_table_of_the_loop_file():
+    done = run_command("loop", "--table", str(LOOP_FILE.resolve()))
+    assert done.returncode == 0, done.stderr
+    assert "rz step cost" in done.stdout
+
+
+def test_command_fails_clearly_on_a_missing_loop_file(tmp_path):
+    done = run_command("loop", "--table", str(tmp_path / "none.toml"))
+    assert done.returncode == 1
+    assert "no loop file" in done.stderr
+
+
+def test_command_fails_clearly_on_a_garbled_loop_file(tmp_path):
+    path = tmp_path / "loop.toml"
+    path.write_text(LOOP_FILE.read_text().replace("[values]", "[values", 1))
+    done = run_command("loop", "--table", str(path))
+    assert done.returncode == 1
+    assert "hyaline-loop: error:" in done.stderr and str(path) in done.stderr
+
+
+def test_command_leaves_no_output_where_it_can_not_write(tmp_path):
+    blocked = tmp_path / "file"
+    blocked.write_text("")
+    table = loopfile.read(LOOP_FILE)
+    with pytest.raises(OSError):
+        loopfile.write(blocked / "loop.toml", table)
+    assert not list(tmp_path.glob("**/*.partial"))
+
+
+def test_slew_limits_of_the_loop_file_follow_its_slopes(table):
+    found = table["limits"]
+    window = limits.SLEW_SHARE * (1 - table["clock"]["alpha"]) * table["clock"]["period"]
+    assert found["slew1_v_per_s"] == pytest.approx(found["slope1_v_per_s"])
+    assert found["slew2_v_per_s"] == pytest.approx(found["slope2_v_per_s"] + found["rz_step_v"] / window)
+    values = table["values"]
+    # the rz step by hand: 2 i2 rz at 3.6 V, with i2 = fs_ratio vdd dac2_ratio / r1; v1 follows the
+    # divider's share of the step, which takes off a part in about divider rz / r2
+    by_hand = 2 * values["fs_ratio"] * found["supply_v"] * values["dac2_ratio"] / values["r1"] * values["rz"]
+    assert found["rz_step_v"] == pytest.approx(by_hand, rel=5e-3)
+    assert np.isfinite(found["gbw_hz"])

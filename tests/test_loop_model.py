@@ -1,0 +1,326 @@
+import numpy as np
+import pytest
+from scipy import linalg
+
+from hyaline_loop.blocks.netlist import BuildError
+from hyaline_loop.loop import (circuit, coefficients, large_signal, limits, loopfile, mapping, ntf, simulate, span,
+                               spectrum)
+
+SUPPLY = 2.7
+
+
+def plain_loop(divider=0.0):
+    # a hand-checkable loop: r1 100 kohm and c1 5 pF give a1 = 0.5, the dac2 path is a quarter
+    return {"fs_ratio": 0.3, "r1": 100e3, "c1": 5e-12, "r2": 100e3, "c2": 5e-12, "rz": 20e3, "divider": divider,
+            "divider_ohm": 1e6, "dac1_ratio": 1.0, "dac2_ratio": 0.25, "alpha": 0.508, "beta": 1.508,
+            "retime": 2e-9}
+
+
+@pytest.fixture(scope="module")
+def committed():
+    return loopfile.loop_of(loopfile.read("sizes/ctdsm.loop.toml"))
+
+
+# one pulse through one integrator
+
+def lone_pulse(loop, periods):
+    augmented = span.augmented_at(loop, 1.0, tone_dbfs=-300)
+    decisions = np.zeros((1, periods))
+    decisions[0, 0] = 1
+    _, lowest, highest = simulate.simulate(augmented, augmented.start(np.zeros((1, 2)), [0.0]), loop["alpha"],
+                                           loop["beta"], periods, decisions=decisions)
+    return highest[0, 0] * SUPPLY
+
+
+def test_one_nrz_pulse_steps_the_first_integrator_by_its_area_over_rc():
+    loop = plain_loop()
+    # i1 t / c1 = 0.3 * 2.7 V / 100 kohm * 250 ns / 5 pF
+    area = 0.3 * SUPPLY / 100e3 * 250e-9 / 5e-12
+    assert area == pytest.approx(0.405)
+    assert lone_pulse(loop, 3) == pytest.approx(area, rel=1e-9)
+
+
+def test_the_pulse_starts_at_alpha_and_not_at_the_sample():
+    loop = plain_loop()
+    # by the next sample only 1 - alpha of the pulse has flowed
+    assert lone_pulse(loop, 1) == pytest.approx(0.405 * (1 - 0.508), rel=1e-9)
+
+
+def test_the_dt_mapping_gives_the_same_step_as_the_simulator():
+    loop = plain_loop()
+    augmented = span.augmented_at(loop, 1.0)
+    phi, current, previous, seen = mapping.pulse_terms(augmented, loop["alpha"], loop["beta"])
+    row, _ = augmented.readout("v1")
+    assert seen == 1.0
+    assert row @ (phi @ current + previous) * SUPPLY == pytest.approx(0.405, rel=1e-9)
+
+
+# dt model against the edge-timed simulator
+
+def test_dt_model_and_simulator_give_one_bit_stream(committed):
+    augmented = span.augmented_at(committed, 1.0)
+    start = span.starts(augmented, 4, span.SEED)
+    periods = span.SETTLE + spectrum.POINTS
+    by_model, _ = mapping.dt_model(augmented, committed["alpha"], committed["beta"], start, periods)
+    by_edges, _, _ = simulate.simulate(augmented, start, committed["alpha"], committed["beta"], periods)
+    assert np.array_equal(by_model, by_edges)
+
+
+def test_jittered_lengths_match_the_matrix_exponential(committed):
+    augmented = span.augmented_at(committed, 1.0, gbw=20e6)
+    stepper = simulate.Stepper(augmented)
+    lengths = np.array([0.25, 0.508, 0.75, 1e-4])
+    for length, found in zip(lengths, stepper.many(lengths)):
+        assert np.allclose(found, linalg.expm(stepper.block * length), rtol=1e-9, atol=1e-12)
+
+
+def test_pulses_out_of_order_are_refused(committed):
+    augmented = span.augmented_at(committed, 1.0)
+    with pytest.raises(ValueError):
+        simulate.simulate(augmented, span.starts(augmented, 1, 1), 0.6, 0.5, 8)
+    with pytest.raises(ValueError):
+        simulate.simulate(augmented, span.starts(augmented, 1, 1), 0.5, 1.5, 8, decisions=np.full((1, 8), 2.0))
+
+
+# ntf and coefficients
+
+def test_ntf_meets_its_out_of_band_gain_and_puts_its_zeros_in_band():
+    numerator, denominator = ntf.synthesize(1.6, 0.7 * np.pi / 64)
+    assert ntf.largest_gain(numerator, denominator) == pytest.approx(1.6, rel=1e-6)
+    assert ntf.zero_frequency(numerator, 250e-9) == pytest.approx(0.7 * 31250, rel=1e-9)
+    assert np.all(np.abs(np.roots(denominator)) < 1)
+
+
+@pytest.mark.parametrize("gain", [1.0, 4.5])
+def test_ntf_refuses_a_gain_out_of_range(gain):
+    with pytest.raises(ValueError):
+        ntf.synthesize(gain)
+
+
+def test_solved_loop_has_the_target_loop_filter():
+    numerator, denominator = ntf.synthesize(1.7, 0.8 * np.pi / 64)
+    target_numerator, target_denominator = ntf.loop_filter(numerator, denominator)
+    loop = coefficients.solve(target_numerator, target_denominator, 0.508, 1.508, 0.3, 100e3, 100e3, 0.3, 1e6)
+    found_numerator, found_denominator = coefficients.equivalent(loop, 0.508, 1.508)
+    assert found_numerator[1:3] == pytest.approx(target_numerator[1:], rel=1e-6)
+    assert abs(found_numerator[3]) < 1e-6 * abs(target_numerator[1])
+    assert found_denominator[1] == pytest.approx(target_denominator[1], rel=1e-6)
+
+
+def test_scaling_the_second_integrator_keeps_the_decisions(committed):
+    scaled = coefficients.scale_second(committed, 1.7)
+    first = span.augmented_at(committed, 1.0)
+    second = span.augmented_at(scaled, 1.0)
+    start = span.starts(first, 2, 3)
+    bits, _ = mapping.dt_model(first, committed["alpha"], committed["beta"], start, 1024)
+    again, _ = mapping.dt_model(second, committed["alpha"], committed["beta"], start, 1024)
+    assert np.array_equal(bits, again)
+
+
+# spectrum
+
+def test_sqnr_of_a_tone_with_known_noise():
+    time = np.arange(spectrum.POINTS)
+    tone = np.sin(2 * np.pi * spectrum.TONE_BIN * time / spectrum.POINTS)
+    noise = 1e-3 * np.random.default_rng(5).standard_normal(spectrum.POINTS)
+    # white noise: the band holds 28 of the 2048 bins, minus the 3 tone bins
+    expected = 10 * np.log10(0.5 / (1e-6 * 28 / 2048))
+    assert spectrum.sqnr(tone + noise)[0] == pytest.approx(expected, abs=1.0)
+
+
+@pytest.mark.parametrize("tone_bin", [8, 33, 1])
+def test_sqnr_refuses_an_even_or_out_of_band_tone(tone_bin):
+    with pytest.raises(ValueError):
+        spectrum.sqnr(np.ones(spectrum.POINTS), tone_bin)
+
+
+def test_sqnr_refuses_a_short_record():
+    with pytest.raises(ValueError):
+        spectrum.sqnr(np.ones(100))
+
+
+# stability and swing
+
+def point_with_peak(volts):
+    level = volts / span.SWING_SUPPLY
+    return span.Point(1.0, np.zeros(4), np.array([[-0.1, -0.1]]), np.array([[0.1, level]]))
+
+
+def test_swing_passes_just_inside_and_fails_just_past_the_margin():
+    assert span.within_swing(point_with_peak(1.05 - 1e-6))
+    assert not span.within_swing(point_with_peak(1.05 + 1e-6))
+
+
+def test_stability_fails_at_the_rail():
+    assert span.stable(point_with_peak(1.35 - 1e-6))
+    assert not span.stable(point_with_peak(1.35 + 1e-6))
+
+
+def test_negative_excursions_count_as_well():
+    point = span.Point(1.0, np.zeros(4), np.array([[-1.1 / span.SWING_SUPPLY, 0.0]]), np.array([[0.1, 0.1]]))
+    assert not span.within_swing(point)
+
+
+@pytest.mark.parametrize("values, expected", [({0.59: 1.0, 1.55: 2.5}, 1.55), ({0.59: 2.5, 1.55: 1.0}, 0.59)])
+def test_worst_of_the_span_in_both_orders(values, expected):
+    assert span.worst(values) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ValueError):
+        span.worst({})
+
+
+def test_shortfall_is_target_less_mean():
+    points = [span.Point(0.59, np.array([64.0, 66.0]), np.zeros((1, 2)), np.zeros((1, 2))),
+              span.Point(1.0, np.array([73.0, 73.0]), np.zeros((1, 2)), np.zeros((1, 2)))]
+    assert span.shortfall(points) == {0.59: pytest.approx(0.0), 1.0: pytest.approx(-1.0)}
+
+
+# gbw limit
+
+def test_lowest_passing_gbw_just_inside_and_past_the_cost():
+    assert limits.lowest_passing([1e6, 2e6, 4e6], [10.0, 1.0 - 1e-6, 0.0], [0.0] * 3) == 2e6
+    assert limits.lowest_passing([1e6, 2e6, 4e6], [10.0, 1.0 + 1e-6, 0.0], [0.0] * 3) == 4e6
+
+
+def test_lowest_passing_gbw_counts_two_standard_errors():
+    # 0.5 + 2 * 0.3 fails, the highest passes with 0.2
+    assert limits.lowest_passing([1e6, 2e6], [0.5, 0.0], [0.3, 0.1]) == 2e6
+
+
+def test_lowest_passing_gbw_in_any_grid_order():
+    assert limits.lowest_passing([4e6, 1e6, 2e6], [0.0, 10.0, 0.5], [0.0] * 3) == 2e6
+    assert limits.lowest_passing([2e6, 4e6, 1e6], [0.5, 0.0, 10.0], [0.0] * 3) == 2e6
+
+
+def test_an_unlucky_high_point_is_pooled_with_the_one_below():
+    # the cost at 2 MHz lies over the one at 1 MHz, so the two are pooled to 0.75 and both pass
+    assert limits.lowest_passing([1e6, 2e6, 4e6], [0.5, 1.0, 0.0], [0.0] * 3) == 1e6
+
+
+def test_no_gbw_passes_when_the_highest_fails():
+    assert limits.lowest_passing([1e6, 2e6], [10.0, 2.0], [0.0, 0.0]) is None
+
+
+def test_falling_fit_pools_errors():
+    fitted, errors = limits.falling([1.0, 2.0], [0.3, 0.4])
+    assert fitted == [1.5, 1.5]
+    assert errors == [pytest.approx(0.25), pytest.approx(0.25)]
+
+
+def test_cost_is_paired_record_by_record():
+    reference = span.Point(0.59, np.array([70.0, 66.0, 68.0]), np.zeros((1, 2)), np.zeros((1, 2)))
+    point = span.Point(0.59, np.array([69.0, 65.0, 66.0]), np.zeros((1, 2)), np.zeros((1, 2)))
+    mean, error = limits.cost(reference, point)
+    assert mean == pytest.approx(4 / 3)
+    assert error == pytest.approx(np.std([1.0, 1.0, 2.0], ddof=1) / np.sqrt(3))
+
+
+# slew limits
+
+def test_second_slew_limit_covers_step_and_ramp(committed):
+    first, second = limits.slew_limits(committed, (1e6, 2e6, 0.1))
+    window = 0.5 * (1 - committed["alpha"]) * 250e-9
+    assert first == 1e6
+    assert second == pytest.approx(2e6 + 0.1 / window)
+
+
+def test_first_slope_is_the_largest_current_over_c1():
+    loop = plain_loop()
+    slope1, _, step = limits.slopes(loop, rc=1.0, supply=SUPPLY, records=2)
+    i1 = 0.3 * SUPPLY / 100e3
+    # dac current plus the input current at the tone's peak, over c1
+    largest = (i1 + 0.3 * SUPPLY * 10 ** (-6 / 20) / 100e3) / 5e-12
+    assert i1 / 5e-12 < slope1 <= largest * (1 + 1e-9)
+    assert step == pytest.approx(2 * 0.25 * 0.3 * SUPPLY / 100e3 * 20e3)
+
+
+# overload recovery
+
+def excursions(outside_until, periods=400, settle=16, burst=32):
+    found = np.full((1, periods, 2), 0.5)
+    found[0, settle + burst:settle + burst + outside_until, 1] = 2.0
+    return found
+
+
+def test_recovery_counts_periods_back_inside():
+    assert limits.recovery(excursions(0), 1.0, settle=16, burst=32) == [0]
+    assert limits.recovery(excursions(40), 1.0, settle=16, burst=32) == [40]
+
+
+def test_no_recovery_when_still_outside_at_the_end():
+    assert limits.recovery(excursions(350), 1.0, settle=16, burst=32) == [None]
+
+
+# large-signal loop
+
+def test_large_signal_loop_with_unlimited_slew_follows_the_linear_one(committed):
+    # the two drift apart by rounding after some hundred periods, since the loop is chaotic
+    periods = 60
+    augmented = span.augmented_at(committed, 1.0, gbw=20e6)
+    phases = np.random.default_rng(11).uniform(0, 2 * np.pi, 2)
+    start = augmented.start(np.zeros((2, augmented.count)), phases)
+    linear = [simulate.simulate(augmented, start, committed["alpha"], committed["beta"], count) for count in
+              range(1, periods + 1)]
+    amplitude = committed["fs_ratio"] * SUPPLY * 10 ** (span.TONE_DBFS / 20)
+    found, excursion = large_signal.simulate(committed, 1.0, SUPPLY, large_signal.Amplifier(20e6, 1e15),
+                                             np.full(periods, amplitude), phases)
+    assert np.array_equal(found, linear[-1][0])
+    for count, (_, lowest, highest) in enumerate(linear):
+        # the largest excursion up to each period, in volts; the simulator looks at events only and
+        # misses a few millivolts of the amplifiers' settling between them
+        reach = np.maximum(-lowest, highest) * SUPPLY
+        assert np.allclose(excursion[:, :count + 1].max(axis=1), reach, atol=5e-3)
+
+
+def test_amplifier_step_relaxes_as_its_tanh_equation():
+    from scipy.integrate import solve_ivp
+    scale, tau = 0.05, 1.0
+    for offset in (0.01, 0.4, -3.0, 80.0):
+        exact = solve_ivp(lambda _, x: -scale / tau * np.tanh(x / scale), (0, 2.0), [offset], rtol=1e-10,
+                          atol=1e-12).y[0, -1]
+        assert large_signal.relax(np.array(offset), scale, np.exp(-2.0 / tau)) == pytest.approx(exact, abs=1e-7)
+
+
+def test_large_signal_amplifier_needs_positive_figures():
+    with pytest.raises(ValueError):
+        large_signal.Amplifier(0, 1e6)
+
+
+# loop file
+
+def test_loop_file_missing_fails(tmp_path):
+    with pytest.raises(BuildError, match="no loop file"):
+        loopfile.read(tmp_path / "none.toml")
+
+
+def test_loop_file_garbled_fails(tmp_path):
+    path = tmp_path / "loop.toml"
+    path.write_text("[values\nr1 = ")
+    with pytest.raises(BuildError):
+        loopfile.read(path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("r1 = ", "r1x = ", "lacks r1"),
+    ("c1 = ", "c1 = -", "not a positive number"),
+    ("[overload]", "[overloaded]", r"no \[overload\] table"),
+])
+def test_loop_file_with_a_bad_entry_fails(tmp_path, old, new, message):
+    text = open("sizes/ctdsm.loop.toml").read()
+    assert old in text
+    path = tmp_path / "loop.toml"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(BuildError, match=message):
+        loopfile.read(path)
+
+
+def test_a_bad_design_leaves_no_loop_file(tmp_path):
+    table = loopfile.read("sizes/ctdsm.loop.toml")
+    table["values"]["r2"] = -1.0
+    path = tmp_path / "loop.toml"
+    with pytest.raises(BuildError):
+        loopfile.write(path, table)
+    assert not path.exists()
+    assert not path.with_suffix(".partial").exists()

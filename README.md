@@ -7,11 +7,11 @@ hyaline-loop is a Python sizing tool for the loop and amplifiers of a continuous
 On a fresh machine, the first command installs what is needed, builds every netlist, parameter file and layout, and runs the sign-off. The second installs what is needed and passes the tests.
 
 ```
-python3 -m pip install numpy scipy optuna spicelib klayout pytest && make signoff
-python3 -m pip install numpy scipy optuna spicelib klayout pytest && make test
+python3 -m pip install numpy scipy optuna spicelib klayout pytest && python3 -m pip install -e . && make signoff
+python3 -m pip install numpy scipy optuna spicelib klayout pytest && python3 -m pip install -e . && make test
 ```
 
-`.ci/run` runs the test command, then `signoff run signoff/ctdsm.toml` whole on what it has just built, and prints `signoff/pending`. It needs no HOME of its own.
+`.ci/run` runs the test command, then `signoff run signoff/ctdsm.toml` whole on what it has just built, and prints the loop table and `signoff/pending`. It needs no HOME of its own.
 
 ## Tools
 
@@ -19,14 +19,15 @@ The project needs ngspice 45, xschem, Magic, Netgen and KLayout, the sky130A pro
 
 The specification is `signoff/ctdsm.limits.toml`, a locked copy that is never edited. `signoff/ctdsm.toml` includes it and adds the project's own rows, benches and planted faults.
 
-Every Python package that the project names (numpy, scipy, optuna, spicelib, klayout, pytest) is served by PyPI here, so none is replaced.
+Every Python package that the project names (numpy, scipy, optuna, spicelib, klayout, pytest) is served by PyPI here, so none is replaced. `pip install -e .` installs the project itself, which puts the command `hyaline-loop` on the PATH. For that install pip fetches the build backend that `pyproject.toml` names (setuptools, with wheel).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | schematics and symbols |
-| `sizes/` | device sizes of each cell and the sizing record of the figures they are predicted to give |
+| `sizes/` | device sizes of each cell, the sizing record of the figures they are predicted to give, and the loop file |
+| `hyaline_loop/loop/` | the loop model: NTF, CT coefficients, the edge-timed simulator, the RC span and the amplifier limits (see the document Loop model) |
 | `hyaline_loop/blocks/` | numeric netlists and the design parameter file |
 | `hyaline_loop/layout/` | layout primitives, cells and the guard-ring check |
 | `benches/` | ngspice decks and their post scripts |
@@ -34,7 +35,7 @@ Every Python package that the project names (numpy, scipy, optuna, spicelib, kla
 | `tests/` | tests, with project-written inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `docs/` | design notes, the review table and the second reading of the design review |
 
-`make` writes `build/netlist/ota.spice`, `build/netlist/design.spice` and `build/gds/ota.gds`. `make extract` writes the extracted netlist that signoff simulates, `build/extracted/ota.spice`. The design parameter file copies its nominal quiescent currents from the committed sizing record `sizes/ota.record.toml` and simulates nothing. `make record` rewrites the record from mismatch-free runs of the schematic, and is run only when the sizes are changed on purpose.
+`make` writes `build/netlist/ota.spice`, `build/netlist/design.spice` and `build/gds/ota.gds`. `make extract` writes the extracted netlist that signoff simulates, `build/extracted/ota.spice`. The design parameter file copies its nominal quiescent currents from the committed sizing record `sizes/ota.record.toml` and the loop at nominal RC from the committed loop file `sizes/ctdsm.loop.toml`, adds the nominal full scale at each supply, the tone frequency and the geometry of `r1`, and simulates nothing. The `loop` and `swing` benches take their loads from it. `make record` rewrites the record from mismatch-free runs of the schematic, and is run only when the sizes are changed on purpose. `make loop` (`hyaline-loop loop`) rewrites the loop file, which takes about 5 minutes on 8 cores, and is run only when the loop model changes. `hyaline-loop loop --table sizes/ctdsm.loop.toml` prints the committed loop without simulating.
 
 ## Time
 

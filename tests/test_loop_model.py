@@ -3,8 +3,7 @@ import pytest
 from scipy import linalg
 
 from hyaline_loop.blocks.netlist import BuildError
-from hyaline_loop.loop import (circuit, coefficients, large_signal, limits, loopfile, mapping, ntf, simulate, span,
-                               spectrum)
+from hyaline_loop.loop import coefficients, large_signal, limits, loopfile, mapping, ntf, simulate, span, spectrum
 
 SUPPLY = 2.7
 
@@ -44,6 +43,20 @@ def test_the_pulse_starts_at_alpha_and_not_at_the_sample():
     loop = plain_loop()
     # by the next sample only 1 - alpha of the pulse has flowed
     assert lone_pulse(loop, 1) == pytest.approx(0.405 * (1 - 0.508), rel=1e-9)
+
+
+def test_an_rz_pulse_steps_by_its_own_area_in_both_models():
+    loop = {**plain_loop(), "alpha": 0.25, "beta": 0.75}
+    augmented = span.augmented_at(loop, 1.0, tone_dbfs=-300)
+    decisions = np.zeros((1, 3))
+    decisions[0, 0] = 1
+    _, _, highest = simulate.simulate(augmented, augmented.start(np.zeros((1, 2)), [0.0]), 0.25, 0.75, 3,
+                                      decisions=decisions)
+    assert highest[0, 0] * SUPPLY == pytest.approx(0.405 / 2, rel=1e-9)
+    phi, current, previous, seen = mapping.pulse_terms(augmented, 0.25, 0.75)
+    row, _ = augmented.readout("v1")
+    assert seen == 0.0 and not np.any(previous)
+    assert row @ current * SUPPLY == pytest.approx(0.405 / 2, rel=1e-9)
 
 
 def test_the_dt_mapping_gives_the_same_step_as_the_simulator():
@@ -172,9 +185,7 @@ def test_worst_of_nothing_fails():
 
 
 def test_shortfall_is_target_less_mean():
-    points = [span.Point(0.59, np.array([64.0, 66.0]), np.zeros((1, 2)), np.zeros((1, 2))),
-              span.Point(1.0, np.array([73.0, 73.0]), np.zeros((1, 2)), np.zeros((1, 2)))]
-    assert span.shortfall(points) == {0.59: pytest.approx(0.0), 1.0: pytest.approx(-1.0)}
+    assert span.shortfall({0.59: 65.0, 1.0: 73.0}) == {0.59: pytest.approx(0.0), 1.0: pytest.approx(-1.0)}
 
 
 # gbw limit

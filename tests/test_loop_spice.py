@@ -145,6 +145,40 @@ def test_the_reversed_resonator_leaves_the_imaginary_axis(tmp_path, loop):
     assert not on_axis(wrong), wrong
 
 
+def gbw_deck(loop, gbw):
+    """The resonator deck with each amplifier a transconductance into 1 pF and a buffer, a single
+    pole at gbw with no output resistance, as the loop model takes it."""
+    transconductance = 2 * np.pi * gbw * 1e-12
+    text = resonator_deck(loop)
+    for name in ("ota1", "ota2"):
+        text = substitute(rf"^e{name} (\S+) vcm (\S+) (\S+) \S+$",
+                          rf"g{name} vcm x{name} \2 \3 {transconductance:.9g}\nc{name} x{name} vcm 1e-12\n"
+                          rf"e{name} \1 vcm x{name} vcm 1", text, 1)
+    return text
+
+
+def all_poles(text):
+    found = []
+    for line in text.splitlines():
+        if line.strip().lower().startswith("pole("):
+            match = POLE.match(line)
+            if not match:
+                raise spice.SimulationError(f"can't read the pole line {line.strip()!r}")
+            found.append(complex(float(match[1]), float(match[2])))
+    return sorted(found, key=lambda pole: (pole.real, pole.imag))
+
+
+def test_the_gbw_model_has_the_poles_of_ngspice(tmp_path, loop):
+    # the loop model's single-pole amplifiers against the same loop in ngspice
+    gbw = 20e6
+    found = all_poles(spice.run(gbw_deck(loop, gbw), tmp_path))
+    expected = sorted(np.linalg.eigvals(circuit.StateSpace(circuit.elements(loop), gbw=gbw).a),
+                      key=lambda pole: (pole.real, pole.imag))
+    assert len(found) == len(expected) == 4, found
+    for pole, other in zip(found, expected):
+        assert abs(pole - other) <= 1e-3 * abs(other), (found, expected)
+
+
 def dac_currents(loop, vdd=VDD):
     unit = loop["fs_ratio"] * vdd / loop["r1"]
     return unit * loop["dac1_ratio"], unit * loop["dac2_ratio"]

@@ -45,7 +45,8 @@ def score(parameters):
         loop = candidate(*parameters)
     except ValueError:
         return 100.0
-    return max(span.TARGETS[rc] - span.quick(loop, rc, SEARCH_RECORDS, SEARCH_SEED).mean() for rc in span.SPAN)
+    gaps = span.shortfall({rc: span.quick(loop, rc, SEARCH_RECORDS, SEARCH_SEED).mean() for rc in span.SPAN})
+    return gaps[span.worst(gaps)]
 
 
 def search(workers=None):

@@ -20,7 +20,7 @@ class Element:
     value: float = 0.0
 
 
-def elements(loop, rc=1.0, amplifiers="ideal"):
+def elements(loop, rc=1.0):
     # resistors scale by rc and the dac currents follow them; capacitors stay
     full_scale = loop["fs_ratio"]
     i1 = full_scale / loop["r1"] * loop["dac1_ratio"]
@@ -51,8 +51,8 @@ class StateSpace:
     """dx/dt = a x + b u, node voltages = p x + q u, with u = (vin, dac).
 
     The currents and voltages are per volt of supply, so every voltage scales with vdd.
-    With amplifiers="ideal" the states are the capacitor voltages; with a gain-bandwidth
-    product each amplifier output is a state too, dv/dt = 2 pi gbw (v+ - v-).
+    Without gbw the amplifiers are ideal and the states are the capacitor voltages; with
+    it each amplifier output is a state too, dv/dt = 2 pi gbw (v+ - v-).
     """
 
     def __init__(self, parts, gbw=None):

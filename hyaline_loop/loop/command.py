@@ -2,8 +2,7 @@ import sys
 
 import numpy as np
 
-from hyaline_loop.loop import (choice, circuit, coefficients, large_signal, limits, loopfile, ntf, span,
-                               spectrum)
+from hyaline_loop.loop import choice, circuit, coefficients, large_signal, limits, loopfile, ntf, span
 
 
 def progress(label, done, total, stream=sys.stderr):
@@ -149,6 +148,9 @@ def table(design):
                      f"{span.TARGETS[rc]:6.1f}   {sweep['peak_v1_v'][index]:9.3f}   {sweep['peak_v2_v'][index]:9.3f}"
                      f"   {'yes' if sweep['stable'][index] else 'no':<6}   {'yes' if sweep['within_swing'][index] else 'no'}"
                      f"{met}")
+    gaps = span.shortfall(dict(zip(sweep["rc"], sweep["sqnr_db"])))
+    worst = span.worst(gaps)
+    lines.append(f"largest shortfall {gaps[worst]:.2f} dB, at rc {worst}")
     recovery = (f"{overload['recovery_periods']} periods" if overload["recovered"]
                 else f"not within {overload['recovery_periods']} periods")
     lines += ["", f"overload at rc {overload['rc']} and {overload['supply_v']} V, 0 dBFS for "

@@ -75,9 +75,9 @@ def within_swing(point, supply=SWING_SUPPLY, margin=RAIL_MARGIN):
     return bool(np.all(point.peak <= supply / 2 - margin))
 
 
-def shortfall(points, targets=TARGETS):
-    """Target less mean SQNR at each point; the worst is the largest."""
-    return {point.rc: targets[point.rc] - point.mean for point in points}
+def shortfall(means, targets=TARGETS):
+    """Target less mean SQNR at each rc of a mapping from rc to mean; the worst is the largest."""
+    return {rc: targets[rc] - mean for rc, mean in means.items()}
 
 
 def worst(values):

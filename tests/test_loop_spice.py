@@ -62,16 +62,20 @@ def reversed_parts(loop):
     return parts + [circuit.Element("R", "rg", ("v2", "vg1"), loop["r1"] / loop["divider"])]
 
 
-def poles(text):
-    """The poles that a .pz run prints; a run that gives other than the resonator's two is void."""
+def all_poles(text):
     found = []
     for line in text.splitlines():
-        if not line.strip().lower().startswith("pole("):
-            continue
-        match = POLE.match(line)
-        if not match:
-            raise spice.SimulationError(f"can't read the pole line {line.strip()!r}")
-        found.append(complex(float(match[1]), float(match[2])))
+        if line.strip().lower().startswith("pole("):
+            match = POLE.match(line)
+            if not match:
+                raise spice.SimulationError(f"can't read the pole line {line.strip()!r}")
+            found.append(complex(float(match[1]), float(match[2])))
+    return sorted(found, key=lambda pole: (pole.real, pole.imag))
+
+
+def poles(text):
+    """The poles that a .pz run prints; a run that gives other than the resonator's two is void."""
+    found = all_poles(text)
     if len(found) != 2:
         raise spice.SimulationError(f"the run gives {len(found)} poles, not the resonator's two")
     return found
@@ -155,17 +159,6 @@ def gbw_deck(loop, gbw):
                           rf"g{name} vcm x{name} \2 \3 {transconductance:.9g}\nc{name} x{name} vcm 1e-12\n"
                           rf"e{name} \1 vcm x{name} vcm 1", text, 1)
     return text
-
-
-def all_poles(text):
-    found = []
-    for line in text.splitlines():
-        if line.strip().lower().startswith("pole("):
-            match = POLE.match(line)
-            if not match:
-                raise spice.SimulationError(f"can't read the pole line {line.strip()!r}")
-            found.append(complex(float(match[1]), float(match[2])))
-    return sorted(found, key=lambda pole: (pole.real, pole.imag))
 
 
 def test_the_gbw_model_has_the_poles_of_ngspice(tmp_path, loop):

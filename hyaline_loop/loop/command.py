@@ -114,9 +114,9 @@ def engineering(value, unit):
     return f"{value:.3g} {unit}"
 
 
-def resonator(values, clock):
+def resonator(design):
     """Frequency in Hz of the loop's resonator at nominal rc, and abs(real)/abs(pole) of its poles."""
-    loop = {**{key: float(values[key]) for key in loopfile.VALUES}, "alpha": clock["alpha"], "beta": clock["beta"]}
+    loop = loopfile.loop_of(design)
     poles = np.linalg.eigvals(circuit.StateSpace(circuit.elements(loop)).a)
     upper = poles[np.argmax(poles.imag)]
     return float(upper.imag / (2 * np.pi)), float(abs(upper.real) / abs(upper))
@@ -125,7 +125,7 @@ def resonator(values, clock):
 def table(design):
     clock, found, values = design["clock"], design["ntf"], design["values"]
     sweep, overload, limit = design["span"], design["overload"], design["limits"]
-    frequency, damping = resonator(values, clock)
+    frequency, damping = resonator(design)
     lines = [
         f"clock {engineering(1 / clock['period'], 'Hz')}, NRZ pulse from {clock['alpha']:.4f} to {clock['beta']:.4f} "
         f"periods (retiming {engineering(clock['retime'], 's')})",

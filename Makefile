@@ -7,7 +7,7 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 SOURCES := $(wildcard hyaline_loop/*.py hyaline_loop/*/*.py)
 
-.PHONY: all netlist design layout extract record loop ring-check test signoff clean
+.PHONY: all netlist design layout extract record loop jitter jitter-check ring-check test signoff clean
 .DELETE_ON_ERROR:
 
 all: netlist design layout
@@ -30,6 +30,14 @@ record:
 # the loop file is committed too; the search and the limits take a few minutes on all cores
 loop:
 	$(PYTHON) -m hyaline_loop.cli loop
+
+# the full jitter sweep and its committed report, under a minute on 8 cores
+jitter:
+	$(PYTHON) -m hyaline_loop.cli jitter --report docs/jitter-study.md
+
+# the short form that CI and the fixed-ON fault run: three jitter points a shape and kind
+jitter-check:
+	$(PYTHON) -m hyaline_loop.cli jitter --short --against docs/jitter-study.md --pending signoff/pending
 
 build/gds/%.gds: build/netlist/%.spice $(SOURCES)
 	$(PYTHON) -m hyaline_loop.cli layout $*

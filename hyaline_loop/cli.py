@@ -43,6 +43,32 @@ def design_loop(options):
     print(f"wrote {written}")
 
 
+def study_jitter(options):
+    from hyaline_loop.blocks.netlist import write_whole
+    from hyaline_loop.loop import command, jitter, jitter_report, loopfile
+    design = loopfile.read(options.loop)
+    try:
+        # read before the run, so that a bad list or report fails at once
+        keys = jitter.listed(options.pending) if options.pending else None
+        figures = jitter_report.read(options.against) if options.against else None
+        found = jitter.study(design, jitter.SHORT if options.short else jitter.JITTER,
+                             report=lambda done, total: command.progress("jitter study", done, total))
+    except ValueError as error:
+        raise netlist.BuildError(str(error)) from None
+    print(jitter.table(design, found))
+    failures = []
+    if figures is not None:
+        failures += [f"{line}; rerun make jitter" for line in jitter_report.stale(found, figures)]
+    if keys is not None:
+        failures += [f"{miss.shape}, {miss.kind} jitter, sigma {jitter.label(miss.sigma)} T misses and "
+                     f"{jitter.pending_key(miss)} is not in {options.pending}"
+                     for miss in jitter.unlisted(found, keys)]
+    if failures:
+        raise netlist.BuildError("jitter study failed:\n  " + "\n  ".join(failures))
+    if options.report:
+        print(f"wrote {write_whole(options.report, jitter_report.write(design, found))}")
+
+
 def build_layout(options):
     # imported here so that the netlist commands run without the klayout module
     from hyaline_loop.layout import cells
@@ -72,6 +98,14 @@ def main(arguments=None):
     command.add_argument("--output", default="sizes/ctdsm.loop.toml")
     command.add_argument("--table", metavar="FILE", help="print the table of an existing loop file and simulate nothing")
     command.set_defaults(run=design_loop)
+    command = commands.add_parser("jitter", help="the jitter study: the DT error-mapping model against the "
+                                  "edge-timed simulator for four pulse shapes and two kinds of jitter")
+    command.add_argument("--loop", default="sizes/ctdsm.loop.toml")
+    command.add_argument("--short", action="store_true", help="three jitter points for each shape and kind")
+    command.add_argument("--report", metavar="FILE", help="write the study's report")
+    command.add_argument("--against", metavar="FILE", help="fail where the figures differ from this report's")
+    command.add_argument("--pending", metavar="FILE", help="fail on a miss that this pending list does not hold")
+    command.set_defaults(run=study_jitter)
     command = commands.add_parser("layout", help="the layout of a cell, from its numeric netlist")
     command.add_argument("cell", choices=sorted(netlist.PORTS))
     command.set_defaults(run=build_layout)

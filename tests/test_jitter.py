@@ -224,3 +224,13 @@ def test_committed_report_names_its_command_and_its_misses_are_pending():
               for line in text.splitlines() if line.startswith("- miss:")}
     pending = {key for key in jitter.listed("signoff/pending") if key.startswith(jitter.PENDING_PREFIX)}
     assert pending == missed
+
+
+def test_command_fails_on_a_missing_input_and_writes_nothing(tmp_path, capsys):
+    from hyaline_loop import cli
+    report = tmp_path / "report.md"
+    assert cli.main(["jitter", "--loop", str(tmp_path / "absent.toml"), "--report", str(report)]) == 1
+    assert "no loop file" in capsys.readouterr().err
+    assert cli.main(["jitter", "--short", "--pending", str(tmp_path / "absent"), "--report", str(report)]) == 1
+    assert "cannot read the pending list" in capsys.readouterr().err
+    assert not report.exists()

@@ -41,4 +41,4 @@ Every Python package that the project names (numpy, scipy, optuna, spicelib, kla
 
 ## Time
 
-`.ci/run` on a clean clone with an empty HOME took 6 minutes on this machine, which has 8 cores and 23 GiB, with four fault entries. Of that, the sign-off's spec check took 100 s and its fault pass 279 s, and the tests and the build well under a minute. CI must end within 60 minutes.
+`.ci/run` on a clean clone with an empty HOME took 11 minutes on this machine, which has 8 cores and 23 GiB, with five fault entries (run of the jitter study's landing). Of that, the sign-off's spec check took 101 s and its fault pass 513 s, and the tests, the build and the short jitter study a little over a minute together. CI must end within 60 minutes.

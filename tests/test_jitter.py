@@ -2,6 +2,7 @@ from math import factorial
 
 import numpy as np
 import pytest
+from scipy import integrate
 
 from hyaline_loop.loop import coefficients, errormap, jitter, jitter_report, loopfile, mapping, simulate, span
 
@@ -14,12 +15,18 @@ def design():
     return loopfile.read(LOOP_FILE)
 
 
-def integrated(residues, rise, fall, samples):
-    """Samples of sum r_m / s^m driven by one unit pulse from rise to fall, integrated in closed form."""
+def integrated(impulse, rise, fall, samples):
+    """Samples of a filter's output after one unit pulse from rise to fall, by numerical integration
+    of its impulse response over the pulse."""
     found = np.zeros(samples)
     for n in range(1, samples):
-        found[n] = sum(r * ((n - rise) ** m - (n - fall) ** m) / factorial(m) for m, r in enumerate(residues, 1))
+        found[n], _ = integrate.quad(lambda t: impulse(n - t), rise, fall, epsabs=1e-14, epsrel=1e-12)
     return found
+
+
+def chain(residues):
+    # impulse response of sum r_m / s^m
+    return lambda t: sum(r * t ** (m - 1) / factorial(m - 1) for m, r in enumerate(residues, 1))
 
 
 def chain_residues(order, k, alpha, beta):
@@ -41,9 +48,9 @@ def test_table_one_term_against_integration(order):
         assert residues == pytest.approx([0.5 * k * (alpha + beta - 2) / width, k / width], rel=1e-9)
     expansion = errormap.Expansion([errormap.Integrator(order, k)], alpha, beta)
     nominal = expansion.response(16)
-    assert nominal == pytest.approx(integrated(residues, alpha, beta, 16), abs=1e-9)
+    assert nominal == pytest.approx(integrated(chain(residues), alpha, beta, 16), abs=1e-9)
 
-    wanted = integrated(residues, alpha + early, beta + late, 16) - nominal
+    wanted = integrated(chain(residues), alpha + early, beta + late, 16) - nominal
     scale = np.abs(wanted).max()
     assert np.abs(expansion.response(16, early, late) - nominal - wanted).max() < 0.01 * scale
     # swapped edges or a doubled error would not pass
@@ -58,10 +65,10 @@ def test_table_two_pair_against_integration():
     z = np.exp(pole)
     k = residue * z * (z ** -alpha - z ** -beta) / pole
     expansion = errormap.Expansion([errormap.Pole(z, k)], alpha, beta)
-    rise, fall = alpha + early, beta + late
-    wanted = np.array([0.0] + [2 * (residue * (np.exp(pole * (n - rise)) - np.exp(pole * (n - fall))) / pole).real
-                               for n in range(1, 12)])
-    assert expansion.response(12, early, late) == pytest.approx(wanted, abs=1e-12)
+    wanted = integrated(lambda t: 2 * (residue * np.exp(pole * t)).real, alpha + early, beta + late, 12)
+    assert expansion.response(12, early, late) == pytest.approx(wanted, abs=1e-10)
+    # the same pulse without its errors lies well outside that
+    assert np.abs(expansion.response(12) - wanted).max() > 1e-4
 
 
 def test_expansion_refuses_a_repeated_pole():

@@ -6,8 +6,7 @@ import numpy as np
 from hyaline_loop.loop import jitter, span, spectrum
 
 COMMAND = "hyaline-loop jitter --report docs/jitter-study.md"
-# a fresh run on the report's seed repeats its figures; rounding and the odd decision
-# that another machine's arithmetic flips stay well inside this
+# a fresh run on the report's seed repeats its figures, which the report rounds to 0.01 dB
 STALE_DB = 0.05
 
 ROW = re.compile(r"^\| (\d+e-\d+) \| (-?[\d.]+) \| (-?[\d.]+) \| (-?[\d.]+) \| (-?[\d.]+) \| (-?[\d.]+) \|")

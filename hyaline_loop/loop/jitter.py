@@ -1,6 +1,8 @@
 """The jitter study: the DT error-mapping model against the edge-timed simulator.
 
-Both read one seeded list of edge errors for each point. The ctdsm loop keeps its NTF
+Both read one seeded list of edge errors for each point, and each derives its own edges
+from it (jitter.pulses for the simulator, errormap.edge_errors for the DT model), so
+that a slip in either shows as a miss. The ctdsm loop keeps its NTF
 for every pulse shape: the RZ shapes have their CT coefficients solved for their own
 edges, with both DAC currents raised by one over the pulse width so that each pulse
 carries the charge of the NRZ one.
@@ -213,21 +215,26 @@ def label(value):
     return f"{value:.0e}".replace("e-0", "e-")
 
 
-def table(design, points):
-    lines = []
+def groups(points):
+    """The points of each shape and kind that has any, in the order of the tables."""
     for shape in SHAPES:
         for kind in KINDS:
             rows = [found for found in points if found.shape == shape and found.kind == kind]
-            if not rows:
-                continue
-            alpha, beta = edges(design, shape)
-            lines += ["", f"{shape}, {kind} jitter (pulse {alpha:.3f} to {beta:.3f} periods)",
-                      "sigma/T   dt model   simulator   nrz estimate   difference   tonality"]
-            for found in rows:
-                mark = "  miss" if abs(found.difference) > LIMIT else ""
-                lines.append(f"{label(found.sigma):<9} {np.mean(found.modelled):8.2f}   "
-                             f"{np.mean(found.simulated):9.2f}   {np.mean(found.estimated):12.2f}   "
-                             f"{found.difference:10.2f}   {np.mean(found.tonality):8.3f}{mark}")
+            if rows:
+                yield shape, kind, rows
+
+
+def table(design, points):
+    lines = []
+    for shape, kind, rows in groups(points):
+        alpha, beta = edges(design, shape)
+        lines += ["", f"{shape}, {kind} jitter (pulse {alpha:.3f} to {beta:.3f} periods)",
+                  "sigma/T   dt model   simulator   nrz estimate   difference   tonality"]
+        for found in rows:
+            mark = "  miss" if abs(found.difference) > LIMIT else ""
+            lines.append(f"{label(found.sigma):<9} {np.mean(found.modelled):8.2f}   "
+                         f"{np.mean(found.simulated):9.2f}   {np.mean(found.estimated):12.2f}   "
+                         f"{found.difference:10.2f}   {np.mean(found.tonality):8.3f}{mark}")
     largest = worst(points)
     lines += ["", f"largest difference {abs(largest.difference):.2f} dB ({largest.shape}, {largest.kind}, "
                   f"sigma {label(largest.sigma)} T); limit {LIMIT:g} dB"]

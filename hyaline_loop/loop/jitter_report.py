@@ -84,16 +84,14 @@ def write(design, points):
         "",
         "SNR in dB. The difference is the DT model's mean less the simulator's.",
     ]
-    for shape in jitter.SHAPES:
-        for kind in jitter.KINDS:
-            rows = [found for found in points if found.shape == shape and found.kind == kind]
-            lines += ["", f"### {shape}, {kind} jitter", "",
-                      "| sigma/T | DT model | Simulator | NRZ estimate | Difference | Tonality index |",
-                      "|---|---|---|---|---|---|"]
-            for found in rows:
-                lines.append(f"| {jitter.label(found.sigma)} | {np.mean(found.modelled):.2f} | "
-                             f"{np.mean(found.simulated):.2f} | {np.mean(found.estimated):.2f} | "
-                             f"{found.difference:.2f} | {np.mean(found.tonality):.3f} |")
+    for shape, kind, rows in jitter.groups(points):
+        lines += ["", f"### {shape}, {kind} jitter", "",
+                  "| sigma/T | DT model | Simulator | NRZ estimate | Difference | Tonality index |",
+                  "|---|---|---|---|---|---|"]
+        for found in rows:
+            lines.append(f"| {jitter.label(found.sigma)} | {np.mean(found.modelled):.2f} | "
+                         f"{np.mean(found.simulated):.2f} | {np.mean(found.estimated):.2f} | "
+                         f"{found.difference:.2f} | {np.mean(found.tonality):.3f} |")
     lines += [
         "",
         "## Agreement",

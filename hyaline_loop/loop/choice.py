@@ -31,12 +31,13 @@ POPULATION = 10
 PEAK_TARGET = 0.85
 
 
-def candidate(out_of_band_gain, zero_fraction, design_rc, a1=SEARCH_A1):
+def candidate(out_of_band_gain, zero_fraction, design_rc, a1=SEARCH_A1, alpha=ALPHA, beta=BETA, gain=1.0):
+    """The loop whose DT equivalent for a pulse from alpha to beta is gain times the NTF's loop filter."""
     numerator, denominator = ntf.synthesize(out_of_band_gain, zero_fraction * np.pi / circuit.OSR)
     target_numerator, target_denominator = ntf.loop_filter(numerator, denominator)
-    loop = coefficients.solve(target_numerator, target_denominator, ALPHA, BETA, a1, R1, R2, FS_RATIO,
+    loop = coefficients.solve(target_numerator * gain, target_denominator, alpha, beta, a1, R1, R2, FS_RATIO,
                               DIVIDER_OHM, rc=design_rc)
-    loop.update(alpha=ALPHA, beta=BETA, retime=RETIME)
+    loop.update(alpha=alpha, beta=beta, retime=RETIME)
     return loop
 
 

@@ -20,10 +20,18 @@ def peaks(loop, records=span.RECORDS):
     return np.max(found, axis=0)
 
 
-def derive(parameters, a1, second_scale):
-    """The loop from the chosen NTF, the first integrator's gain and the second's scale."""
-    loop = choice.candidate(*parameters, a1=a1)
-    return coefficients.scale_second(loop, second_scale)
+def derive(parameters, a1, second_scale, alpha=choice.ALPHA, beta=choice.BETA):
+    """The loop from the chosen NTF, the first integrator's gain and the second's scale.
+
+    A pulse shorter than a period has both DAC currents raised by one over its width, so
+    that it carries the charge of a full-period pulse and the NTF stays the same.
+    """
+    width = min(beta - alpha, 1.0)
+    loop = choice.candidate(*parameters, a1=a1, alpha=alpha, beta=beta, gain=width)
+    loop = coefficients.scale_second(loop, second_scale)
+    loop["dac1_ratio"] /= width
+    loop["dac2_ratio"] /= width
+    return loop
 
 
 def fit_swing(parameters):

@@ -141,8 +141,9 @@ def edge_errors(shape, first, second):
     raise ValueError(f"unknown pulse shape {shape!r}; the shapes are {', '.join(SHAPES)}")
 
 
-def parts(augmented, alpha, beta, node="v2"):
-    """The loop filter's expansions, each with its delay in periods.
+def parts(augmented, alpha, beta, alpha_error, beta_error, node="v2"):
+    """The loop filter's expansions, each with its delay in periods and the column that
+    each decision adds to its states.
 
     A pulse that ends after the next sample is split there: its first part acts in its
     own period and its second in the next, and the sample itself carries no error.
@@ -152,8 +153,12 @@ def parts(augmented, alpha, beta, node="v2"):
     b = augmented.dac[:count]
     c = augmented.space.output(node)[0]
     if beta <= 1:
-        return [(expand(a, b, c, alpha, beta), 0)]
-    return [(expand(a, b, c, alpha, 1.0), 0), (expand(a, b, c, 0.0, beta - 1.0), 1)]
+        expansion = expand(a, b, c, alpha, beta)
+        return [(expansion, 0, expansion.inputs(alpha_error, beta_error))]
+    zero = np.zeros_like(alpha_error)
+    first = expand(a, b, c, alpha, 1.0)
+    second = expand(a, b, c, 0.0, beta - 1.0)
+    return [(first, 0, first.inputs(alpha_error, zero)), (second, 1, second.inputs(zero, beta_error))]
 
 
 def dt_model(augmented, alpha, beta, alpha_error, beta_error, start, node="v2"):
@@ -169,20 +174,10 @@ def dt_model(augmented, alpha, beta, alpha_error, beta_error, start, node="v2"):
     readout, level = augmented.readout(node)
     direct = level if beta > 1 else 0.0
 
-    # the columns each decision adds, part by part, with the edge errors that move them
-    split = parts(augmented, alpha, beta, node)
-    columns = []
-    for expansion, delay in split:
-        if beta <= 1:
-            columns.append(expansion.inputs(alpha_error, beta_error))
-        elif delay == 0:
-            columns.append(expansion.inputs(alpha_error, np.zeros_like(beta_error)))
-        else:
-            columns.append(expansion.inputs(np.zeros_like(alpha_error), beta_error))
-    matrix = linalg.block_diag(*[expansion.matrix for expansion, _ in split])
-    output = np.concatenate([expansion.output for expansion, _ in split])
-    sizes = [expansion.size for expansion, _ in split]
-    offsets = np.concatenate([[0], np.cumsum(sizes)])
+    split = parts(augmented, alpha, beta, alpha_error, beta_error, node)
+    matrix = linalg.block_diag(*[expansion.matrix for expansion, _, _ in split])
+    output = np.concatenate([expansion.output for expansion, _, _ in split])
+    offsets = np.cumsum([0] + [expansion.size for expansion, _, _ in split])
 
     states = np.zeros((records, matrix.shape[0]), dtype=complex)
     bits = np.zeros((records, periods))
@@ -192,7 +187,7 @@ def dt_model(augmented, alpha, beta, alpha_error, beta_error, start, node="v2"):
         bit = np.where(value >= 0, 1.0, -1.0)
         bits[:, n] = bit
         states = states @ matrix.T
-        for (expansion, delay), column, offset in zip(split, columns, offsets):
+        for (expansion, delay, column), offset in zip(split, offsets):
             if delay == 0:
                 states[:, offset:offset + expansion.size] += column[:, n] * bit[:, None]
             elif n > 0:

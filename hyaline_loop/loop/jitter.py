@@ -14,7 +14,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from hyaline_loop.loop import choice, coefficients, errormap, loopfile, ntf, simulate, span, spectrum
+from hyaline_loop.loop import command, errormap, loopfile, simulate, span, spectrum
 
 SHAPES = errormap.SHAPES
 KINDS = ("independent", "accumulated")
@@ -57,22 +57,11 @@ def edges(design, shape):
 
 def loop_for(design, shape):
     """The ctdsm loop for a pulse shape, from the loop file."""
-    loop = loopfile.loop_of(design)
-    alpha, beta = edges(design, shape)
     if shape == "nrz":
-        return loop
+        return loopfile.loop_of(design)
     found = design["ntf"]
-    target_numerator, target_denominator = ntf.loop_filter(np.asarray(found["numerator"], float),
-                                                           np.asarray(found["denominator"], float))
-    width = beta - alpha
-    # solved for the loop filter scaled by the width, then both dac currents raised by 1/width
-    solved = coefficients.solve(target_numerator * width, target_denominator, alpha, beta, found["a1"], choice.R1,
-                                choice.R2, choice.FS_RATIO, choice.DIVIDER_OHM, rc=found["design_rc"])
-    solved = coefficients.scale_second(solved, found["second_scale"])
-    solved["dac1_ratio"] /= width
-    solved["dac2_ratio"] /= width
-    solved.update(alpha=alpha, beta=beta, retime=loop["retime"])
-    return solved
+    return command.derive((found["out_of_band_gain"], found["zero_fraction"], found["design_rc"]), found["a1"],
+                          found["second_scale"], *edges(design, shape))
 
 
 def draws(kind, sigma, records, pulses, seed):
@@ -144,11 +133,10 @@ def tonality(bits, dominant=DOMINANT, excluded=()):
     return (share - bias) / (1 - bias)
 
 
-def point(design, shape, kind, sigma, records=RECORDS, seed=SEED):
+def point(loop, shape, kind, sigma, records=RECORDS, seed=SEED):
     if sigma not in JITTER:
         raise ValueError(f"jitter {sigma} is not a point of the study")
-    loop = loop_for(design, shape)
-    alpha, beta = edges(design, shape)
+    alpha, beta = loop["alpha"], loop["beta"]
     augmented = span.augmented_at(loop, RC)
     start = span.starts(augmented, records, seed)
     periods = span.SETTLE + spectrum.POINTS
@@ -200,10 +188,11 @@ def unlisted(points, keys, limit=LIMIT):
 def study(design, levels=JITTER, records=RECORDS, seed=SEED, workers=None, report=None):
     """Every point of the sweep, shapes outermost, as the table prints them."""
     jobs = [(shape, kind, sigma) for shape in SHAPES for kind in KINDS for sigma in levels]
+    loops = {shape: loop_for(design, shape) for shape in SHAPES}
     workers = workers or os.cpu_count()
     found = []
     with ProcessPoolExecutor(workers) as pool:
-        running = [pool.submit(point, design, *job, records, seed) for job in jobs]
+        running = [pool.submit(point, loops[job[0]], *job, records, seed) for job in jobs]
         for count, future in enumerate(running):
             found.append(future.result())
             if report:

@@ -72,7 +72,7 @@ SNR in dB. The difference is the DT model's mean less the simulator's.
 
 | sigma/T | DT model | Simulator | NRZ estimate | Difference | Tonality index |
 |---|---|---|---|---|---|
-| 1e-5 | 71.54 | 71.54 | 71.02 | 0.00 | 0.104 |
+| 1e-5 | 71.52 | 71.52 | 71.02 | 0.00 | 0.104 |
 | 3e-5 | 71.00 | 71.00 | 71.02 | 0.00 | 0.103 |
 | 1e-4 | 70.96 | 70.96 | 71.02 | 0.00 | 0.103 |
 | 3e-4 | 70.17 | 70.17 | 71.02 | 0.00 | 0.102 |
@@ -84,7 +84,7 @@ SNR in dB. The difference is the DT model's mean less the simulator's.
 
 | sigma/T | DT model | Simulator | NRZ estimate | Difference | Tonality index |
 |---|---|---|---|---|---|
-| 1e-5 | 70.93 | 70.93 | 71.02 | 0.00 | 0.101 |
+| 1e-5 | 70.95 | 70.95 | 71.02 | 0.00 | 0.102 |
 | 3e-5 | 70.86 | 70.86 | 70.99 | 0.00 | 0.102 |
 | 1e-4 | 71.19 | 71.19 | 70.81 | 0.00 | 0.103 |
 | 3e-4 | 71.47 | 71.47 | 69.70 | 0.00 | 0.105 |
@@ -108,7 +108,7 @@ SNR in dB. The difference is the DT model's mean less the simulator's.
 
 | sigma/T | DT model | Simulator | NRZ estimate | Difference | Tonality index |
 |---|---|---|---|---|---|
-| 1e-5 | 70.95 | 70.95 | 71.02 | 0.00 | 0.102 |
+| 1e-5 | 70.93 | 70.93 | 71.02 | 0.00 | 0.103 |
 | 3e-5 | 71.82 | 71.82 | 70.98 | 0.00 | 0.104 |
 | 1e-4 | 70.72 | 70.72 | 70.84 | 0.00 | 0.103 |
 | 3e-4 | 68.12 | 68.12 | 69.70 | 0.00 | 0.101 |

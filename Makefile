@@ -33,11 +33,11 @@ loop:
 
 # the full jitter sweep and its committed report, under a minute on 8 cores
 jitter:
-	$(PYTHON) -m hyaline_loop.cli jitter --report docs/jitter-study.md
+	$(PYTHON) -m hyaline_loop.cli jitter --report doc/jitter-study.md
 
 # the short form that CI and the fixed-ON fault run: three jitter points a shape and kind
 jitter-check:
-	$(PYTHON) -m hyaline_loop.cli jitter --short --against docs/jitter-study.md --pending signoff/pending
+	$(PYTHON) -m hyaline_loop.cli jitter --short --against doc/jitter-study.md --pending signoff/pending
 
 build/gds/%.gds: build/netlist/%.spice $(SOURCES)
 	$(PYTHON) -m hyaline_loop.cli layout $*

@@ -1,8 +1,9 @@
 import argparse
 import sys
 
-from hyaline_loop import record, spice
-from hyaline_loop.blocks import design, netlist
+from hyaline_loop import spice
+from hyaline_loop.blocks import design, netlist, record
+from hyaline_loop.files import BuildError, write_whole
 
 LIMITS = "signoff/ctdsm.limits.toml"
 
@@ -37,14 +38,13 @@ def design_loop(options):
     try:
         found = command.design()
     except ValueError as error:
-        raise netlist.BuildError(str(error)) from None
+        raise BuildError(str(error)) from None
     written = loopfile.write(options.output, found)
     print(command.table(found))
     print(f"wrote {written}")
 
 
 def study_jitter(options):
-    from hyaline_loop.blocks.netlist import write_whole
     from hyaline_loop.loop import command, jitter, jitter_report, loopfile
     design = loopfile.read(options.loop)
     try:
@@ -54,7 +54,7 @@ def study_jitter(options):
         found = jitter.study(design, jitter.SHORT if options.short else jitter.JITTER,
                              report=lambda done, total: command.progress("jitter study", done, total))
     except ValueError as error:
-        raise netlist.BuildError(str(error)) from None
+        raise BuildError(str(error)) from None
     print(jitter.table(design, found))
     failures = []
     if figures is not None:
@@ -64,7 +64,7 @@ def study_jitter(options):
                      f"{jitter.pending_key(miss)} is not in {options.pending}"
                      for miss in jitter.unlisted(found, keys)]
     if failures:
-        raise netlist.BuildError("jitter study failed:\n  " + "\n  ".join(failures))
+        raise BuildError("jitter study failed:\n  " + "\n  ".join(failures))
     if options.report:
         print(f"wrote {write_whole(options.report, jitter_report.write(design, found))}")
 
@@ -112,7 +112,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         options.run(options)
-    except (netlist.BuildError, spice.SimulationError) as error:
+    except (BuildError, spice.SimulationError) as error:
         print(f"hyaline-loop: error: {error}", file=sys.stderr)
         return 1
     return 0

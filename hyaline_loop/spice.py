@@ -1,8 +1,9 @@
 import os
 import re
 import subprocess
-import tomllib
 from pathlib import Path
+
+from hyaline_loop.files import BuildError, read_toml
 
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -17,22 +18,16 @@ class SimulationError(Exception):
 
 
 def specification(limits):
-    limits = Path(limits)
-    if not limits.is_file():
-        raise SimulationError(f"{limits}: no such specification")
-    try:
-        return tomllib.loads(limits.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SimulationError(f"{limits}: {error}") from None
+    return read_toml(limits, "no such specification")
 
 
 def corners(limits):
     found = specification(limits).get("corner", [])
     if not found:
-        raise SimulationError(f"{limits}: names no corner")
+        raise BuildError(f"{limits}: names no corner")
     for corner in found:
         if not {"name", "process", "temp"} <= set(corner):
-            raise SimulationError(f"{limits}: a corner lacks name, process or temp: {corner}")
+            raise BuildError(f"{limits}: a corner lacks name, process or temp: {corner}")
     return found
 
 
@@ -44,7 +39,7 @@ def supplies(limits):
         at = row.get("at", {}).get("vdd", [])
         found += at if isinstance(at, list) else [at]
     if not found or any(isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or vdd <= 0 for vdd in found):
-        raise SimulationError(f"{limits}: a supply is missing or not a positive number")
+        raise BuildError(f"{limits}: a supply is missing or not a positive number")
     return sorted(set(float(vdd) for vdd in found))
 
 

@@ -7,7 +7,7 @@ import pytest
 
 from hyaline_loop import cli, spice
 from hyaline_loop.blocks import design, netlist
-from hyaline_loop.blocks.netlist import BuildError
+from hyaline_loop.files import BuildError
 from hyaline_loop.loop import loopfile
 
 LIMITS = "signoff/ctdsm.limits.toml"

@@ -2,7 +2,7 @@ import pytest
 
 from hyaline_loop.benches import swing, within
 from hyaline_loop.blocks import design
-from hyaline_loop.blocks.netlist import BuildError
+from hyaline_loop.files import BuildError
 
 DESIGN = """* design parameters
 .param ibias_ota = 2e-06

@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from hyaline_loop import record
+from hyaline_loop.blocks import record
 
 
 def test_record_holds_against_the_extracted_ota():

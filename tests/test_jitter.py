@@ -7,7 +7,7 @@ from scipy import integrate
 from hyaline_loop.loop import coefficients, errormap, jitter, jitter_report, loopfile, mapping, simulate, span
 
 LOOP_FILE = "sizes/ctdsm.loop.toml"
-REPORT = "docs/jitter-study.md"
+REPORT = "doc/jitter-study.md"
 
 
 @pytest.fixture(scope="module")
@@ -229,7 +229,9 @@ def test_committed_report_names_its_command_and_its_misses_are_pending():
     assert len(jitter_report.read(REPORT)) == len(jitter.SHAPES) * len(jitter.KINDS) * len(jitter.JITTER)
     missed = {f"{jitter.PENDING_PREFIX}{line.split()[2].rstrip(',')}_{line.split()[3]}"
               for line in text.splitlines() if line.startswith("- miss:")}
-    pending = {key for key in jitter.listed("signoff/pending") if key.startswith(jitter.PENDING_PREFIX)}
+    # a miss row is keyed by shape and kind; other rows of the study share the prefix
+    keys = {f"{jitter.PENDING_PREFIX}{shape}_{kind}" for shape in jitter.SHAPES for kind in jitter.KINDS}
+    pending = set(jitter.listed("signoff/pending")) & keys
     assert pending == missed
 
 

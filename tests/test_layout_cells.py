@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from hyaline_loop.blocks import netlist
-from hyaline_loop.blocks.netlist import BuildError
+from hyaline_loop.files import BuildError
 from hyaline_loop.layout import cells, tech
 from hyaline_loop.layout.guard_ring_check import check
 

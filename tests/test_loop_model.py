@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 from scipy import linalg
 
-from hyaline_loop.blocks.netlist import BuildError
+from hyaline_loop.files import BuildError
 from hyaline_loop.loop import coefficients, large_signal, limits, loopfile, mapping, ntf, simulate, span, spectrum
 
 SUPPLY = 2.7

@@ -4,7 +4,7 @@ import shutil
 import pytest
 
 from hyaline_loop.blocks import netlist
-from hyaline_loop.blocks.netlist import BuildError
+from hyaline_loop.files import BuildError
 
 SCHEMATIC = "xschem/ota.sch"
 SIZES = "sizes/ota.toml"

@@ -4,9 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from hyaline_loop import record
-from hyaline_loop.blocks import design
-from hyaline_loop.blocks.netlist import BuildError
+from hyaline_loop.blocks import design, record
+from hyaline_loop.files import BuildError
 
 LIMITS = "signoff/ctdsm.limits.toml"
 LOOP = "sizes/ctdsm.loop.toml"

@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from hyaline_loop.blocks.netlist import BuildError
+from hyaline_loop.files import BuildError
 
 
 def settings(environment, *names):

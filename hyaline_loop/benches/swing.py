@@ -4,7 +4,7 @@ import sys
 
 from hyaline_loop import spice
 from hyaline_loop.benches import run_log, settings
-from hyaline_loop.blocks.netlist import BuildError
+from hyaline_loop.files import BuildError
 
 POINT = re.compile(r"^\s*swing_point\b(.*)$")
 

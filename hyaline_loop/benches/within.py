@@ -4,7 +4,7 @@ import sys
 from hyaline_loop import spice
 from hyaline_loop.benches import run_log, settings
 from hyaline_loop.blocks import design
-from hyaline_loop.blocks.netlist import BuildError
+from hyaline_loop.files import BuildError
 
 
 def last(figures_seen, name, log):

@@ -1,8 +1,9 @@
 import re
 from pathlib import Path
 
-from hyaline_loop import record, spice
-from hyaline_loop.blocks.netlist import BuildError, write_whole
+from hyaline_loop import spice
+from hyaline_loop.blocks import record
+from hyaline_loop.files import BuildError, write_whole
 
 PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$")
 

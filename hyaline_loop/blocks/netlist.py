@@ -3,8 +3,9 @@ import re
 import shutil
 import subprocess
 import tempfile
-import tomllib
 from pathlib import Path
+
+from hyaline_loop.files import BuildError, read_toml, write_whole
 
 PORTS = {"ota": ["inp", "inm", "out", "ibias", "vdd", "vddo", "vss"]}
 MOS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
@@ -13,30 +14,6 @@ MIN_W = 0.42
 MIN_L = 0.5
 # diffusion length beside a gate, as the kit's xschem symbols take it
 DIFFUSION = 0.29
-
-
-class BuildError(Exception):
-    pass
-
-
-def write_whole(output, text):
-    # through a partial file, so that a failed build leaves no half-written output
-    output = Path(output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    partial = output.with_suffix(".partial")
-    partial.write_text(text)
-    partial.replace(output)
-    return output
-
-
-def read_toml(path, missing):
-    path = Path(path)
-    if not path.is_file():
-        raise BuildError(f"{path}: {missing}")
-    try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise BuildError(f"{path}: {error}") from None
 
 
 def read_sizes(path):

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from hyaline_loop.blocks.netlist import BuildError, cards
+from hyaline_loop.blocks.netlist import cards
+from hyaline_loop.files import BuildError
 
 from . import tech
 from .primitives import device, guard_ring, label, matched_pair, mim, wire

@@ -1,11 +1,11 @@
-"""The jitter study's report, docs/jitter-study.md, and the check of a fresh run against it."""
+"""The jitter study's report, doc/jitter-study.md, and the check of a fresh run against it."""
 import re
 
 import numpy as np
 
 from hyaline_loop.loop import jitter, span, spectrum
 
-COMMAND = "hyaline-loop jitter --report docs/jitter-study.md"
+COMMAND = "hyaline-loop jitter --report doc/jitter-study.md"
 # a fresh run on the report's seed repeats its figures, which the report rounds to 0.01 dB
 STALE_DB = 0.05
 

@@ -1,7 +1,7 @@
 """The loop file: the loop of ctdsm at nominal RC, its figures over the span and its limits."""
 import math
 import tomllib
-from hyaline_loop.blocks.netlist import BuildError, read_toml, write_whole
+from hyaline_loop.files import BuildError, read_toml, write_whole
 
 COMMAND = "hyaline-loop loop"
 VALUES = ("fs_ratio", "r1", "c1", "r2", "c2", "rz", "divider", "divider_ohm", "dac1_ratio", "dac2_ratio")

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from hyaline_loop import spice
 from hyaline_loop.blocks import netlist
-from hyaline_loop.blocks.netlist import BuildError, write_whole
+from hyaline_loop.files import BuildError, read_toml, write_whole
 
 # the iq row and the record both hold the class-ab current at this supply
 IQ_SUPPLY = 2.7
@@ -92,7 +92,7 @@ def write(cell, sizes_path, bench, limits, output):
 
 
 def read(path):
-    table = netlist.read_toml(path, f"no sizing record; write it with {COMMAND}")
+    table = read_toml(path, f"no sizing record; write it with {COMMAND}")
     for key in ("cell", "sizes", "sizes_digest"):
         if not isinstance(table.get(key), str) or not table[key]:
             raise BuildError(f"{path}: no {key}")

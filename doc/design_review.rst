@@ -1,0 +1,171 @@
+Design review
+=============
+
+The design review of hyaline-loop found the faults below in the plan of ``ctdsm``. Findings R1 to R12 came from the first reading of the plan, R13 to R20 from the reading after the first cell, and R21 to R26 from the reading after the loop model and the jitter study. S1 to S5 are the cases of a second reading of the plan against the specification.
+
+Each row gives the case in which the plan would fail, its severity, the fix, and what covers the fix today. Severity is high where a binding row or a planted fault would be missed or the block would not work, medium where a margin or a study figure is at stake, and low otherwise. Where the part that answers a finding is not built yet, the row of ``signoff/pending`` that stands for it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 24 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1, the resonator closes a positive loop
+     - Both integrators invert, so a resistor from ``v2`` into the first virtual ground puts the resonator poles on the real axis and one NTF zero outside the unit circle, about 8 dB of in-band noise at every corner.
+     - high
+     - The resonator drives the first ``ota``'s non-inverting input from a divider between ``v2`` and ``vcm``, with the signs taken from the generated netlist.
+     - ``tests/test_loop_spice.py`` runs the resonator of the loop file in ngspice ``.pz``; the reversed divider gives real poles and fails the check, and ngspice agrees with the loop model's eigenvalues. The poles lie 6.57% off the imaginary axis against 2%, a listed miss, pending ``hyaline:study:resonator_damping`` (Loop model, Resonator damping).
+   * - R2, the DAC dump moves ``vcm``
+     - A single-ended DAC dumping into ``vcm`` puts about 20 uA into it each period; a 500 kOhm divider moves by volts, and a stiff one costs over 1.8 mA at 3.6 V.
+     - high
+     - ``vcm`` is driven by an ``ota`` follower, and the DAC dumps into the rails through cascoded switches.
+     - The ``loop`` bench measures the follower use of ``ota`` and holds its margin in ``pm_deg`` (row ``ota_pm``). The DAC is pending ``hyaline:build:dac`` and the divider ``hyaline:build:bias``.
+   * - R3, the delay bench can't see the comparator's delay
+     - Timed at ``dout``, the delay is half a period plus the latch delay at every input, so d1 fits to 0, x1 is undefined, and a row against the half period always or never fails.
+     - high
+     - The bench times the SR-latch output from the rising edge, fits d0, d1 and x1 there, and reports the falling-edge delay to ``dout`` on its own.
+     - Pending ``hyaline:build:comparator`` (the ``delay`` bench and the rows ``regeneration`` and ``hysteresis``) and ``hyaline:build:study_delay``.
+   * - R4, full scale and RC move by 2.6 over the corners
+     - With the DAC current from a fixed reference, FS follows ``r1``: at ff and 125 C the -6 dBFS tone is -2.6 dBFS at RC 0.59, past the stable range, and at ss and -40 C it is -8.7 dBFS at RC 1.55, about 6 dB lost.
+     - high
+     - The DAC current is a fraction of ``vdd`` across a resistor matched to ``r1``, and the loop model chooses the NTF over RC 0.59 to 1.55 with an overload case.
+     - ``make loop`` chooses the NTF over the span with FS a fraction of ``vdd``, with stability, swing and overload recovery at every point, held against the loop file by ``tests/test_loop_file.py``. The DAC reference is pending ``hyaline:build:bias``.
+   * - R5, nominal values have no source a bench can read
+     - FS was to be read from a datasheet of the last sign-off run, which a clean clone lacks, and the ``iq`` bench can't find the mismatch-free current inside a mismatch sample.
+     - high
+     - Step 4 writes a design parameter file with FS, the bias values and the mismatch-free quiescent current at each corner.
+     - The design parameter file is read by the ``iq`` post script (``tests/test_benches.py``) and by the ``loop`` and ``swing`` benches. Its currents come from the sizing record, held against the schematic within 2% (``tests/test_record.py``) and the extracted ``ota`` within 5% (``tests/test_design_extracted.py``). Its loop values, FS and tone frequency come from the loop file, and the build fails without one (``tests/test_bench_loads.py``).
+   * - R6, the Monte Carlo row was judged at one corner
+     - A row with samples and no corners runs at tt and 27 C only.
+     - high
+     - The locked ``iq_mc`` row names all seven corners.
+     - Row ``iq_mc`` of the specification, run at the seven corners by ``signoff run signoff/ctdsm.toml``.
+   * - R7, the OTA was sized at 2.7 V only
+     - At ff and 3.6 V both pairs conduct fully and the phase margin falls from 60 to about 45 degrees; at ss, -40 C and 2.7 V the PMOS pair has about 0.15 V of headroom, and the tables had no VSB.
+     - high
+     - Tables over VSB, and an optimiser that holds phase margin, gain and headroom at 2.7 V and 3.6 V at every corner.
+     - Rows ``ota_gain_low``, ``ota_gain_high``, ``ota_pm`` and ``swing_low`` run at 2.7 V and 3.6 V at every corner. Tables and optimiser are pending ``hyaline:build:gmid_tables`` and ``hyaline:build:optimiser``.
+   * - R8, two planted faults could not fail
+     - In fixed-ON RZ both edge errors are equal, so exchanging them changes nothing; the quartered output NMOS was to be caught by swing figures that no row held, on an unloaded bench.
+     - high
+     - The fixed-ON fault exchanges the roles of the edges, both models read one list of edge errors, and the loaded ``swing`` bench feeds the own row ``swing_low``.
+     - Fault ``fixed_on_swap`` fails ``make jitter-check`` on the fixed-ON points. ``swing`` carries the integrator load and the DAC current, and ``swing_low`` holds its low swing. The quartered NMOS is covered under R13.
+   * - R9, the fault pass overruns CI
+     - The halved-resistor fault against ``spec:sndr`` runs seven extracted ``fft`` runs on one core, 44 to 89 minutes.
+     - high
+     - The fault runs against the own row ``sndr_typical`` at tt only, and one extracted ``fft`` run must stay below 9 minutes.
+     - Pending ``hyaline:build:row_sndr_typical``, ``hyaline:build:fault_resistor_halved`` and ``hyaline:build:ci_time``.
+   * - R10, seven extracted transients exhaust memory
+     - ngspice in batch keeps every vector, about 4 GB a run, 30 GB for seven.
+     - high
+     - Transient decks save only the vectors they measure.
+     - Pending ``hyaline:build:bench_fft`` and ``hyaline:build:bench_supply``.
+   * - R11, one record per point misses the 1 dB study target
+     - One record scatters by about 1 dB, so a third to a half of the points would miss by chance and hide the fixed-ON fault.
+     - high
+     - Each point averages 32 records.
+     - The loop model judges every point on the mean of 32 records (``tests/test_loop_file.py``). The jitter study averages 32 records at every point, seven levels in the report and three in ``make jitter-check`` (Jitter study).
+   * - R12, the noise is not seen by the sign-off
+     - The transient has no device noise, and thermal, OTA and DAC noise come to about -76 dBc, which matters at ss where the SQNR margin is least.
+     - high
+     - A ``.noise`` run of the loop filter, with the DAC switches replaced by shorts.
+     - Pending ``hyaline:build:bench_noise``.
+   * - R13, the quartered output NMOS can't fail the gain or swing rows
+     - Extracted, the faulted ``ota`` still gives 86 dB at 0.3 V from ``vss`` while its quiescent current halves, and a fixed swing load under-loads the output at ff, 125 C and 3.6 V.
+     - high
+     - The swing bench's DAC current follows the corner and supply, the fault is entered against ``iq_mc`` as well, and the gain and swing entries stay as listed misses.
+     - Fault ``output_nmos_quartered_iq`` is caught by ``iq_mc``, whose nominal comes from the sizing record and is byte-identical under the fault (``tests/test_record.py``). The DAC current of ``swing`` is held against a hand calculation (``tests/test_bench_loads.py``). The gain and swing entries are pending ``ctdsm:faults:output_nmos_quartered_gain`` and ``ctdsm:faults:output_nmos_quartered_swing`` with attempts 1 and 2 (ota, Planted fault).
+   * - R14, an own merged-finger extraction would hide the halved-resistor fault
+     - The sign-off refuses an own netlist that differs from the schematic as an error, and an error is no catch.
+     - high
+     - The benches simulate Magic's extraction, and run time comes from fewer fingers and the maximum step.
+     - ``signoff/ctdsm.toml`` names no netlist of the project's own, so every bench simulates the sign-off's extraction. The fault is pending ``hyaline:build:fault_resistor_halved``.
+   * - R15, the open-loop step comparison could never pass
+     - With the bits from a recording, the integrators and the resonator accumulate any numerical difference, so outputs within 1 mV fail for every step.
+     - high
+     - The per-period charge into each integrating capacitor is compared, in-band spectrum below -85 dBFS.
+     - Pending ``hyaline:build:ci_time``, whose reason holds the comparison.
+   * - R16, the virtual-ground limit misses the DAC-edge spikes
+     - Slope over 2 pi GBW gives 50 to 70 mV where the probe measured 150 mV spikes, and the second virtual ground heads for 2 I rz at every reversal whatever the GBW.
+     - high
+     - The edge term comes from an integrator transient at every corner and 3.6 V, and the rz step is a large-signal event of bounded cost in the loop model.
+     - The rz step runs in the loop model's large-signal loop, 0.51 dB in the loop file (``make loop``). The edge term is pending ``hyaline:build:optimiser``.
+   * - R17, single records set limits by chance
+     - Records scatter by 1.6 dB, so a limit picks a lucky record about one time in thirteen, and 3 dB of mean margin misses some corner on one landing in five.
+     - high
+     - Loop comparisons use the mean of 32 records, each corner is designed for 70 dB, and eight records a corner are run before a row counts as met.
+     - Every comparison of the loop model uses 32 records, and the search scores on a seed of its own (Loop model). The eight records a corner stay in pending ``ctdsm:spec:sndr``.
+   * - R18, the sign-off's corners don't see the resistor's temperature coefficient
+     - ngspice drops the body's tc1, so the corners span RC 0.75 to 1.29 where silicon spans 0.59 to 1.55.
+     - high
+     - The loop model keeps the silicon span, and the crossings study runs the modulator at both ends with scaled resistors.
+     - ``make loop`` keeps RC 0.59 to 1.55. The crossings study is pending ``hyaline:build:study_crossings``.
+   * - R19, the SQNR targets lay above the loop's ceiling
+     - 75 dB at nominal and 71 dB at the ends came from single records, where a DT MOD2 loop averages at most 73.1 dB.
+     - medium
+     - Targets of 72 dB at nominal, 70 dB at RC 0.75 and 1.29 and 65 dB at 0.59 and 1.55, on averaged records.
+     - The loop model uses these targets. The three points short of them after three attempts are pending ``hyaline:study:loop_sqnr_rc0p75``, ``hyaline:study:loop_sqnr_rc1`` and ``hyaline:study:loop_sqnr_rc1p29``, held against the loop file by ``tests/test_loop_file.py``.
+   * - R20, the bias and DAC noise can use the whole allowance
+     - An unfiltered 2 uA reference mirrored into an 8 uA DAC sink gave 120 uV in band at the input, against about 90 uV for all noise at 70 dB.
+     - high
+     - The DAC bias is filtered below the band and the sources degenerated or enlarged, 40 uV for ``bias`` and ``dac`` together.
+     - Pending ``hyaline:build:bench_noise``, ``hyaline:build:row_noise_bias_dac``, ``hyaline:build:bias`` and ``hyaline:build:dac``.
+   * - R21, the loop was derived for ideal amplifiers and needs 631 MHz
+     - Amplifiers of 10 to 100 MHz cost 4.1 to 1.1 dB at RC 0.59, while the ``ota`` reaches about 10 MHz at 41 uA.
+     - high
+     - The loop is derived with its amplifiers, and every ``ota`` is biased from a constant-gm reference of ``res_xhigh_po`` with MiM Miller capacitors, so GBW goes as 1/(R C).
+     - Pending ``hyaline:study:amplifier_gbw`` (the loop with its amplifiers) and ``hyaline:build:bias`` (the reference).
+   * - R22, the jitter study can't fail on the ``ctdsm`` loop
+     - Every term of the ``ctdsm`` loop filter is of Table II, exact in the edge errors, and the DT model refuses a repeated pole at z = 1, so Table I's terms of order 2 and 3 run only in unit tests.
+     - medium
+     - The DT model takes a loop given as terms and the simulator one given as a state-space model, and the study adds ``ctdsm`` with both zeros at DC and Architectures A and B.
+     - The fixed-ON fault is caught on the ``ctdsm`` loop (R8). Table I's terms are pending ``hyaline:study:jitter_table_one``.
+   * - R23, the tracking tolerance would have no width
+     - With G the lowest passing GBW, a loop derived for G and run at 0.95 G already misses, and an optimiser checked within 25% can't hold 14 corner and supply points in such a window.
+     - high
+     - The window is set first, 0.8 to 1.2 of G and 55 to 75 degrees, and G is the lowest centre that passes over the whole window.
+     - Pending ``hyaline:study:amplifier_gbw`` and ``hyaline:build:optimiser``.
+   * - R24, ``gbw_tracking`` would read the crossover
+     - The crossover is 0.82 of the GBW at 55 degrees and 0.97 at 75, so a correct ``ota`` at 55 degrees fails an 11% window.
+     - high
+     - The row reads the GBW as f times the loop gain's magnitude at a fifth of the crossover.
+     - Pending ``hyaline:build:row_gbw_tracking``.
+   * - R25, gm goes as 1/R only at the reference's inversion level
+     - A reference at gm/ID 9 with pairs at 22 gives gm as R^-1.4, so GBW times rc reads 0.88 and 1.24 in silicon at the corners of the span.
+     - high
+     - The reference transistor is a replica of the input pairs at their current density, tied in the optimiser, and the crossings study scales every ``res_xhigh_po``.
+     - Pending ``hyaline:build:bias``, ``hyaline:build:optimiser`` and ``hyaline:build:study_crossings``.
+   * - R26, the sign-off overstates slew at ss and -40 C
+     - Silicon's reference current there is 0.79 to 0.85 of the simulator's, while the rz step goes with ``vdd``, and the pairs' linear range shrinks, so the rz step is worst at RC 1.55.
+     - high
+     - Slew limits at every RC with the bias scaling, the rz-step cost at RC 1.55 too, and the ``slew`` row at 1.27 times the limit at ss and -40 C.
+     - Pending ``hyaline:build:row_slew``, ``hyaline:build:optimiser`` and ``hyaline:study:amplifier_gbw``.
+   * - S1, device noise is outside the SNDR row
+     - The ``fft`` bench is a noiseless transient, and a DAC source with a gain of 8 to the virtual ground needs only about 20 uV of gate noise to use the whole allowance at 65 dB.
+     - high
+     - A ``.noise`` run of the first integrator with ``r1``, the DAC, the bias and the divider, referred to the input.
+     - Pending ``hyaline:build:bench_noise``.
+   * - S2, the tone bin can put the harmonics out of band
+     - With 4096 points the band ends at bin 32, so a tone above bin 10 loses its third harmonic and above 16 its second, which a single-ended design does not cancel.
+     - high
+     - The tone is at an odd bin of at most 9, and a higher bin is refused.
+     - The loop model puts the tone at bin 7 and refuses an even or out-of-band bin (``tests/test_loop_model.py``). The bench is pending ``hyaline:build:bench_fft``.
+   * - S3, the phase margin of the second integrator and the follower
+     - ``rz`` in series with ``c2`` and the second virtual ground's capacitance add a pole in the OTA loop, so the first integrator alone overstates the margin. On the schematic at tt and 2.7 V (``signoff sim signoff/ctdsm.toml loop --schematic --corner tt``, with the loads of that time) the second integrator had 75.2 degrees against 84.2 in the first.
+     - high
+     - ``loop`` measures all three uses and prints the least margin.
+     - Row ``ota_pm`` on ``loop.pm_deg``, the least of the three uses, at every corner and supply. The probe is held against a hand return ratio by ``tests/test_loop_probe.py``.
+   * - S4, the slew limit leaves out the rz step
+     - A limit of 2 I/C2 alone misses the output step of 2 I rz when the second DAC current reverses.
+     - medium
+     - The second limit covers the step and the ramp.
+     - The loop file's second slew limit covers both (``tests/test_loop_model.py``). The row is pending ``hyaline:build:row_slew``.
+   * - S5, CI time of the extracted modulator
+     - Scaled by device count from a 38-transistor run, one ``fft`` run of a 160-transistor modulator takes about 13 minutes before parasitics, which breaks the budget on two cores, and on eight once parasitics double it.
+     - high
+     - ``fft`` is timed on the whole schematic with estimated parasitics before ``ctdsm`` is laid out.
+     - Pending ``hyaline:build:ci_time``.

@@ -93,7 +93,7 @@ Each row gives the case in which the plan would fail, its severity, the fix, and
      - Slope over 2 pi GBW gives 50 to 70 mV where the probe measured 150 mV spikes, and the second virtual ground heads for 2 I rz at every reversal whatever the GBW.
      - high
      - The edge term comes from an integrator transient at every corner and 3.6 V, and the rz step is a large-signal event of bounded cost in the loop model.
-     - The rz step runs in the loop model's large-signal loop, 0.51 dB in the loop file (``make loop``). The edge term is pending ``hyaline:build:optimiser``.
+     - The rz step runs in the loop model's large-signal loop at RC 0.59 and 1.55, under 1 dB at both in the loop file (``make loop``, Loop model, Slew rate). The edge term is pending ``hyaline:build:optimiser``.
    * - R17, single records set limits by chance
      - Records scatter by 1.6 dB, so a limit picks a lucky record about one time in thirteen, and 3 dB of mean margin misses some corner on one landing in five.
      - high
@@ -118,7 +118,7 @@ Each row gives the case in which the plan would fail, its severity, the fix, and
      - Amplifiers of 10 to 100 MHz cost 4.1 to 1.1 dB at RC 0.59, while the ``ota`` reaches about 10 MHz at 41 uA.
      - high
      - The loop is derived with its amplifiers, and every ``ota`` is biased from a constant-gm reference of ``res_xhigh_po`` with MiM Miller capacitors, so GBW goes as 1/(R C).
-     - Pending ``hyaline:study:amplifier_gbw`` (the loop with its amplifiers) and ``hyaline:build:bias`` (the reference).
+     - ``make loop`` derives the loop with two-pole amplifiers of G/rc and fits ``c2``, ``rz``, the divider and ``dac2_ratio`` to the ideal loop's pulse response, which gives G = 12 MHz (Loop model, Amplifiers in the loop). The fit is held by ``tests/test_amplifiers.py`` and the model against ngspice by ``tests/test_amplifiers_spice.py``. The reference is pending ``hyaline:build:bias``.
    * - R22, the jitter study can't fail on the ``ctdsm`` loop
      - Every term of the ``ctdsm`` loop filter is of Table II, exact in the edge errors, and the DT model refuses a repeated pole at z = 1, so Table I's terms of order 2 and 3 run only in unit tests.
      - medium
@@ -128,12 +128,12 @@ Each row gives the case in which the plan would fail, its severity, the fix, and
      - With G the lowest passing GBW, a loop derived for G and run at 0.95 G already misses, and an optimiser checked within 25% can't hold 14 corner and supply points in such a window.
      - high
      - The window is set first, 0.8 to 1.2 of G and 55 to 75 degrees, and G is the lowest centre that passes over the whole window.
-     - Pending ``hyaline:study:amplifier_gbw`` and ``hyaline:build:optimiser``.
+     - ``make loop`` sets the window first and takes G as the lowest grid point whose window holds on 1,024 records (Loop model, Amplifiers in the loop); the window check and the worst pick are held by ``tests/test_amplifiers.py``. The optimiser is pending ``hyaline:build:optimiser``.
    * - R24, ``gbw_tracking`` would read the crossover
      - The crossover is 0.82 of the GBW at 55 degrees and 0.97 at 75, so a correct ``ota`` at 55 degrees fails an 11% window.
      - high
      - The row reads the GBW as f times the loop gain's magnitude at a fifth of the crossover.
-     - Pending ``hyaline:build:row_gbw_tracking``.
+     - The two-pole model's crossover at 0.82 and 0.97 of the GBW is held by ``tests/test_amplifiers.py``. The row is pending ``hyaline:build:row_gbw_tracking``.
    * - R25, gm goes as 1/R only at the reference's inversion level
      - A reference at gm/ID 9 with pairs at 22 gives gm as R^-1.4, so GBW times rc reads 0.88 and 1.24 in silicon at the corners of the span.
      - high
@@ -143,7 +143,7 @@ Each row gives the case in which the plan would fail, its severity, the fix, and
      - Silicon's reference current there is 0.79 to 0.85 of the simulator's, while the rz step goes with ``vdd``, and the pairs' linear range shrinks, so the rz step is worst at RC 1.55.
      - high
      - Slew limits at every RC with the bias scaling, the rz-step cost at RC 1.55 too, and the ``slew`` row at 1.27 times the limit at ss and -40 C.
-     - Pending ``hyaline:build:row_slew``, ``hyaline:build:optimiser`` and ``hyaline:study:amplifier_gbw``.
+     - ``make loop`` takes the slew limits at every RC of the span, referred to nominal RC as the bias scales them, and runs the rz step at RC 0.59 and 1.55 (Loop model, Slew rate), held by ``tests/test_loop_file.py``. The row is pending ``hyaline:build:row_slew`` and the sizing ``hyaline:build:optimiser``.
    * - S1, device noise is outside the SNDR row
      - The ``fft`` bench is a noiseless transient, and a DAC source with a gain of 8 to the virtual ground needs only about 20 uV of gate noise to use the whole allowance at 65 dB.
      - high

@@ -103,7 +103,7 @@ def test_dt_model_with_jitter_makes_the_simulators_decisions(design, shape):
 def test_rz_loop_keeps_the_ntf(design):
     # both are matched to the ntf at the rc of the loop file's design
     rc = design["ntf"]["design_rc"]
-    nrz = coefficients.equivalent(loopfile.loop_of(design), design["clock"]["alpha"], design["clock"]["beta"], rc)
+    nrz = coefficients.equivalent(jitter.loop_for(design, "nrz"), design["clock"]["alpha"], design["clock"]["beta"], rc)
     rz = coefficients.equivalent(jitter.loop_for(design, "rz"), *jitter.RZ_EDGES, rc)
     # the loop filters agree up to the comparator's scale
     assert rz[1][:3] == pytest.approx(nrz[1][:3], abs=1e-4)

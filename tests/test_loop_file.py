@@ -22,12 +22,12 @@ def rc_name(rc):
     return f"{rc:g}".replace(".", "p")
 
 
-def test_values_follow_from_the_chosen_ntf(table):
+def test_ideal_values_follow_from_the_chosen_ntf(table):
     found = table["ntf"]
     loop = command.derive((found["out_of_band_gain"], found["zero_fraction"], found["design_rc"]), found["a1"],
                           found["second_scale"])
     for key in loopfile.VALUES:
-        assert loop[key] == pytest.approx(table["values"][key], rel=1e-6), key
+        assert loop[key] == pytest.approx(table["ideal"][key], rel=1e-6), key
 
 
 @pytest.mark.parametrize("rc", [0.59, 1.0, 1.55])
@@ -35,8 +35,11 @@ def test_span_figures_are_those_of_the_loop_file(table, rc):
     # the simulator is deterministic for a seed, so a stale loop file or a changed model shows here
     sweep = table["span"]
     index = sweep["rc"].index(rc)
-    point = span.run(loopfile.loop_of(table), rc, records=sweep["records"], seed=sweep["seed"])
-    assert point.mean == pytest.approx(sweep["sqnr_db"][index], abs=0.002)
+    ideal = span.run(loopfile.loop_of(table, "ideal"), rc, records=sweep["records"], seed=sweep["seed"])
+    assert ideal.mean == pytest.approx(sweep["sqnr_db"][index], abs=0.002)
+    point = span.run(loopfile.loop_of(table), rc, records=sweep["records"], seed=sweep["seed"],
+                     **command.tracking(table["amplifiers"]["gbw_hz"], rc))
+    assert point.mean == pytest.approx(sweep["amplifier_sqnr_db"][index], abs=0.002)
     assert point.peak == pytest.approx([sweep["peak_v1_v"][index], sweep["peak_v2_v"][index]], abs=2e-4)
 
 
@@ -50,10 +53,11 @@ def misses(table):
             found.add(f"hyaline:study:loop_stable_rc{rc_name(rc)}")
         if not sweep["within_swing"][index]:
             found.add(f"hyaline:study:loop_swing_rc{rc_name(rc)}")
-    if not table["limits"]["gbw_met"]:
-        found.add("hyaline:study:loop_gbw")
-    if table["limits"]["rz_step_cost_db"] >= limits.COST_LIMIT:
-        found.add("hyaline:study:loop_rz_step")
+    if not table["amplifiers"]["met"]:
+        found.add("hyaline:study:loop_window")
+    for rc, cost in zip(table["limits"]["rz_step_rc"], table["limits"]["rz_step_cost_db"]):
+        if cost >= limits.COST_LIMIT:
+            found.add(f"hyaline:study:loop_rz_step_rc{rc_name(rc)}")
     if not table["overload"]["recovered"]:
         found.add("hyaline:study:loop_overload")
     return found
@@ -66,13 +70,16 @@ def test_pending_lists_every_miss_of_the_loop_file_and_nothing_met(table):
 
 def test_misses_are_found_in_both_directions(table):
     worse = {**table, "span": {**table["span"], "sqnr_db": [0.0] * len(table["span"]["rc"])},
-             "limits": {**table["limits"], "gbw_met": False, "rz_step_cost_db": 1.0}}
+             "amplifiers": {**table["amplifiers"], "met": False},
+             "limits": {**table["limits"], "rz_step_cost_db": [1.0, 1.0]}}
     better = {**table, "span": {**table["span"], "sqnr_db": [99.0] * len(table["span"]["rc"]),
                                 "stable": [True] * 5, "within_swing": [True] * 5},
-              "limits": {**table["limits"], "gbw_met": True, "rz_step_cost_db": 0.999},
+              "amplifiers": {**table["amplifiers"], "met": True},
+              "limits": {**table["limits"], "rz_step_cost_db": [0.999, 0.999]},
               "overload": {**table["overload"], "recovered": True}}
     assert {f"hyaline:study:loop_sqnr_rc{rc_name(rc)}" for rc in span.SPAN} | {
-        "hyaline:study:loop_gbw", "hyaline:study:loop_rz_step"} <= misses(worse)
+        "hyaline:study:loop_window", "hyaline:study:loop_rz_step_rc0p59",
+        "hyaline:study:loop_rz_step_rc1p55"} <= misses(worse)
     assert misses(better) == set()
 
 
@@ -80,7 +87,8 @@ def test_table_prints_every_figure_the_issue_names(table):
     text = command.table(table)
     for rc in ("0.59", "1", "1.55"):
         assert re.search(rf"^{re.escape(rc)}\s+\d+\.\d\d", text, re.M), rc
-    for words in ("recovers in", "gbw", "slew, first", "slew, second", "rz step cost"):
+    for words in ("recovers in", "G = ", "window: gbw times rc from 0.8 to 1.2", "worst cost inside it",
+                  "untracked", "first ", "second ", "rz step cost at rc 0.59", "rz step cost at rc 1.55"):
         assert words in text
 
 
@@ -122,11 +130,31 @@ def test_command_leaves_no_output_where_it_can_not_write(tmp_path):
 def test_slew_limits_of_the_loop_file_follow_its_slopes(table):
     found = table["limits"]
     window = limits.SLEW_SHARE * (1 - table["clock"]["alpha"]) * table["clock"]["period"]
-    assert found["slew1_v_per_s"] == pytest.approx(found["slope1_v_per_s"])
-    assert found["slew2_v_per_s"] == pytest.approx(found["slope2_v_per_s"] + found["rz_step_v"] / window)
+    for index, rc in enumerate(found["rc"]):
+        assert found["slew1_at_rc_v_per_s"][index] == pytest.approx(found["slope1_v_per_s"][index])
+        assert found["slew2_at_rc_v_per_s"][index] == pytest.approx(found["slope2_v_per_s"][index]
+                                                                   + found["rz_step_v"][index] / window)
     values = table["values"]
     # the rz step by hand: 2 i2 rz at 3.6 V, with i2 = fs_ratio vdd dac2_ratio / r1; v1 follows the
-    # divider's share of the step, which takes off a part in about divider rz / r2
+    # divider's share of the step, which takes off a part in about divider rz / r2; i2 goes as 1/rc and
+    # rz as rc, so the step is the same at every rc
     by_hand = 2 * values["fs_ratio"] * found["supply_v"] * values["dac2_ratio"] / values["r1"] * values["rz"]
-    assert found["rz_step_v"] == pytest.approx(by_hand, rel=5e-3)
-    assert np.isfinite(found["gbw_hz"])
+    assert found["rz_step_v"] == pytest.approx([by_hand] * len(found["rc"]), rel=5e-3)
+
+
+@pytest.mark.parametrize("column", [1, 2])
+def test_worst_slew_limit_is_the_largest_referred_to_nominal_rc(table, column):
+    found = table["limits"]
+    referred = [limit * rc for limit, rc in zip(found[f"slew{column}_at_rc_v_per_s"], found["rc"])]
+    assert found[f"slew{column}_v_per_s"] == pytest.approx(max(referred))
+    assert found[f"slew{column}_rc"] == found["rc"][int(np.argmax(referred))]
+
+
+def test_slew_span_picks_the_worst_in_both_orders():
+    loop = {"alpha": 0.5}
+    rates = {0.59: (3.0, 1.0, 0.0), 1.55: (1.0, 1.0, 0.1)}
+    window = limits.SLEW_SHARE * 0.5 * 250e-9
+    for order in ((0.59, 1.55), (1.55, 0.59)):
+        _, worst = limits.worst_slew(loop, order, [rates[rc] for rc in order])
+        assert worst[0] == (pytest.approx(3.0 * 0.59), 0.59)
+        assert worst[1] == (pytest.approx((1.0 + 0.1 / window) * 1.55), 1.55)

@@ -188,46 +188,6 @@ def test_shortfall_is_target_less_mean():
     assert span.shortfall({0.59: 65.0, 1.0: 73.0}) == {0.59: pytest.approx(0.0), 1.0: pytest.approx(-1.0)}
 
 
-# gbw limit
-
-def test_lowest_passing_gbw_just_inside_and_past_the_cost():
-    assert limits.lowest_passing([1e6, 2e6, 4e6], [10.0, 1.0 - 1e-6, 0.0], [0.0] * 3) == 2e6
-    assert limits.lowest_passing([1e6, 2e6, 4e6], [10.0, 1.0 + 1e-6, 0.0], [0.0] * 3) == 4e6
-
-
-def test_lowest_passing_gbw_counts_two_standard_errors():
-    # 0.5 + 2 * 0.3 fails, the highest passes with 0.2
-    assert limits.lowest_passing([1e6, 2e6], [0.5, 0.0], [0.3, 0.1]) == 2e6
-
-
-def test_lowest_passing_gbw_in_any_grid_order():
-    assert limits.lowest_passing([4e6, 1e6, 2e6], [0.0, 10.0, 0.5], [0.0] * 3) == 2e6
-    assert limits.lowest_passing([2e6, 4e6, 1e6], [0.5, 0.0, 10.0], [0.0] * 3) == 2e6
-
-
-def test_an_unlucky_high_point_is_pooled_with_the_one_below():
-    # the cost at 2 MHz lies over the one at 1 MHz, so the two are pooled to 0.75 and both pass
-    assert limits.lowest_passing([1e6, 2e6, 4e6], [0.5, 1.0, 0.0], [0.0] * 3) == 1e6
-
-
-def test_no_gbw_passes_when_the_highest_fails():
-    assert limits.lowest_passing([1e6, 2e6], [10.0, 2.0], [0.0, 0.0]) is None
-
-
-def test_falling_fit_pools_errors():
-    fitted, errors = limits.falling([1.0, 2.0], [0.3, 0.4])
-    assert fitted == [1.5, 1.5]
-    assert errors == [pytest.approx(0.25), pytest.approx(0.25)]
-
-
-def test_cost_is_paired_record_by_record():
-    reference = span.Point(0.59, np.array([70.0, 66.0, 68.0]), np.zeros((1, 2)), np.zeros((1, 2)))
-    point = span.Point(0.59, np.array([69.0, 65.0, 66.0]), np.zeros((1, 2)), np.zeros((1, 2)))
-    mean, error = limits.cost(reference, point)
-    assert mean == pytest.approx(4 / 3)
-    assert error == pytest.approx(np.std([1.0, 1.0, 2.0], ddof=1) / np.sqrt(3))
-
-
 # slew limits
 
 def test_second_slew_limit_covers_step_and_ramp(committed):

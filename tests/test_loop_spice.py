@@ -172,6 +172,28 @@ def test_the_gbw_model_has_the_poles_of_ngspice(tmp_path, loop):
         assert abs(pole - other) <= 1e-3 * abs(other), (found, expected)
 
 
+def two_pole_deck(loop, gbw, margin):
+    """The single-pole deck with a second stage, a transconductance from the first stage's node
+    into 1 pF with its own output fed back, for the pole at second_pole(margin) times gbw."""
+    second = 2 * np.pi * gbw * circuit.second_pole(margin) * 1e-12
+    text = gbw_deck(loop, gbw)
+    for name in ("ota1", "ota2"):
+        text = substitute(rf"^e{name} (\S+) vcm x{name} vcm 1$",
+                          rf"g{name}b vcm y{name} x{name} y{name} {second:.9g}\nc{name}b y{name} vcm 1e-12\n"
+                          rf"e{name} \1 vcm y{name} vcm 1", text, 1)
+    return text
+
+
+def test_the_two_pole_model_has_the_poles_of_ngspice(tmp_path, loop):
+    gbw, margin = 20e6, 55.0
+    found = all_poles(spice.run(two_pole_deck(loop, gbw, margin), tmp_path))
+    space = circuit.StateSpace(circuit.elements(loop), gbw=gbw, phase_margin=margin)
+    expected = sorted(np.linalg.eigvals(space.a), key=lambda pole: (pole.real, pole.imag))
+    assert len(found) == len(expected) == 6, found
+    for pole, other in zip(found, expected):
+        assert abs(pole - other) <= 1e-3 * abs(other), (found, expected)
+
+
 def dac_currents(loop, vdd=VDD):
     unit = loop["fs_ratio"] * vdd / loop["r1"]
     return unit * loop["dac1_ratio"], unit * loop["dac2_ratio"]

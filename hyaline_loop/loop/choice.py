@@ -2,8 +2,9 @@
 
 The search varies the NTF's out-of-band gain, its zero frequency and the RC at
 which the CT loop matches it exactly, and keeps the loop whose largest shortfall
-against the span's targets is least. It runs on its own seeds, so the figures
-reported afterwards come from records it never saw.
+against the span's targets is least. With a design GBW G, each candidate is fitted
+for amplifiers of G/rc and scored with them in. It runs on its own seeds, so the
+figures reported afterwards come from records it never saw.
 """
 import os
 from concurrent.futures import ProcessPoolExecutor
@@ -11,7 +12,7 @@ from concurrent.futures import ProcessPoolExecutor
 import numpy as np
 from scipy import optimize
 
-from hyaline_loop.loop import circuit, coefficients, ntf, span
+from hyaline_loop.loop import amplifiers, circuit, coefficients, ntf, span
 
 RETIME = 2e-9
 ALPHA = 0.5 + RETIME / circuit.PERIOD
@@ -41,32 +42,35 @@ def candidate(out_of_band_gain, zero_fraction, design_rc, a1=SEARCH_A1, alpha=AL
     return loop
 
 
-def score(parameters):
+def with_amplifiers(loop, design_rc, gbw):
+    """The loop refitted for amplifiers of gbw at nominal rc, or the loop itself without gbw."""
+    if gbw is None:
+        return loop
+    return amplifiers.fit(loop, design_rc, gbw / design_rc).loop
+
+
+def score(parameters, gbw=None):
+    """Largest shortfall over the span; with gbw, of the loop fitted for amplifiers of gbw/rc
+    at the design phase margin and run with them."""
     try:
-        loop = candidate(*parameters)
+        loop = with_amplifiers(candidate(*parameters), parameters[2], gbw)
     except ValueError:
         return 100.0
-    gaps = span.shortfall({rc: span.quick(loop, rc, SEARCH_RECORDS, SEARCH_SEED).mean() for rc in span.SPAN})
-    return gaps[span.worst(gaps)]
+    margin = None if gbw is None else amplifiers.DESIGN_MARGIN
+    with np.errstate(all="ignore"):
+        means = {rc: span.quick(loop, rc, SEARCH_RECORDS, SEARCH_SEED, gbw=None if gbw is None else gbw / rc,
+                                phase_margin=margin).mean() for rc in span.SPAN}
+    gaps = span.shortfall(means)
+    found = gaps[span.worst(gaps)]
+    return float(found) if np.isfinite(found) else 100.0
 
 
-def search(workers=None):
+def search(gbw=None, workers=None):
     """Fixed seed and a fixed count of generations; returns the parameters and their score."""
     workers = workers or os.cpu_count()
     with ProcessPoolExecutor(workers) as pool:
-        found = optimize.differential_evolution(score, BOUNDS, seed=SEARCH_SEED, maxiter=GENERATIONS,
+        found = optimize.differential_evolution(score, BOUNDS, args=(gbw,), seed=SEARCH_SEED, maxiter=GENERATIONS,
                                                 popsize=POPULATION, tol=0, polish=False,
                                                 updating="deferred", workers=pool.map)
     return tuple(float(value) for value in found.x), float(found.fun)
 
-
-def scaled(loop, peaks):
-    """The loop with both integrator outputs scaled so that the larger excursion at the
-    worst rc is PEAK_TARGET. peaks holds the excursions of v1 and v2 there."""
-    first, second = peaks
-    a1 = coefficients.normalised(loop)[0] * PEAK_TARGET / first
-    resized = dict(loop)
-    resized["c1"] = circuit.PERIOD / (loop["r1"] * a1)
-    resized = {**coefficients.scale_second(resized, PEAK_TARGET / second), **{key: loop[key] for key in
-               ("alpha", "beta", "retime")}}
-    return resized

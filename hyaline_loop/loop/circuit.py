@@ -47,15 +47,26 @@ def elements(loop, rc=1.0):
     return found
 
 
+def second_pole(phase_margin):
+    """Second pole over the GBW of an amplifier gbw/(s (1 + s/p2)) that gives this phase
+    margin in degrees at unity feedback."""
+    if not 0 < phase_margin < 90:
+        raise ValueError(f"a phase margin of {phase_margin} degrees is not between 0 and 90")
+    ratio = np.tan(np.radians(90 - phase_margin))
+    return 1 / (ratio * np.sqrt(1 + ratio ** 2))
+
+
 class StateSpace:
     """dx/dt = a x + b u, node voltages = p x + q u, with u = (vin, dac).
 
     The currents and voltages are per volt of supply, so every voltage scales with vdd.
     Without gbw the amplifiers are ideal and the states are the capacitor voltages; with
-    it each amplifier output is a state too, dv/dt = 2 pi gbw (v+ - v-).
+    it each amplifier output is a state too, dv/dt = 2 pi gbw (v+ - v-). With a phase
+    margin as well, each amplifier has a second pole p2 from second_pole: an inner state
+    takes dw/dt = 2 pi gbw (v+ - v-) and the output follows it, dv/dt = 2 pi p2 (w - v).
     """
 
-    def __init__(self, parts, gbw=None):
+    def __init__(self, parts, gbw=None, phase_margin=None):
         nodes = sorted({node for part in parts for node in part.nodes} - {"0"})
         self.nodes = nodes
         index = {node: number for number, node in enumerate(nodes)}
@@ -66,6 +77,10 @@ class StateSpace:
         self.states = [part.name for part in capacitors]
         if gbw is not None:
             self.states += [part.name for part in amplifiers]
+        if phase_margin is not None:
+            if gbw is None:
+                raise ValueError("a phase margin needs a gbw")
+            self.states += [f"{part.name}.inner" for part in amplifiers]
         inputs = ["vin", "dac"]
 
         # unknowns: node voltages, then the branch currents of every voltage-defined branch
@@ -136,6 +151,11 @@ class StateSpace:
         if gbw is not None:
             for part in amplifiers:
                 state = self.states.index(part.name)
+                if phase_margin is not None:
+                    pole = 2 * np.pi * gbw * second_pole(phase_margin)
+                    self.a[state, self.states.index(f"{part.name}.inner")] = pole
+                    self.a[state, state] -= pole
+                    state = self.states.index(f"{part.name}.inner")
                 self.a[state] = 2 * np.pi * gbw * (self.node_row(part.nodes[0]) - self.node_row(part.nodes[1]))
                 self.b[state] = 2 * np.pi * gbw * (self.node_input(part.nodes[0]) - self.node_input(part.nodes[1]))
 

@@ -56,9 +56,9 @@ def edges(design, shape):
 
 
 def loop_for(design, shape):
-    """The ctdsm loop for a pulse shape, from the loop file."""
+    """The ctdsm loop for a pulse shape, from the loop file, with ideal amplifiers."""
     if shape == "nrz":
-        return loopfile.loop_of(design)
+        return loopfile.loop_of(design, "ideal")
     found = design["ntf"]
     return command.derive((found["out_of_band_gain"], found["zero_fraction"], found["design_rc"]), found["a1"],
                           found["second_scale"], *edges(design, shape))

@@ -4,12 +4,12 @@ from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
-from hyaline_loop.loop import circuit, large_signal, simulate, span, spectrum
+from hyaline_loop.loop import amplifiers, circuit, large_signal, simulate, span, spectrum
 
 LIMIT_RC = 0.59
+RZ_STEP_RC = (0.59, 1.55)
 SLEW_SUPPLY = 3.6
 COST_LIMIT = 1.0
-GBW_GRID = tuple(float(f"{10 ** (6 + step / 10):.4g}") for step in range(0, 31))
 # the rz step must be slewed in the first half of the time from the dac edge to the next sample
 SLEW_SHARE = 0.5
 OVERLOAD_SUPPLY = 2.7
@@ -20,7 +20,10 @@ OVERLOAD_AFTER = 2048
 
 
 def slopes(loop, rc=LIMIT_RC, supply=SLEW_SUPPLY, records=span.RECORDS, seed=span.SEED):
-    """Largest rate of change of v1 and v2 in V/s, and the largest step of v2 at a DAC edge, V."""
+    """Largest rate of change of v1 and v2 in V/s, and the largest step of v2 at a DAC edge, V.
+
+    The amplifiers are ideal here, so that the step at the DAC edge shows as a step and the
+    slope of v2 as the ramp after it."""
     augmented = span.augmented_at(loop, rc)
     found = np.zeros((records, 2))
     simulate.simulate(augmented, span.starts(augmented, records, seed), loop["alpha"], loop["beta"],
@@ -38,59 +41,29 @@ def slew_limits(loop, rates):
     return first, ramp + step / window
 
 
-def cost(reference, point):
-    """Mean SQNR cost of a point against the reference on the same records, and its
-    standard error from the record-by-record differences."""
-    differences = np.asarray(reference.sqnr) - np.asarray(point.sqnr)
-    return float(differences.mean()), float(differences.std(ddof=1) / np.sqrt(differences.size))
+def referred(limit, rc):
+    """A slew limit at rc as the slew rate that the bias must give at nominal rc: the tail
+    currents follow the reference current, which goes as 1/R, so the slew rate at rc is the
+    nominal one over rc."""
+    return limit * rc
 
 
-def falling(costs, errors):
-    """Least-squares fit of costs that never rise along the list (pool adjacent
-    violators), each with the standard error of the pooled mean."""
-    blocks = []
-    for value, error in zip(costs, errors):
-        blocks.append([float(value), float(error) ** 2, 1])
-        while len(blocks) > 1 and blocks[-2][0] < blocks[-1][0]:
-            upper, lower = blocks.pop(), blocks.pop()
-            count = upper[2] + lower[2]
-            blocks.append([(upper[0] * upper[2] + lower[0] * lower[2]) / count, lower[1] + upper[1], count])
-    fitted, fitted_errors = [], []
-    for value, variance, count in blocks:
-        fitted += [value] * count
-        fitted_errors += [variance ** 0.5 / count] * count
-    return fitted, fitted_errors
+def slew_span(loop, span_rc=span.SPAN, workers=None):
+    """Slopes and slew limits at each rc, and the worst limit of each integrator referred
+    to nominal rc with the rc where it fell."""
+    with ProcessPoolExecutor(workers or min(len(span_rc), os.cpu_count())) as pool:
+        rates = list(pool.map(slopes, [loop] * len(span_rc), span_rc))
+    return (rates,) + worst_slew(loop, span_rc, rates)
 
 
-def lowest_passing(grid, costs, errors, limit=COST_LIMIT):
-    """Lowest grid gbw from which every higher one keeps the mean cost plus two standard
-    errors under the limit; None when even the highest fails.
-
-    Each cost is a noisy mean over chaotic records, so the costs are first fitted to fall
-    as the gbw rises, and a pooled cost carries the smaller error of its pool.
-    """
-    order = np.argsort(grid)
-    grid = np.asarray(grid, dtype=float)[order]
-    fitted, pooled = falling(np.asarray(costs, dtype=float)[order], np.asarray(errors, dtype=float)[order])
-    found = None
-    for value, mean, error in zip(reversed(grid), reversed(fitted), reversed(pooled)):
-        if mean + 2 * error >= limit:
-            break
-        found = float(value)
-    return found
-
-
-def _point(arguments):
-    loop, rc, gbw = arguments
-    return span.run(loop, rc, gbw=gbw)
-
-
-def gbw_sweep(loop, rc=LIMIT_RC, grid=GBW_GRID, workers=None):
-    """The ideal loop and one point for each gbw, all on the same 32 records."""
-    jobs = [(loop, rc, None)] + [(loop, rc, gbw) for gbw in grid]
-    with ProcessPoolExecutor(workers or os.cpu_count()) as pool:
-        points = list(pool.map(_point, jobs))
-    return points[0], points[1:]
+def worst_slew(loop, span_rc, rates):
+    at = [slew_limits(loop, rate) for rate in rates]
+    worst = []
+    for column in range(2):
+        found = [referred(limit[column], rc) for limit, rc in zip(at, span_rc)]
+        index = int(np.argmax(found))
+        worst.append((found[index], span_rc[index]))
+    return at, worst
 
 
 def _large(arguments):
@@ -116,7 +89,7 @@ def rz_step_cost(loop, amplifier, linear, rc=LIMIT_RC, supply=SLEW_SUPPLY, recor
     bits, excursion = large_signal_records(loop, rc, supply, amplifier, amplitudes, records, seed)
     point = span.Point(rc, spectrum.sqnr(bits[:, span.SETTLE:]), -excursion.max(axis=1) / supply,
                        excursion.max(axis=1) / supply)
-    return cost(linear, point), point
+    return amplifiers.paired(linear.sqnr, point.sqnr), point
 
 
 def recovery(excursion, bounds, settle=OVERLOAD_SETTLE, burst=OVERLOAD_BURST):

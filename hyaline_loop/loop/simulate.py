@@ -46,13 +46,15 @@ class Stepper:
         return whole
 
 
-def simulate(augmented, start, rise, fall, periods, node="v2", watch=("v1", "v2"), slopes=None, decisions=None):
+def simulate(augmented, start, rise, fall, periods, node="v2", watch=("v1", "v2"), slopes=None, decisions=None,
+             sampled=None):
     """Returns the decisions and the lowest and highest voltage of each watched node.
 
     With slopes, an array of records by watched nodes, the largest rate of change of
     each watched node is kept there, in volts per volt of supply per period. With
     decisions (records by periods, each +1, -1 or 0 for no pulse) the DAC is driven
-    from them instead of the comparator.
+    from them instead of the comparator. With sampled, an array of records by periods,
+    the comparator input at each sampling instant is kept there.
 
     rise and fall are arrays (records by periods) or numbers, in periods after each
     decision's sampling instant. A pulse must start inside its own period and end
@@ -94,6 +96,8 @@ def simulate(augmented, start, rise, fall, periods, node="v2", watch=("v1", "v2"
         # the previous pulse is still on at the sample when it ends after it
         level = previous_bit * (previous_fall > 1)
         value = z @ readout + level_gain * level
+        if sampled is not None:
+            sampled[:, n] = value
         bit = np.where(value >= 0, 1.0, -1.0) if decisions is None else decisions[:, n]
         bits[:, n] = bit
 

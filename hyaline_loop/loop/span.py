@@ -43,26 +43,26 @@ def starts(augmented, records, seed):
     return augmented.start(np.zeros((records, augmented.count)), phases)
 
 
-def augmented_at(loop, rc, tone_dbfs=TONE_DBFS, gbw=None):
-    space = circuit.StateSpace(circuit.elements(loop, rc), gbw=gbw)
+def augmented_at(loop, rc, tone_dbfs=TONE_DBFS, gbw=None, phase_margin=None):
+    space = circuit.StateSpace(circuit.elements(loop, rc), gbw=gbw, phase_margin=phase_margin)
     amplitude = loop["fs_ratio"] * 10 ** (tone_dbfs / 20)
     return mapping.Augmented(space, amplitude, spectrum.tone_frequency())
 
 
-def run(loop, rc, records=RECORDS, seed=SEED, edges=None, gbw=None, tone_dbfs=TONE_DBFS):
+def run(loop, rc, records=RECORDS, seed=SEED, edges=None, gbw=None, tone_dbfs=TONE_DBFS, phase_margin=None):
     """One point of the span with the edge-timed simulator."""
-    augmented = augmented_at(loop, rc, tone_dbfs, gbw)
+    augmented = augmented_at(loop, rc, tone_dbfs, gbw, phase_margin)
     alpha, beta = edges or (loop["alpha"], loop["beta"])
     bits, lowest, highest = simulate.simulate(augmented, starts(augmented, records, seed), alpha, beta,
                                               SETTLE + spectrum.POINTS)
     return Point(rc, spectrum.sqnr(bits[:, SETTLE:]), lowest, highest)
 
 
-def quick(loop, rc, records=16, seed=SEED):
-    """SQNR only, with the DT model, for the search."""
-    augmented = augmented_at(loop, rc)
-    bits, _ = mapping.dt_model(augmented, loop["alpha"], loop["beta"], starts(augmented, records, seed),
-                               SETTLE + spectrum.POINTS)
+def quick(loop, rc, records=16, seed=SEED, edges=None, gbw=None, phase_margin=None):
+    """SQNR only, with the DT model, which is exact for edges without jitter."""
+    augmented = augmented_at(loop, rc, gbw=gbw, phase_margin=phase_margin)
+    alpha, beta = edges or (loop["alpha"], loop["beta"])
+    bits, _ = mapping.dt_model(augmented, alpha, beta, starts(augmented, records, seed), SETTLE + spectrum.POINTS)
     return spectrum.sqnr(bits[:, SETTLE:])
 
 

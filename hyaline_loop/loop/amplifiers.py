@@ -1,0 +1,167 @@
+"""Amplifiers in the loop.
+
+Each amplifier is gbw/(s (1 + s/p2)), with the GBW going as G/rc, as a constant-gm bias
+with a res_xhigh_po resistor and MiM Miller capacitors makes it, and p2 set by a phase
+margin. The loop's values are fitted to the ideal loop's sampled pulse response with the
+amplifiers in, and the window of GBW and phase margin is checked around G.
+"""
+import os
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+
+import numpy as np
+from scipy import optimize
+
+from hyaline_loop.loop import circuit, mapping, span
+
+DESIGN_MARGIN = 65.0
+WINDOW = (0.8, 1.2)
+FACTORS = (0.8, 0.9, 1.0, 1.1, 1.2)
+MARGINS = (55.0, 75.0)
+RETIMES = (1e-9, 4e-9)
+GRID = (6e6, 8e6, 10e6, 12e6, 14e6, 16e6)
+UNTRACKED = (0.7, 1.0, 1.4)
+COST_LIMIT = 1.0
+RECORDS = 1024
+SEED = 20261223
+
+# the fit: l[1..64] of the pulse response, the first four samples weighted up, and the
+# sum of the resonator's poles (the z^-1 term of its denominator) held tightly
+FITTED = ("c2", "rz", "divider", "dac2_ratio")
+SAMPLES = 64
+EARLY = 4
+EARLY_WEIGHT = 10.0
+RESONATOR_SCALE = 1e-3
+
+
+def edges(retime):
+    alpha = 0.5 + retime / circuit.PERIOD
+    return alpha, alpha + 1
+
+
+def response(loop, rc, gbw=None, phase_margin=None, count=SAMPLES):
+    """The sampled pulse response l[1..count] from a decision to the comparator input, with
+    the sign of L(z), and the sum of the two poles of largest magnitude (the resonator)."""
+    augmented = mapping.Augmented(circuit.StateSpace(circuit.elements(loop, rc), gbw, phase_margin), 0.0, 1.0)
+    phi, current, previous, seen = mapping.pulse_terms(augmented, loop["alpha"], loop["beta"])
+    readout, level = augmented.readout("v2")
+    state = current.copy()
+    samples = np.zeros(count)
+    for k in range(count):
+        samples[k] = -(state @ readout + (level * seen if k == 0 else 0.0))
+        state = phi @ state + (previous if k == 0 else 0.0)
+    poles = np.linalg.eigvals(phi[:augmented.count, :augmented.count])
+    pair = poles[np.argsort(-np.abs(poles))[:2]]
+    return samples, float(np.sum(pair).real)
+
+
+@dataclass
+class Fit:
+    loop: dict
+    # rms of the weighted sample residuals over the largest ideal sample, and the resonator's pole-sum error
+    residual: float
+    resonator: float
+    largest: float
+
+
+def weights(count=SAMPLES):
+    found = np.ones(count)
+    found[:EARLY] = EARLY_WEIGHT
+    return found
+
+
+def fit(ideal, rc, gbw, phase_margin=DESIGN_MARGIN, start=None):
+    """The loop whose pulse response with its amplifiers best matches the ideal loop's at
+    rc; c2, rz, the divider and dac2_ratio move, the rest is the ideal loop's."""
+    target, total = response(ideal, rc)
+    scale = np.abs(target).max()
+    weight = weights()
+    margin = phase_margin if gbw is not None else None
+
+    def residuals(logs):
+        loop = {**ideal, **dict(zip(FITTED, np.exp(logs)))}
+        # a trial far off can make the loop unstable; it is returned as a large miss
+        with np.errstate(all="ignore"):
+            found, poles = response(loop, rc, gbw, margin)
+            miss = np.concatenate([weight * (found - target) / scale, [(poles - total) / RESONATOR_SCALE]])
+        return np.where(np.isfinite(miss), miss, 1e6)
+
+    begin = np.log([(start or ideal)[key] for key in FITTED])
+    with np.errstate(over="ignore", invalid="ignore"):
+        found = optimize.least_squares(residuals, begin, xtol=1e-13, ftol=1e-13, gtol=1e-13)
+    loop = {**ideal, **dict(zip(FITTED, np.exp(found.x)))}
+    samples = found.fun[:-1] / weight
+    return Fit(loop, float(np.sqrt(np.mean(found.fun[:-1] ** 2))), float(found.fun[-1] * RESONATOR_SCALE),
+               float(np.abs(samples).max()))
+
+
+@dataclass(frozen=True)
+class Point:
+    rc: float
+    retime: float
+    factor: float
+    margin: float
+
+
+def window_points(span_rc=span.SPAN):
+    return [Point(rc, retime, factor, margin) for rc in span_rc for retime in RETIMES for factor in FACTORS
+            for margin in MARGINS]
+
+
+def _sqnr(arguments):
+    loop, rc, retime, gbw, margin, records, seed = arguments
+    return span.quick(loop, rc, records, seed, edges=edges(retime), gbw=gbw, phase_margin=margin)
+
+
+def paired(reference, found):
+    differences = np.asarray(reference) - np.asarray(found)
+    return float(differences.mean()), float(differences.std(ddof=1) / np.sqrt(differences.size))
+
+
+def window_costs(ideal, loop, gbw, points=None, records=RECORDS, seed=SEED, workers=None):
+    """Paired cost of the loop against the ideal loop at each point, on the same records,
+    with the ideal loop's amplifiers ideal and the loop's at factor gbw/rc."""
+    points = points or window_points()
+    references = sorted({(point.rc, point.retime) for point in points})
+    jobs = [(ideal, rc, retime, None, None, records, seed) for rc, retime in references]
+    jobs += [(loop, point.rc, point.retime, point.factor * gbw / point.rc, point.margin, records, seed)
+             for point in points]
+    with ProcessPoolExecutor(workers or os.cpu_count()) as pool:
+        found = list(pool.map(_sqnr, jobs))
+    reference = dict(zip(references, found))
+    return {point: paired(reference[point.rc, point.retime], sqnr)
+            for point, sqnr in zip(points, found[len(references):])}
+
+
+def untracked_costs(ideal, loop, gbw, spreads=UNTRACKED, retime=None, records=RECORDS, seed=SEED, workers=None):
+    """Cost at each rc with the GBW held at spread times gbw whatever the rc."""
+    retime = loop["retime"] if retime is None else retime
+    points = [(spread, rc) for spread in spreads for rc in span.SPAN]
+    jobs = [(ideal, rc, retime, None, None, records, seed) for rc in span.SPAN]
+    jobs += [(loop, rc, retime, spread * gbw, DESIGN_MARGIN, records, seed) for spread, rc in points]
+    with ProcessPoolExecutor(workers or os.cpu_count()) as pool:
+        found = list(pool.map(_sqnr, jobs))
+    reference = dict(zip(span.SPAN, found))
+    return {point: paired(reference[point[1]], sqnr) for point, sqnr in zip(points, found[len(span.SPAN):])}
+
+
+def bound(cost):
+    mean, error = cost
+    return mean + 2 * error
+
+
+def worst(costs):
+    """The point whose mean cost plus two standard errors is largest, the first of them on a tie."""
+    if not costs:
+        raise ValueError("no costs to pick the worst of")
+    return max(costs, key=lambda point: bound(costs[point]))
+
+
+def met(costs, limit=COST_LIMIT):
+    return bound(costs[worst(costs)]) < limit
+
+
+def lowest(results):
+    """The lowest G of a mapping from G to whether its window was met, or None."""
+    passing = [gbw for gbw, passed in results.items() if passed]
+    return min(passing) if passing else None

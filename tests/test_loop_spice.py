@@ -149,47 +149,31 @@ def test_the_reversed_resonator_leaves_the_imaginary_axis(tmp_path, loop):
     assert not on_axis(wrong), wrong
 
 
-def gbw_deck(loop, gbw):
+def gbw_deck(loop, gbw, margin=None):
     """The resonator deck with each amplifier a transconductance into 1 pF and a buffer, a single
-    pole at gbw with no output resistance, as the loop model takes it."""
+    pole at gbw with no output resistance, as the loop model takes it. With a phase margin a
+    second transconductance into 1 pF, its own output fed back, puts the pole of second_pole."""
     transconductance = 2 * np.pi * gbw * 1e-12
+    second = 0.0 if margin is None else 2 * np.pi * gbw * circuit.second_pole(margin) * 1e-12
     text = resonator_deck(loop)
     for name in ("ota1", "ota2"):
+        stage = f"x{name}" if margin is None else f"y{name}"
+        extra = "" if margin is None else (rf"g{name}b vcm y{name} x{name} y{name} {second:.9g}\n"
+                                           rf"c{name}b y{name} vcm 1e-12\n")
         text = substitute(rf"^e{name} (\S+) vcm (\S+) (\S+) \S+$",
                           rf"g{name} vcm x{name} \2 \3 {transconductance:.9g}\nc{name} x{name} vcm 1e-12\n"
-                          rf"e{name} \1 vcm x{name} vcm 1", text, 1)
+                          + extra + rf"e{name} \1 vcm {stage} vcm 1", text, 1)
     return text
 
 
-def test_the_gbw_model_has_the_poles_of_ngspice(tmp_path, loop):
-    # the loop model's single-pole amplifiers against the same loop in ngspice
+@pytest.mark.parametrize("margin, count", [(None, 4), (55.0, 6)])
+def test_the_amplifier_model_has_the_poles_of_ngspice(tmp_path, loop, margin, count):
+    # the loop model's single-pole and two-pole amplifiers against the same loop in ngspice
     gbw = 20e6
-    found = all_poles(spice.run(gbw_deck(loop, gbw), tmp_path))
-    expected = sorted(np.linalg.eigvals(circuit.StateSpace(circuit.elements(loop), gbw=gbw).a),
-                      key=lambda pole: (pole.real, pole.imag))
-    assert len(found) == len(expected) == 4, found
-    for pole, other in zip(found, expected):
-        assert abs(pole - other) <= 1e-3 * abs(other), (found, expected)
-
-
-def two_pole_deck(loop, gbw, margin):
-    """The single-pole deck with a second stage, a transconductance from the first stage's node
-    into 1 pF with its own output fed back, for the pole at second_pole(margin) times gbw."""
-    second = 2 * np.pi * gbw * circuit.second_pole(margin) * 1e-12
-    text = gbw_deck(loop, gbw)
-    for name in ("ota1", "ota2"):
-        text = substitute(rf"^e{name} (\S+) vcm x{name} vcm 1$",
-                          rf"g{name}b vcm y{name} x{name} y{name} {second:.9g}\nc{name}b y{name} vcm 1e-12\n"
-                          rf"e{name} \1 vcm y{name} vcm 1", text, 1)
-    return text
-
-
-def test_the_two_pole_model_has_the_poles_of_ngspice(tmp_path, loop):
-    gbw, margin = 20e6, 55.0
-    found = all_poles(spice.run(two_pole_deck(loop, gbw, margin), tmp_path))
+    found = all_poles(spice.run(gbw_deck(loop, gbw, margin), tmp_path))
     space = circuit.StateSpace(circuit.elements(loop), gbw=gbw, phase_margin=margin)
     expected = sorted(np.linalg.eigvals(space.a), key=lambda pole: (pole.real, pole.imag))
-    assert len(found) == len(expected) == 6, found
+    assert len(found) == len(expected) == count, found
     for pole, other in zip(found, expected):
         assert abs(pole - other) <= 1e-3 * abs(other), (found, expected)
 

@@ -41,4 +41,4 @@ Every Python package that the project names (numpy, scipy, optuna, spicelib, kla
 
 ## Time
 
-`.ci/run` on a clean clone with an empty HOME took 11 minutes on this machine, which has 8 cores and 23 GiB, with five fault entries (run of the jitter study's landing). Of that, the sign-off's spec check took 101 s and its fault pass 513 s, and the tests, the build and the short jitter study a little over a minute together. CI must end within 60 minutes.
+`.ci/run` on a clean clone with an empty HOME took 13 minutes on this machine, which has 8 cores and 23 GiB, with five fault entries (run of the landing of the loop derived with its amplifiers). Of that, the sign-off's spec check took 126 s and its fault pass 581 s, and the tests, the build and the short jitter study about two minutes together. CI must end within 60 minutes.

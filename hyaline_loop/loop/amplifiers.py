@@ -118,31 +118,31 @@ def paired(reference, found):
     return float(differences.mean()), float(differences.std(ddof=1) / np.sqrt(differences.size))
 
 
-def window_costs(ideal, loop, gbw, points=None, records=RECORDS, seed=SEED, workers=None):
-    """Paired cost of the loop against the ideal loop at each point, on the same records,
-    with the ideal loop's amplifiers ideal and the loop's at factor gbw/rc."""
-    points = points or window_points()
-    references = sorted({(point.rc, point.retime) for point in points})
+def costs(ideal, loop, runs, records=RECORDS, seed=SEED, workers=None):
+    """Paired cost of the loop against the ideal loop on the same records and pulse edges, for
+    each key of runs, which gives the rc, the retiming, and the gbw and phase margin of the
+    loop's amplifiers; the ideal loop's amplifiers are ideal."""
+    references = sorted({(rc, retime) for rc, retime, _, _ in runs.values()})
     jobs = [(ideal, rc, retime, None, None, records, seed) for rc, retime in references]
-    jobs += [(loop, point.rc, point.retime, point.factor * gbw / point.rc, point.margin, records, seed)
-             for point in points]
+    jobs += [(loop, rc, retime, gbw, margin, records, seed) for rc, retime, gbw, margin in runs.values()]
     with ProcessPoolExecutor(workers or os.cpu_count()) as pool:
         found = list(pool.map(_sqnr, jobs))
     reference = dict(zip(references, found))
-    return {point: paired(reference[point.rc, point.retime], sqnr)
-            for point, sqnr in zip(points, found[len(references):])}
+    return {key: paired(reference[run[0], run[1]], sqnr)
+            for (key, run), sqnr in zip(runs.items(), found[len(references):])}
 
 
-def untracked_costs(ideal, loop, gbw, spreads=UNTRACKED, retime=None, records=RECORDS, seed=SEED, workers=None):
-    """Cost at each rc with the GBW held at spread times gbw whatever the rc."""
-    retime = loop["retime"] if retime is None else retime
-    points = [(spread, rc) for spread in spreads for rc in span.SPAN]
-    jobs = [(ideal, rc, retime, None, None, records, seed) for rc in span.SPAN]
-    jobs += [(loop, rc, retime, spread * gbw, DESIGN_MARGIN, records, seed) for spread, rc in points]
-    with ProcessPoolExecutor(workers or os.cpu_count()) as pool:
-        found = list(pool.map(_sqnr, jobs))
-    reference = dict(zip(span.SPAN, found))
-    return {point: paired(reference[point[1]], sqnr) for point, sqnr in zip(points, found[len(span.SPAN):])}
+def window_costs(ideal, loop, gbw, points=None, **options):
+    """Cost at each point of the window, with the loop's amplifiers at factor gbw/rc."""
+    points = points or window_points()
+    return costs(ideal, loop, {point: (point.rc, point.retime, point.factor * gbw / point.rc, point.margin)
+                               for point in points}, **options)
+
+
+def untracked_costs(ideal, loop, gbw, spreads=UNTRACKED, **options):
+    """Cost at each rc, keyed by (spread, rc), with the GBW held at spread times gbw whatever the rc."""
+    return costs(ideal, loop, {(spread, rc): (rc, loop["retime"], spread * gbw, DESIGN_MARGIN)
+                               for spread in spreads for rc in span.SPAN}, **options)
 
 
 def bound(cost):

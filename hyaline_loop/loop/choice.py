@@ -2,8 +2,8 @@
 
 The search varies the NTF's out-of-band gain, its zero frequency and the RC at
 which the CT loop matches it exactly, and keeps the loop whose largest shortfall
-against the span's targets is least. With a design GBW G, each candidate is fitted
-for amplifiers of G/rc and scored with them in. It runs on its own seeds, so the
+against the span's targets is least. Each candidate is fitted for amplifiers of
+G/rc, G the design GBW, and scored with them in. It runs on its own seeds, so the
 figures reported afterwards come from records it never saw.
 """
 import os
@@ -42,30 +42,22 @@ def candidate(out_of_band_gain, zero_fraction, design_rc, a1=SEARCH_A1, alpha=AL
     return loop
 
 
-def with_amplifiers(loop, design_rc, gbw):
-    """The loop refitted for amplifiers of gbw at nominal rc, or the loop itself without gbw."""
-    if gbw is None:
-        return loop
-    return amplifiers.fit(loop, design_rc, gbw / design_rc).loop
-
-
-def score(parameters, gbw=None):
-    """Largest shortfall over the span; with gbw, of the loop fitted for amplifiers of gbw/rc
-    at the design phase margin and run with them."""
+def score(parameters, gbw):
+    """Largest shortfall over the span of the loop fitted for amplifiers of gbw/rc at the
+    design phase margin and run with them."""
     try:
-        loop = with_amplifiers(candidate(*parameters), parameters[2], gbw)
+        loop = amplifiers.fit(candidate(*parameters), parameters[2], gbw / parameters[2]).loop
     except ValueError:
         return 100.0
-    margin = None if gbw is None else amplifiers.DESIGN_MARGIN
     with np.errstate(all="ignore"):
-        means = {rc: span.quick(loop, rc, SEARCH_RECORDS, SEARCH_SEED, gbw=None if gbw is None else gbw / rc,
-                                phase_margin=margin).mean() for rc in span.SPAN}
+        means = {rc: span.quick(loop, rc, SEARCH_RECORDS, SEARCH_SEED, gbw=gbw / rc,
+                                phase_margin=amplifiers.DESIGN_MARGIN).mean() for rc in span.SPAN}
     gaps = span.shortfall(means)
     found = gaps[span.worst(gaps)]
     return float(found) if np.isfinite(found) else 100.0
 
 
-def search(gbw=None, workers=None):
+def search(gbw, workers=None):
     """Fixed seed and a fixed count of generations; returns the parameters and their score."""
     workers = workers or os.cpu_count()
     with ProcessPoolExecutor(workers) as pool:

@@ -15,7 +15,7 @@ def progress(label, done, total, stream=sys.stderr):
     stream.flush()
 
 
-def peaks(loop, gbw=None, records=span.RECORDS):
+def peaks(loop, gbw, records=span.RECORDS):
     # on the search's seed, so that the reported excursions come from records the fit never saw
     found = [span.run(loop, rc, records=records, seed=choice.SEARCH_SEED, **tracking(gbw, rc)).peak
              for rc in span.SPAN]
@@ -23,8 +23,8 @@ def peaks(loop, gbw=None, records=span.RECORDS):
 
 
 def tracking(gbw, rc, phase_margin=amplifiers.DESIGN_MARGIN):
-    """The amplifier arguments of span's runs: GBW gbw/rc at the design phase margin, or ideal."""
-    return {} if gbw is None else {"gbw": gbw / rc, "phase_margin": phase_margin}
+    """The amplifier arguments of span's runs: GBW gbw/rc at the design phase margin."""
+    return {"gbw": gbw / rc, "phase_margin": phase_margin}
 
 
 def derive(parameters, a1, second_scale, alpha=choice.ALPHA, beta=choice.BETA):
@@ -44,12 +44,10 @@ def derive(parameters, a1, second_scale, alpha=choice.ALPHA, beta=choice.BETA):
 def build(parameters, a1, second_scale, gbw):
     """The ideal loop and the fit of it for amplifiers of gbw at nominal rc."""
     ideal = derive(parameters, a1, second_scale)
-    if gbw is None:
-        return ideal, amplifiers.Fit(ideal, 0.0, 0.0, 0.0)
     return ideal, amplifiers.fit(ideal, parameters[2], gbw / parameters[2])
 
 
-def fit_swing(parameters, gbw=None):
+def fit_swing(parameters, gbw):
     """First integrator gain and second integrator scale that put the larger excursion of
     each output over the span at the peak target, with the amplifiers in."""
     first, _ = peaks(build(parameters, choice.SEARCH_A1, 1.0, gbw)[1].loop, gbw)
@@ -100,8 +98,7 @@ def rounded(values, digits=3):
 def window_table(chosen, tried, untracked):
     points = list(chosen.costs)
     worst = amplifiers.worst(chosen.costs)
-    spread_worst = {spread: max((point for point in untracked if point[0] == spread),
-                                key=lambda point: amplifiers.bound(untracked[point]))
+    spread_worst = {spread: amplifiers.worst({point: cost for point, cost in untracked.items() if point[0] == spread})
                     for spread in amplifiers.UNTRACKED}
     return {
         "gbw_hz": chosen.gbw, "met": chosen.met, "design_phase_margin_deg": amplifiers.DESIGN_MARGIN,

@@ -31,11 +31,12 @@ record:
 loop:
 	$(PYTHON) -m hyaline_loop.cli loop
 
-# the full jitter sweep and its committed report, under a minute on 8 cores
+# the full jitter sweep on its four loops and its committed report, about three minutes on 8 cores
 jitter:
 	$(PYTHON) -m hyaline_loop.cli jitter --report doc/jitter-study.md
 
-# the short form that CI and the fixed-ON fault run: three jitter points a shape and kind
+# the short form that CI and the jitter faults run: three jitter levels a shape and kind on ctdsm,
+# the largest on each other loop
 jitter-check:
 	$(PYTHON) -m hyaline_loop.cli jitter --short --against doc/jitter-study.md --pending signoff/pending
 

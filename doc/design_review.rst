@@ -53,7 +53,7 @@ Each row gives the case in which the plan would fail, its severity, the fix, and
      - In fixed-ON RZ both edge errors are equal, so exchanging them changes nothing; the quartered output NMOS was to be caught by swing figures that no row held, on an unloaded bench.
      - high
      - The fixed-ON fault exchanges the roles of the edges, both models read one list of edge errors, and the loaded ``swing`` bench feeds the own row ``swing_low``.
-     - Fault ``fixed_on_swap`` fails ``make jitter-check`` on the fixed-ON points. ``swing`` carries the integrator load and the DAC current, and ``swing_low`` holds its low swing. The quartered NMOS is covered under R13.
+     - Fault ``fixed_on_swap`` fails ``make jitter-check`` on the fixed-ON points of all four loops of the jitter study. ``swing`` carries the integrator load and the DAC current, and ``swing_low`` holds its low swing. The quartered NMOS is covered under R13.
    * - R9, the fault pass overruns CI
      - The halved-resistor fault against ``spec:sndr`` runs seven extracted ``fft`` runs on one core, 44 to 89 minutes.
      - high
@@ -122,8 +122,8 @@ Each row gives the case in which the plan would fail, its severity, the fix, and
    * - R22, the jitter study can't fail on the ``ctdsm`` loop
      - Every term of the ``ctdsm`` loop filter is of Table II, exact in the edge errors, and the DT model refuses a repeated pole at z = 1, so Table I's terms of order 2 and 3 run only in unit tests.
      - medium
-     - The DT model takes a loop given as terms and the simulator one given as a state-space model, and the study adds ``ctdsm`` with both zeros at DC and Architectures A and B.
-     - The fixed-ON fault is caught on the ``ctdsm`` loop (R8). Table I's terms are pending ``hyaline:study:jitter_table_one``.
+     - The DT model expands poles at s = 0 into Table I's terms and takes a loop given as terms, held against its state-space model; the simulator and ``jitter.point`` take any loop given as a state-space model; the study adds ``ctdsm`` with both zeros at DC and Architectures A and B, and compares the two models open loop as well, driven from one set of decisions.
+     - ``make jitter`` (Jitter study, seed 20261222) runs ``ctdsm_dc`` (Table I, orders 2 and 1) and Architecture A (orders 3, 2 and 1): their SNRs differ by at most 0.38 and 0.56 dB and their open-loop input error is at most 1.1e-5, against 1 dB and 1e-3. Fault ``table_one_half_sum_sign`` fails ``make jitter-check`` with an input error of 2.0 at the fixed-ON points, where the SNRs stay within 0.6 dB. ``tests/test_jitter.py`` holds Table I's terms of order 1 to 3, and an expansion with three poles at DC, against numerical integration, and fails terms that differ from the state-space model. The fixed-ON fault is caught on every loop (R8).
    * - R23, the tracking tolerance would have no width
      - With G the lowest passing GBW, a loop derived for G and run at 0.95 G already misses, and an optimiser checked within 25% can't hold 14 corner and supply points in such a window.
      - high

@@ -51,7 +51,7 @@ def study_jitter(options):
         # read before the run, so that a bad list or report fails at once
         keys = jitter.listed(options.pending) if options.pending else None
         figures = jitter_report.read(options.against) if options.against else None
-        found = jitter.study(design, jitter.SHORT if options.short else jitter.JITTER,
+        found = jitter.study(design, options.short,
                              report=lambda done, total: command.progress("jitter study", done, total))
     except ValueError as error:
         raise BuildError(str(error)) from None
@@ -60,7 +60,7 @@ def study_jitter(options):
     if figures is not None:
         failures += [f"{line}; rerun make jitter" for line in jitter_report.stale(found, figures)]
     if keys is not None:
-        failures += [f"{miss.shape}, {miss.kind} jitter, sigma {jitter.label(miss.sigma)} T misses and "
+        failures += [f"{miss.loop}, {miss.shape}, {miss.kind} jitter, sigma {jitter.label(miss.sigma)} T misses and "
                      f"{jitter.pending_key(miss)} is not in {options.pending}"
                      for miss in jitter.unlisted(found, keys)]
     if failures:
@@ -99,9 +99,10 @@ def main(arguments=None):
     command.add_argument("--table", metavar="FILE", help="print the table of an existing loop file and simulate nothing")
     command.set_defaults(run=design_loop)
     command = commands.add_parser("jitter", help="the jitter study: the DT error-mapping model against the "
-                                  "edge-timed simulator for four pulse shapes and two kinds of jitter")
+                                  "edge-timed simulator on four loops, four pulse shapes and two kinds of jitter")
     command.add_argument("--loop", default="sizes/ctdsm.loop.toml")
-    command.add_argument("--short", action="store_true", help="three jitter points for each shape and kind")
+    command.add_argument("--short", action="store_true", help="three jitter levels for each shape and kind on ctdsm, "
+                         "the largest on each other loop")
     command.add_argument("--report", metavar="FILE", help="write the study's report")
     command.add_argument("--against", metavar="FILE", help="fail where the figures differ from this report's")
     command.add_argument("--pending", metavar="FILE", help="fail on a miss that this pending list does not hold")

@@ -41,7 +41,9 @@ def solve(target_numerator, target_denominator, alpha, beta, a1, r1, r2, fs_rati
     CT loop has a third numerator term from the half-period delay, which rz
     cancels. The divider damps the resonator, so only the z^-1 term of the
     denominator is matched and the resonator's poles sit a little inside the unit
-    circle and below the target angle.
+    circle and below the target angle. A target with both zeros at DC (theta = 0) has no
+    resonator: the divider is held at 0, the loop's denominator is (1 - z^-1)^2 as the
+    target's, and the numerator alone is matched.
     """
     target_numerator = np.asarray(target_numerator, dtype=float)
     target_denominator = np.asarray(target_denominator, dtype=float)
@@ -50,12 +52,15 @@ def solve(target_numerator, target_denominator, alpha, beta, a1, r1, r2, fs_rati
     theta = np.arccos(np.clip(-target_denominator[1] / 2, -1, 1))
     wanted = np.array([target_numerator[1], target_numerator[2], 0.0, target_denominator[1]])
 
+    at_dc = theta == 0
+
     def residuals(logs):
-        a2, k2, kz, d = np.exp(logs)
+        a2, k2, kz = np.exp(logs[:3])
+        d = 0.0 if at_dc else np.exp(logs[3])
         numerator, denominator = equivalent(build(a1, a2, k2, kz, d, r1, r2, fs_ratio, divider_ohm),
                                             alpha, beta, rc)
         found = np.array([numerator[1], numerator[2], numerator[3], denominator[1]])
-        return (found - wanted) / np.array([abs(wanted[0]), abs(wanted[0]), abs(wanted[0]), 1e-2])
+        return ((found - wanted) / np.array([abs(wanted[0]), abs(wanted[0]), abs(wanted[0]), 1e-2]))[:len(logs)]
 
     # two roots give the same decisions, since the second integrator's dac path and the
     # rz/r2 feedthrough of v1 trade against each other; the one with the larger k2 has the smaller rz
@@ -63,13 +68,14 @@ def solve(target_numerator, target_denominator, alpha, beta, a1, r1, r2, fs_rati
     for a2 in (0.2, 0.5, 1.0):
         for share in (0.1, 1.0):
             guess = np.log([a2, share * a2, 0.3 * a2, max(theta, 1e-4) ** 2 / (a1 * a2) * rc ** 2])
+            guess = guess[:3] if at_dc else guess
             fit = optimize.least_squares(residuals, guess, xtol=1e-14, ftol=1e-14, gtol=1e-14)
             if fit.cost < 1e-16:
                 matches.append(fit.x)
     if not matches:
         raise ValueError("no loop matches the target")
     best = max(matches, key=lambda logs: logs[1])
-    return build(a1, *np.exp(best), r1, r2, fs_ratio, divider_ohm)
+    return build(a1, *np.exp(best[:3]), 0.0 if at_dc else np.exp(best[3]), r1, r2, fs_ratio, divider_ohm)
 
 
 def scale_second(loop, factor):

@@ -122,3 +122,17 @@ def dt_model(augmented, alpha, beta, start, periods, node="v2"):
         z = z @ phi.T + np.outer(bit, current) + np.outer(held, previous)
         held = bit
     return bits, sampled
+
+
+def response(augmented, alpha, beta, periods, node="v2"):
+    """Comparator input at samples 0 to periods - 1 after one high decision at sample 0,
+    from rest and without the tone; L(z)'s impulse response with its sign reversed."""
+    phi, current, previous, seen = pulse_terms(augmented, alpha, beta)
+    readout, level = augmented.readout(node)
+    found = np.zeros(periods)
+    z = current.copy()
+    for n in range(1, periods):
+        # the pulse's tail is on at sample 1 when it ends after it
+        found[n] = z @ readout + (level * seen if n == 1 else 0.0)
+        z = phi @ z + (previous if n == 1 else 0.0)
+    return found

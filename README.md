@@ -27,7 +27,7 @@ Every Python package that the project names (numpy, scipy, optuna, spicelib, kla
 |---|---|
 | `xschem/` | schematics and symbols |
 | `sizes/` | device sizes of each cell, the sizing record of the figures they are predicted to give, and the loop file |
-| `hyaline_loop/loop/` | the loop model: NTF, CT coefficients, the edge-timed simulator, the RC span, the loop derived with its amplifiers and their window, and the slew limits (see the document Loop model), and the jitter study's DT error-mapping model (see the document Jitter study) |
+| `hyaline_loop/loop/` | the loop model: NTF, CT coefficients, the edge-timed simulator, the RC span, the loop derived with its amplifiers and their window, and the slew limits (see the document Loop model), and the jitter study's DT error-mapping model and its loops, each a state-space model or the `ctdsm` circuit (see the document Jitter study) |
 | `hyaline_loop/blocks/` | numeric netlists, the sizing record and the design parameter file |
 | `hyaline_loop/layout/` | layout primitives, cells and the guard-ring check |
 | `benches/` | ngspice decks and their post scripts |
@@ -37,7 +37,7 @@ Every Python package that the project names (numpy, scipy, optuna, spicelib, kla
 
 `make` writes `build/netlist/ota.spice`, `build/netlist/design.spice` and `build/gds/ota.gds`. `make extract` writes the extracted netlist that signoff simulates, `build/extracted/ota.spice`. The design parameter file copies its nominal quiescent currents from the committed sizing record `sizes/ota.record.toml` and the loop at nominal RC from the committed loop file `sizes/ctdsm.loop.toml`, adds the nominal full scale at each supply, the tone frequency and the geometry of `r1`, and simulates nothing. The `loop` and `swing` benches take their loads from it. `make record` rewrites the record from mismatch-free runs of the schematic, and is run only when the sizes are changed on purpose. `make loop` (`hyaline-loop loop`) rewrites the loop file, which takes about 17 minutes on 8 cores, and is run only when the loop model changes. `hyaline-loop loop --table sizes/ctdsm.loop.toml` prints the committed loop without simulating.
 
-`make jitter` runs the whole jitter study, four DAC pulse shapes under independent and accumulated jitter at seven jitter levels, and writes its report `doc/jitter-study.md` (27 s on 8 cores). `make jitter-check` runs three levels of each shape and kind (15 s) and fails where a figure differs from the committed report by more than 0.05 dB or where a miss of the DT model against the simulator is not listed in `signoff/pending`.
+`make jitter` runs the whole jitter study and writes its report `doc/jitter-study.md`: four loops (`ctdsm`, `ctdsm` with both NTF zeros at DC, and Architectures A and B of the reference's Table III), four DAC pulse shapes, independent and accumulated jitter, seven jitter levels (JITTER_TIME on 8 cores). `make jitter-check` runs three levels of each shape and kind on `ctdsm` and the largest on each other loop (CHECK_TIME), and fails where a figure differs from the committed report by more than 0.05 dB or where a miss of the DT model against the simulator is not listed in `signoff/pending`.
 
 ## Time
 

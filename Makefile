@@ -7,7 +7,7 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 SOURCES := $(wildcard hyaline_loop/*.py hyaline_loop/*/*.py)
 
-.PHONY: all netlist design layout extract record loop jitter jitter-check ring-check test signoff clean
+.PHONY: all netlist design layout extract record loop jitter jitter-check delay delay-check ring-check test signoff clean
 .DELETE_ON_ERROR:
 
 all: netlist design layout
@@ -39,6 +39,14 @@ jitter:
 # the largest on each other loop
 jitter-check:
 	$(PYTHON) -m hyaline_loop.cli jitter --short --against doc/jitter-study.md --pending signoff/pending
+
+# the comparator delay study and its committed report: the letter's three cases and the ctdsm retiming
+delay:
+	$(PYTHON) -m hyaline_loop.cli delay --report doc/delay-study.md
+
+# the same run, held against the committed report and the pending list, as CI runs it
+delay-check:
+	$(PYTHON) -m hyaline_loop.cli delay --against doc/delay-study.md --pending signoff/pending
 
 build/gds/%.gds: build/netlist/%.spice $(SOURCES)
 	$(PYTHON) -m hyaline_loop.cli layout $*

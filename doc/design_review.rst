@@ -28,7 +28,7 @@ Each row gives the case in which the plan would fail, its severity, the fix, and
      - Timed at ``dout``, the delay is half a period plus the latch delay at every input, so d1 fits to 0, x1 is undefined, and a row against the half period always or never fails.
      - high
      - The bench times the SR-latch output from the rising edge, fits d0, d1 and x1 there, and reports the falling-edge delay to ``dout`` on its own.
-     - Pending ``hyaline:build:comparator`` (the ``delay`` bench and the rows ``regeneration`` and ``hysteresis``) and ``hyaline:build:study_delay``.
+     - The fit of d0, d1 and x1 to a table of delay against input is built and fails on a constant table (``tests/test_delay.py``), and ``make delay`` shows the input below which the ``ctdsm`` comparator misses the retiming edge for given d0, d1 and x1 (Comparator delay study). The bench and its rows are pending ``hyaline:build:comparator`` (the ``delay`` bench and the rows ``regeneration`` and ``hysteresis``).
    * - R4, full scale and RC move by 2.6 over the corners
      - With the DAC current from a fixed reference, FS follows ``r1``: at ff and 125 C the -6 dBFS tone is -2.6 dBFS at RC 0.59, past the stable range, and at ss and -40 C it is -8.7 dBFS at RC 1.55, about 6 dB lost.
      - high

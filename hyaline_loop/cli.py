@@ -69,6 +69,38 @@ def study_jitter(options):
         print(f"wrote {write_whole(options.report, jitter_report.write(design, found))}")
 
 
+def study_delay(options):
+    from hyaline_loop.loop import delay, delay_report, jitter, loopfile
+    design = loopfile.read(options.loop)
+    setup = delay.SETUP if options.setup is None else options.setup
+    try:
+        keys = jitter.listed(options.pending) if options.pending else None
+        figures = delay_report.read(options.against) if options.against else None
+        given = []
+        if options.table:
+            given.append(delay.fit(*delay.read_table(options.table)))
+            print(f"fitted to {options.table}: d0 {given[-1].d0:.4g} s, d1 {given[-1].d1:.4g} s V^x1, "
+                  f"x1 {given[-1].x1:.4g}")
+        if options.d1 is not None:
+            given.append(delay.Model(delay.LETTER_D0 if options.d0 is None else options.d0, options.d1,
+                                     delay.LETTER_X1 if options.x1 is None else options.x1))
+        cases = delay.cases()
+        found = [delay.retiming(design, model, setup) for model in delay_report.models(given)]
+    except ValueError as error:
+        raise BuildError(str(error)) from None
+    print(delay_report.table(cases, found))
+    failures = []
+    if figures is not None:
+        failures += [f"{line}; rerun make delay" for line in delay_report.stale(cases, figures)]
+    if keys is not None and delay.rises(cases.snr) and delay.PENDING_TREND not in keys:
+        failures.append(f"the SNR does not fall from each case to the next and {delay.PENDING_TREND} is not in "
+                        f"{options.pending}")
+    if failures:
+        raise BuildError("delay study failed:\n  " + "\n  ".join(failures))
+    if options.report:
+        print(f"wrote {write_whole(options.report, delay_report.write(design, cases, found, setup))}")
+
+
 def build_layout(options):
     # imported here so that the netlist commands run without the klayout module
     from hyaline_loop.layout import cells
@@ -107,6 +139,20 @@ def main(arguments=None):
     command.add_argument("--against", metavar="FILE", help="fail where the figures differ from this report's")
     command.add_argument("--pending", metavar="FILE", help="fail on a miss that this pending list does not hold")
     command.set_defaults(run=study_jitter)
+    command = commands.add_parser("delay", help="the comparator delay study: the three cases of the Cherry, "
+                                  "Snelgrove and Schvan letter and the input below which the ctdsm comparator misses "
+                                  "its retiming edge")
+    command.add_argument("--loop", default="sizes/ctdsm.loop.toml")
+    command.add_argument("--table", metavar="CSV", help="fit d0, d1 and x1 to a table of delay against input "
+                         "(header input_v,delay_s) and show the ctdsm retiming for them")
+    command.add_argument("--d0", type=float, help="d0 in s of a comparator to show with --d1 (the letter's 200 ps)")
+    command.add_argument("--d1", type=float, help="d1 in s V^x1 of a comparator to show")
+    command.add_argument("--x1", type=float, help="x1 of a comparator to show with --d1 (the letter's 2)")
+    command.add_argument("--setup", type=float, help="setup time in s of the retiming latch (1 ns)")
+    command.add_argument("--report", metavar="FILE", help="write the study's report")
+    command.add_argument("--against", metavar="FILE", help="fail where the figures differ from this report's")
+    command.add_argument("--pending", metavar="FILE", help="fail on a missed trend that this pending list does not hold")
+    command.set_defaults(run=study_delay)
     command = commands.add_parser("layout", help="the layout of a cell, from its numeric netlist")
     command.add_argument("cell", choices=sorted(netlist.PORTS))
     command.set_defaults(run=build_layout)

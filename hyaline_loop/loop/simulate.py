@@ -47,7 +47,7 @@ class Stepper:
 
 
 def simulate(augmented, start, rise, fall, periods, node="v2", watch=("v1", "v2"), slopes=None, decisions=None,
-             sampled=None):
+             sampled=None, delay=None):
     """Returns the decisions and the lowest and highest voltage of each watched node.
 
     With slopes, an array of records by watched nodes, the largest rate of change of
@@ -59,6 +59,12 @@ def simulate(augmented, start, rise, fall, periods, node="v2", watch=("v1", "v2"
     rise and fall are arrays (records by periods) or numbers, in periods after each
     decision's sampling instant. A pulse must start inside its own period and end
     within the next one.
+
+    With delay, a function from the comparator inputs at a sample (one a record) to
+    the comparator's delays in periods, the pulse is NRZ (fall = rise + 1) and each
+    of its edges comes the delay of the decision that makes it after rise: pulse n
+    runs from n + rise + d[n] to n + 1 + rise + d[n + 1]. The delays must keep every
+    edge inside its own period.
     """
     z = np.array(start, dtype=float)
     records = z.shape[0]
@@ -68,7 +74,10 @@ def simulate(augmented, start, rise, fall, periods, node="v2", watch=("v1", "v2"
             raise ValueError(f"decisions must be {records} by {periods} values of -1, 0 or 1")
     rise = np.broadcast_to(np.asarray(rise, dtype=float), (records, periods))
     fall = np.broadcast_to(np.asarray(fall, dtype=float), (records, periods))
-    if np.any(rise <= 0) or np.any(rise >= 1) or np.any(fall <= rise) or np.any(fall > rise + 2) \
+    if delay is not None:
+        if np.any(fall != rise + 1) or np.any(rise < 0) or np.any(rise >= 1):
+            raise ValueError("a comparator delay moves the edges of an NRZ pulse that starts inside its period")
+    elif np.any(rise <= 0) or np.any(rise >= 1) or np.any(fall <= rise) or np.any(fall > rise + 2) \
             or np.any(fall > 2):
         raise ValueError("every pulse must start inside its own period and end by the next sample but one")
     stepper = Stepper(augmented)
@@ -100,18 +109,25 @@ def simulate(augmented, start, rise, fall, periods, node="v2", watch=("v1", "v2"
             sampled[:, n] = value
         bit = np.where(value >= 0, 1.0, -1.0) if decisions is None else decisions[:, n]
         bits[:, n] = bit
+        starts, ends = rise[:, n], fall[:, n]
+        if delay is not None:
+            starts = starts + np.asarray(delay(value), dtype=float)
+            if starts.shape != (records,) or not np.all((starts > 0) & (starts < 1)):
+                raise ValueError("a comparator delay put a DAC edge outside its own period")
+            # the previous pulse ends where this one starts, and this one ends with the next decision's edge
+            previous_fall = np.where(n > 0, starts + 1, previous_fall)
+            ends = np.full(records, 2.0)
 
-        edges = np.sort(np.column_stack([np.clip(previous_fall - 1, 0, 1), rise[:, n], np.clip(fall[:, n], 0, 1)]),
-                        axis=1)
+        edges = np.sort(np.column_stack([np.clip(previous_fall - 1, 0, 1), starts, np.clip(ends, 0, 1)]), axis=1)
         bounds = np.column_stack([np.zeros(records), edges, np.ones(records)])
         for segment in range(4):
             begin, end = bounds[:, segment], bounds[:, segment + 1]
             middle = 0.5 * (begin + end)
-            level = previous_bit * (middle < previous_fall - 1) + bit * ((middle >= rise[:, n]) & (middle < fall[:, n]))
+            level = previous_bit * (middle < previous_fall - 1) + bit * ((middle >= starts) & (middle < ends))
             look(level)
             whole = stepper.many(end - begin)
             z = np.einsum("rij,rj->ri", whole[:, :size, :size], z) + whole[:, :size, size] * level[:, None]
             look(level)
         previous_bit = bit
-        previous_fall = fall[:, n]
+        previous_fall = ends
     return bits, lowest, highest

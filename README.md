@@ -11,7 +11,7 @@ python3 -m pip install numpy scipy optuna spicelib klayout pytest && python3 -m 
 python3 -m pip install numpy scipy optuna spicelib klayout pytest && python3 -m pip install -e . && make test
 ```
 
-`.ci/run` runs the test command, then `signoff run signoff/ctdsm.toml` whole on what it has just built, prints the loop table, runs the short jitter study (`make jitter-check`) and prints `signoff/pending`. It needs no HOME of its own.
+`.ci/run` runs the test command, then `signoff run signoff/ctdsm.toml` whole on what it has just built, prints the loop table, runs the short jitter study (`make jitter-check`) and the delay study (`make delay-check`), and prints `signoff/pending`. It needs no HOME of its own.
 
 ## Tools
 
@@ -37,8 +37,10 @@ Every Python package that the project names (numpy, scipy, optuna, spicelib, kla
 
 `make` writes `build/netlist/ota.spice`, `build/netlist/design.spice` and `build/gds/ota.gds`. `make extract` writes the extracted netlist that signoff simulates, `build/extracted/ota.spice`. The design parameter file copies its nominal quiescent currents from the committed sizing record `sizes/ota.record.toml` and the loop at nominal RC from the committed loop file `sizes/ctdsm.loop.toml`, adds the nominal full scale at each supply, the tone frequency and the geometry of `r1`, and simulates nothing. The `loop` and `swing` benches take their loads from it. `make record` rewrites the record from mismatch-free runs of the schematic, and is run only when the sizes are changed on purpose. `make loop` (`hyaline-loop loop`) rewrites the loop file, which takes about 17 minutes on 8 cores, and is run only when the loop model changes. `hyaline-loop loop --table sizes/ctdsm.loop.toml` prints the committed loop without simulating.
 
-`make jitter` runs the whole jitter study and writes its report `doc/jitter-study.md`: four loops (`ctdsm`, `ctdsm` with both NTF zeros at DC, and Architectures A and B of the reference's Table III), four DAC pulse shapes, independent and accumulated jitter, seven jitter levels (JITTER_TIME on 8 cores). `make jitter-check` runs three levels of each shape and kind on `ctdsm` and the largest on each other loop (CHECK_TIME), and fails where a figure differs from the committed report by more than 0.05 dB or where a miss of the DT model against the simulator is not listed in `signoff/pending`.
+`make jitter` runs the whole jitter study and writes its report `doc/jitter-study.md`: four loops (`ctdsm`, `ctdsm` with both NTF zeros at DC, and Architectures A and B of the reference's Table III), four DAC pulse shapes, independent and accumulated jitter, seven jitter levels (158 s on 8 cores). `make jitter-check` runs three levels of each shape and kind on `ctdsm` and the largest on each other loop (39 s), and fails where a figure differs from the committed report by more than 0.05 dB or where a miss of the DT model against the simulator is not listed in `signoff/pending`.
+
+`make delay` runs the comparator delay study and writes its report `doc/delay-study.md`: the three cases of the Cherry, Snelgrove and Schvan letter on the edge-timed simulator with the delay model d0 + d1/|v|^x1, and the input level below which the `ctdsm` comparator would miss its retiming edge (10 s on 8 cores). `hyaline-loop delay --table FILE` fits d0, d1 and x1 to a CSV table of delay against input (header `input_v,delay_s`) and shows the retiming for them. `make delay-check`, which CI runs, prints the three cases beside the letter's figures and fails where one differs from the committed report by more than 0.05 dB or where the SNR does not fall from each case to the next without a row in `signoff/pending`.
 
 ## Time
 
-`.ci/run` on a clean clone with an empty HOME took 13 minutes on this machine, which has 8 cores and 23 GiB, with five fault entries (run of the landing of the loop derived with its amplifiers). Of that, the sign-off's spec check took 126 s and its fault pass 581 s, and the tests, the build and the short jitter study about two minutes together. CI must end within 60 minutes.
+`.ci/run` on a clean clone with an empty HOME took 14 minutes on this machine, which has 8 cores and 23 GiB, with six fault entries (run of the landing of the jitter study on loops with integrators, before the delay study, which adds about 10 s). Of that, the sign-off's spec check took 102 s and its fault pass 589 s, and the tests, the build and the short jitter study about three minutes together. CI must end within 60 minutes.

@@ -23,6 +23,7 @@ The loop's parts are an element list from which a modified nodal analysis gives 
 | DT model | impulse-invariant mapping of the CT loop for a rectangular pulse from alpha to beta, with the matrix exponential; exact for edges without jitter, so it makes the simulator's decisions | the NTF match, the fit to the pulse response, the search and the window costs |
 | edge-timed simulator | exact integration from event to event (samples and pulse edges), the tone carried as two extra states; takes a list of edge times and a seed | every reported SQNR and excursion of the span |
 | DT error-mapping model | the same mapping split into the terms of the loop filter's partial-fraction expansion, each decision taken through coefficients that its jittered pulse edges set (Tables I and II of "Analysis of Clock-Jitter Effects in Continuous-Time Delta-Sigma Modulators Using Discrete-Time Models"); poles at s = 0, up to three, give Table I's terms, every other single pole a term of Table II, and a loop may be given as terms, which are held against its state-space model | the jitter study on `ctdsm` and three other loops, against the edge-timed simulator (the document Jitter study) |
+| comparator delay model | the edge-timed simulator with each edge of an NRZ pulse moved by d0 + d1/abs(v)^x1 of its decision's comparator input ("Signal-dependent timing jitter in continuous-time sigma-delta modulators") | the comparator delay study (the document Comparator delay study) |
 | large-signal loop | fixed-step Runge-Kutta, 96 steps a period, each amplifier dv/dt = SR tanh(2 pi GBW (v+ - v-)/SR) and held at the rails | the rz step and the overload case |
 
 Every SQNR is the mean of 32 coherent 4096-point records with a Hann window, tone at bin 7 (6.84 kHz) at -6 dBFS, noise from bin 2 to bin 32 (31.25 kHz) without the tone's three bins. The records differ by the tone's phase, drawn from a fixed seed, and the first 256 periods are dropped.

@@ -7,7 +7,7 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 SOURCES := $(wildcard hyaline_loop/*.py hyaline_loop/*/*.py)
 
-.PHONY: all netlist design layout extract record loop jitter jitter-check delay delay-check ring-check test signoff clean
+.PHONY: all netlist design layout extract record loop jitter jitter-check delay delay-check tables ring-check test signoff clean
 .DELETE_ON_ERROR:
 
 all: netlist design layout
@@ -48,6 +48,10 @@ delay:
 delay-check:
 	$(PYTHON) -m hyaline_loop.cli delay --against doc/delay-study.md --pending signoff/pending
 
+# the gm/id tables of both devices at every process and temperature, and their mismatch coefficients
+tables:
+	$(PYTHON) -m hyaline_loop.cli gmid --tables
+
 build/gds/%.gds: build/netlist/%.spice $(SOURCES)
 	$(PYTHON) -m hyaline_loop.cli layout $*
 
@@ -58,7 +62,7 @@ build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
 ring-check: $(LAYOUTS)
 	for cell in $(CELLS); do $(PYTHON) -m hyaline_loop.layout.guard_ring_check build/gds/$$cell.gds $$cell || exit 1; done
 
-test: all extract
+test: all extract tables
 	$(PYTHON) -m pytest -q
 
 signoff: all

@@ -101,6 +101,32 @@ def study_delay(options):
         print(f"wrote {write_whole(options.report, delay_report.write(design, cases, found, setup))}")
 
 
+def gmid(options):
+    from hyaline_loop.gmid import command as gmid_command
+    from hyaline_loop.gmid import lookup
+    from hyaline_loop.loop import command
+    try:
+        if options.tables:
+            for written in gmid_command.build(options.kit, lambda done, total: command.progress("gm/id sweeps", done,
+                                                                                               total)):
+                print(f"wrote {written}")
+            return
+        if options.compare:
+            print("\n".join(gmid_command.compare()))
+            return
+        if not options.device:
+            raise BuildError("name a device, nfet or pfet, or build the tables with --tables")
+        table = lookup.corner(options.device, options.corner)
+        print(f"{options.device}, {options.corner}, L {options.length:g} um, VDS {options.vds:g} V, "
+              f"VSB {options.vsb:g} V")
+        print("\n".join(gmid_command.rows(table, options.length, options.vds, options.vsb)))
+        for written in gmid_command.plot(table, options.device, options.corner, options.length, options.vds,
+                                         options.vsb):
+            print(f"wrote {written}")
+    except ValueError as error:
+        raise BuildError(str(error)) from None
+
+
 def build_layout(options):
     # imported here so that the netlist commands run without the klayout module
     from hyaline_loop.layout import cells
@@ -153,6 +179,19 @@ def main(arguments=None):
     command.add_argument("--against", metavar="FILE", help="fail where the figures differ from this report's")
     command.add_argument("--pending", metavar="FILE", help="fail on a missed trend that this pending list does not hold")
     command.set_defaults(run=study_delay)
+    command = commands.add_parser("gmid", help="the gm/id tables of both thick-oxide devices: build them, or print "
+                                  "one at a length and corner and plot it into build/plots/")
+    command.add_argument("device", nargs="?", choices=("nfet", "pfet"))
+    command.add_argument("--tables", action="store_true", help="build every table and the mismatch coefficients "
+                         "into build/gmid/ from ngspice sweeps")
+    command.add_argument("--compare", action="store_true", help="the tables against direct ngspice operating "
+                         "points off the grid, as a table")
+    command.add_argument("--kit", default="sky130A", help="the process kit under $PDK_ROOT")
+    command.add_argument("--corner", default="tt", help="a corner of the specification (tt, tt_cold, ss_hot, ...)")
+    command.add_argument("--length", type=float, default=1.0, help="gate length in um")
+    command.add_argument("--vds", type=float, default=1.35, help="drain-source voltage magnitude in V")
+    command.add_argument("--vsb", type=float, default=0.0, help="source-bulk voltage magnitude in V")
+    command.set_defaults(run=gmid)
     command = commands.add_parser("layout", help="the layout of a cell, from its numeric netlist")
     command.add_argument("cell", choices=sorted(netlist.PORTS))
     command.set_defaults(run=build_layout)

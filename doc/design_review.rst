@@ -48,7 +48,7 @@ Each row gives the case in which the plan would fail, its severity, the fix, and
      - At ff and 3.6 V both pairs conduct fully and the phase margin falls from 60 to about 45 degrees; at ss, -40 C and 2.7 V the PMOS pair has about 0.15 V of headroom, and the tables had no VSB.
      - high
      - Tables over VSB, and an optimiser that holds phase margin, gain and headroom at 2.7 V and 3.6 V at every corner.
-     - Rows ``ota_gain_low``, ``ota_gain_high``, ``ota_pm`` and ``swing_low`` run at 2.7 V and 3.6 V at every corner. ``make tables`` sweeps both devices over VSB from 0 to 1.5 V in 0.25 V steps, held against direct operating points off the grid within 2% by ``tests/test_gmid.py`` (gm/ID tables). The hand equations and the optimiser are pending ``hyaline:build:gmid_tables`` and ``hyaline:build:optimiser``.
+     - Rows ``ota_gain_low``, ``ota_gain_high``, ``ota_pm`` and ``swing_low`` run at 2.7 V and 3.6 V at every corner. ``make tables`` sweeps both devices over VSB from 0 to 1.5 V in 0.25 V steps, held against direct operating points off the grid within 2% by ``tests/test_gmid.py`` (gm/ID tables). The hand equations of ``ota`` on the tables are held against ``signoff sim`` at tt and ff_cold by ``tests/test_gmid_ota.py`` (gm/ID tables, OTA hand equations). The optimiser is pending ``hyaline:build:optimiser``.
    * - R8, two planted faults could not fail
      - In fixed-ON RZ both edge errors are equal, so exchanging them changes nothing; the quartered output NMOS was to be caught by swing figures that no row held, on an unloaded bench.
      - high

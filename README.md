@@ -46,4 +46,4 @@ Every Python package that the project names (numpy, scipy, optuna, spicelib, kla
 
 ## Time
 
-`.ci/run` on a clean clone with an empty HOME took 14 minutes on this machine, which has 8 cores and 23 GiB, with six fault entries (run of the landing of the jitter study on loops with integrators, before the delay study, which adds about 10 s). Of that, the sign-off's spec check took 102 s and its fault pass 589 s, and the tests, the build and the short jitter study about three minutes together. CI must end within 60 minutes.
+`.ci/run` on a clean clone with an empty HOME took 15 minutes on this machine, which has 8 cores and 23 GiB, with six fault entries (run of the landing of the hand equations of `ota`). Of that, the tests with the gm/ID tables took about two and a half minutes, the sign-off's spec check 114 s and its fault pass 608 s, and the short jitter study and the delay study about a minute together. CI must end within 60 minutes.

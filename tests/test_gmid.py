@@ -173,3 +173,16 @@ def test_command_fails_on_a_missing_table_and_a_missing_kit(tmp_path, capsys, mo
     assert "no corner 'hot'" in capsys.readouterr().err
     assert cli.main(["gmid", "--tables", "--kit", "nokit"]) == 1
     assert "no kit nokit" in capsys.readouterr().err
+
+
+def test_command_prints_a_table_and_draws_its_plots(tmp_path, capsys, monkeypatch):
+    from hyaline_loop import cli
+    from hyaline_loop.gmid import command as gmid_command
+    monkeypatch.setattr(gmid_command, "PLOTS", tmp_path)
+    assert cli.main(["gmid", "pfet", "--corner", "ss_cold", "--length", "2", "--vsb", "0.5"]) == 0
+    printed = capsys.readouterr().out
+    row = next(line.split() for line in printed.splitlines() if line.split()[:1] == ["10"])
+    table = lookup.corner("pfet", "ss_cold")
+    assert float(row[1]) == pytest.approx(table.look_up("VGS", L=2, VDS=1.35, VSB=0.5, GM_ID=10), abs=1e-3)
+    assert sorted(path.name for path in tmp_path.iterdir()) == [
+        f"pfet_ss_cold_l2_vds1.35_vsb0.5_{name}.png" for name in ("ft", "gm_gds", "id_w")]

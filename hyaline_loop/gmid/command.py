@@ -42,7 +42,7 @@ def rows(table, length, vds, vsb):
     return lines
 
 
-def plot(table, device, corner, length, vds, vsb, folder=PLOTS):
+def plot(table, device, corner, length, vds, vsb, folder=None):
     """gm/id against id/W, gm/gds and fT over the VGS grid, one PNG each."""
     import matplotlib
     matplotlib.use("Agg")
@@ -66,7 +66,7 @@ def plot(table, device, corner, length, vds, vsb, folder=PLOTS):
                        fontsize=8)
         axes.grid(True, which="both", linewidth=0.3)
         figure.tight_layout()
-        target = Path(folder) / f"{stem}_{name.lower()}.png"
+        target = Path(folder or PLOTS) / f"{stem}_{name.lower()}.png"
         target.parent.mkdir(parents=True, exist_ok=True)
         partial = target.with_suffix(".partial.png")
         figure.savefig(partial, dpi=120)

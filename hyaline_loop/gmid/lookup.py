@@ -23,6 +23,7 @@ CORNERS = {"tt": ("tt", 27), "tt_cold": ("tt", -40), "tt_hot": ("tt", 125), "ss_
 GRIDS = ("L", "VGS", "VDS", "VSB")
 STORED = ("ID", "GM", "GDS", "GMB", "CGG", "CGD", "CDD", "VT", "VDSAT")
 NAMES = ("ID_W", "GM_ID", "GM_GDS", "GMB_GM", "FT", "CGG_W", "CGD_W", "CDD_W", "VT", "VDSAT")
+INDEX = {name: number for number, name in enumerate(NAMES)}
 LOGGED = ("ID_W", "GM_GDS", "FT", "CGG_W", "CGD_W", "CDD_W")
 # curves kept for the lengths, VDS and VSB last asked for
 CACHE = 4096
@@ -71,7 +72,7 @@ class Table:
 
     def bounds(self, key, value):
         grid = self.grids[key]
-        if not (np.isfinite(value) and grid[0] - 1e-12 <= value <= grid[-1] + 1e-12):
+        if not (math.isfinite(value) and grid[0] - 1e-12 <= value <= grid[-1] + 1e-12):
             raise ValueError(f"{self.source}: {key} = {value:g} lies outside the grid, {grid[0]:g} to {grid[-1]:g}")
 
     def curves(self, length, vds, vsb):
@@ -96,7 +97,7 @@ class Table:
                             l1[1] * d0[1] * b0[1], l1[1] * d0[1] * b1[1], l1[1] * d1[1] * b0[1], l1[1] * d1[1] * b1[1]])
         # blended at equal overdrive, since VSB, DIBL and length mostly move the threshold: each grid
         # point's curves are read at VGS plus its threshold less the blended one
-        thresholds = blocks[:, NAMES.index("VT"), MARGIN + self.points // 2]
+        thresholds = blocks[:, INDEX["VT"], MARGIN + self.points // 2]
         offsets = np.clip((thresholds - weights @ thresholds) / self.step, 1 - MARGIN, MARGIN - 1)
         found = np.zeros(blocks.shape[1:2] + (self.points,))
         for block, weight, offset in zip(blocks, weights, offsets):
@@ -127,7 +128,7 @@ class Table:
         else:
             vgs = float(VGS)
             self.bounds("VGS", vgs)
-        row = curves[NAMES.index(out)]
+        row = curves[INDEX[out]]
         value = float(np.interp(vgs, grid, row))
         return math.exp(value) if out in LOGGED else value
 
@@ -136,7 +137,7 @@ class Table:
 
         The branch is followed down from the top of the VGS grid for as long as gm/id
         rises, since far below threshold the leakage makes gm/id wander."""
-        ratio = curves[NAMES.index("GM_ID")]
+        ratio = curves[INDEX["GM_ID"]]
         rising = np.diff(ratio[::-1]) > 0
         steps = len(rising) if np.all(rising) else int(np.argmin(rising))
         peak = len(ratio) - 1 - steps

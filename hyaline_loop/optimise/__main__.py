@@ -1,0 +1,5 @@
+import sys
+
+from hyaline_loop.optimise.command import main
+
+sys.exit(main())

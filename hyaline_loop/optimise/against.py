@@ -1,0 +1,166 @@
+import argparse
+import math
+import re
+import statistics
+import sys
+import tomllib
+from pathlib import Path
+
+from hyaline_loop.files import BuildError, write_whole
+from hyaline_loop.gmid import lookup, ota
+from hyaline_loop.optimise import limits, reference, study
+
+PROGRAM = "python3 -m hyaline_loop.optimise.against"
+LINE = re.compile(r"^(loop|swing|iq) (\w+) (.*?): (.*)$")
+FIGURE = re.compile(r"(\w+)=([-+\d.eE]+)")
+# what the document asks of the prediction at tt, 27 C and 2.7 V
+GAIN_AGREEMENT_DB = 3.0
+GBW_AGREEMENT = 0.10
+GBW_AGREEMENT_UNCALIBRATED = 0.25
+LOOP_GAIN_HZ = 31.25e3
+
+
+def read_logs(paths):
+    """Figures of each bench line of signoff sim's output, by corner and supply; mismatch lines are left out."""
+    found = {}
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise BuildError(f"{path}: no output of signoff sim")
+        for line in path.read_text().splitlines():
+            match = LINE.match(line.strip())
+            if match is None or "mismatch" in match[3] or "sample" in match[3]:
+                continue
+            settings = dict(FIGURE.findall(match[3]))
+            if "vdd" not in settings:
+                continue
+            key = (match[2], float(settings["vdd"]))
+            entry = found.setdefault(key, {})
+            if "ibias_ota" in settings:
+                entry["ibias_ota"] = float(settings["ibias_ota"])
+            entry.update({name: float(value) for name, value in FIGURE.findall(match[4])})
+    if not found:
+        raise BuildError("the logs hold no bench lines of signoff sim")
+    return found
+
+
+def predicted(sizes, loop, corner, vdd, bias, idac, folder=lookup.FOLDER, calibration=None):
+    """The hand figures at the bias and DAC current that the simulation ran with."""
+    conditions = ota.conditions(corner, vdd, folder=folder)
+    _, cap = reference.corner_passives(corner)
+    rail = ota.Rail(loop.values["r2_ohm"], idac)
+    uses = ota.uses(loop.values)
+    hand = ota.evaluate(sizes, conditions, uses, rail, ibias=bias)
+    parts = ota.devices(sizes, conditions)
+    point = ota.operating_point(parts, vdd, bias)
+    first = ota.first_stage(parts, point)
+    output = ota.output_stage(parts, point, point["gates"])
+    vp, vn = ota.gate_split(first, output)
+    folded = ota.Amplifier(miller=ota.mim(sizes, "cmp", cap) + ota.mim(sizes, "cmn", cap),
+                           **ota.amplifier(first, output, vp / vn))
+    scale = calibration.scale(corner) if calibration else 1.0
+    shift = calibration.shift(corner) if calibration else {use: 0.0 for use in study.USES}
+    return {"ugf_hz": hand["uses"]["int1"]["crossover_hz"] * scale,
+            "pm_int1_deg": hand["uses"]["int1"]["phase_margin_deg"] + shift["int1"],
+            "pm_int2_deg": hand["uses"]["int2"]["phase_margin_deg"] + shift["int2"],
+            "pm_follower_deg": hand["uses"]["follower"]["phase_margin_deg"] + shift["follower"],
+            "gain_low_db": hand["gain_low_db"], "gain_high_db": hand["gain_high_db"],
+            "loop_gain_db": 20 * math.log10(abs(ota.return_ratio(folded, uses[0], LOOP_GAIN_HZ))),
+            "iq_ua": hand["iq_a"] * 1e6}
+
+
+def compare(sizes, loop, simulated, iq_free, bias_default, folder=lookup.FOLDER, calibration=None):
+    rows = []
+    for corner in ota.specification_corners(ota.LIMITS):
+        for vdd in limits.SUPPLIES:
+            sim = dict(simulated.get((corner, vdd), {}))
+            if not {"ugf_hz", "gain_low_db", "idac_ua"} <= set(sim):
+                raise BuildError(f"no loop and swing figures at {corner}, {vdd:g} V in the logs")
+            if (corner, vdd) in iq_free:
+                sim["iq_ua"] = iq_free[(corner, vdd)]["iq_ua"]
+            bias = sim.get("ibias_ota", bias_default)
+            hand = predicted(sizes, loop, corner, vdd, bias, sim["idac_ua"] * 1e-6, folder, calibration)
+            rows.append((corner, vdd, bias, hand, sim))
+    return rows
+
+
+def table(rows):
+    lines = ["| Corner | vdd (V) | ibias (uA) | First integrator crossover (MHz) | PM int1 (deg) | PM int2 | "
+             "PM follower | "
+             "Gain 0.3 V above vss (dB) | Gain 0.3 V below vdd | Loop gain at 31.25 kHz (dB) | Iq (uA) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for corner, vdd, bias, hand, sim in rows:
+        cells = [f"{hand['ugf_hz'] / 1e6:.2f} / {sim['ugf_hz'] / 1e6:.2f}"]
+        for key in ("pm_int1_deg", "pm_int2_deg", "pm_follower_deg", "gain_low_db", "gain_high_db", "loop_gain_db"):
+            cells.append(f"{hand[key]:.1f} / {sim[key]:.1f}" if key in sim else f"{hand[key]:.1f} / none")
+        cells.append(f"{hand['iq_ua']:.2f} / {sim['iq_ua']:.2f}" if "iq_ua" in sim else f"{hand['iq_ua']:.2f} / none")
+        lines.append(f"| {corner} | {vdd:g} | {bias * 1e6:.3f} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def calibration_text(rows, command):
+    """Simulated over predicted crossover at each corner, and simulated less predicted phase margin at each
+    corner in each use, each the mean over both supplies."""
+    gbw, margin = {}, {use: {} for use in study.USES}
+    for corner, vdd, bias, hand, sim in rows:
+        gbw.setdefault(corner, []).append(sim["ugf_hz"] / hand["ugf_hz"])
+        for use in study.USES:
+            key = f"pm_{use}_deg"
+            margin[use].setdefault(corner, []).append(sim[key] - hand[key])
+    lines = [f"# written by {command}", "[gbw]"]
+    lines += [f"{corner} = {statistics.fmean(values):.5g}" for corner, values in gbw.items()]
+    for use in study.USES:
+        lines += ["", f"[pm_deg.{use}]"]
+        lines += [f"{corner} = {statistics.fmean(values):.4g}" for corner, values in margin[use].items()]
+    return "\n".join(lines) + "\n"
+
+
+def verdict(rows, calibrated):
+    corner, vdd, bias, hand, sim = next(row for row in rows if row[0] == "tt" and row[1] == 2.7)
+    allowed = GBW_AGREEMENT if calibrated else GBW_AGREEMENT_UNCALIBRATED
+    gbw = hand["ugf_hz"] / sim["ugf_hz"] - 1
+    gains = [hand[key] - sim[key] for key in ("gain_low_db", "gain_high_db")]
+    state = "calibrated" if calibrated else "uncalibrated"
+    lines = [f"tt, 2.7 V: crossover {gbw:+.1%} against {allowed:.0%} ({state}), "
+             f"gain 0.3 V from vss {gains[0]:+.1f} dB and from vdd {gains[1]:+.1f} dB against {GAIN_AGREEMENT_DB:g} dB"]
+    met = abs(gbw) <= allowed and all(abs(gain) <= GAIN_AGREEMENT_DB for gain in gains)
+    return lines, met
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=PROGRAM, description="predicted figures of ota beside signoff sim's")
+    parser.add_argument("sizes", help="the sizes that were simulated")
+    parser.add_argument("logs", nargs="+", help="output of signoff sim loop swing iq, saved to files")
+    parser.add_argument("--iq", action="append", default=[], help="output of the mismatch-free iq run")
+    parser.add_argument("--loop", default="sizes/ctdsm.loop.toml")
+    parser.add_argument("--tables", default=str(lookup.FOLDER))
+    parser.add_argument("--calibration", help="calibration to apply to the prediction")
+    parser.add_argument("--write-calibration", help="where to write simulated over predicted at each corner")
+    args = parser.parse_args(argv)
+    try:
+        with open(args.sizes, "rb") as handle:
+            sizes = tomllib.load(handle)
+        loop = limits.read_loop(args.loop)
+        limits.check_tables(args.tables)
+        calibration = None
+        if args.calibration:
+            from hyaline_loop.optimise import command
+            calibration = command.read_calibration(args.calibration)
+        simulated = read_logs(args.logs)
+        iq_free = read_logs(args.iq) if args.iq else {}
+        rows = compare(sizes, loop, simulated, iq_free, sizes["bias"]["ibias_ua"] * 1e-6, args.tables, calibration)
+    except (BuildError, OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print("Each cell is predicted / simulated.")
+    print(table(rows))
+    lines, met = verdict(rows, calibration is not None)
+    print("\n".join(lines))
+    if args.write_calibration:
+        command_line = f"{PROGRAM} {' '.join(argv if argv is not None else sys.argv[1:])}"
+        print(f"wrote {write_whole(args.write_calibration, calibration_text(rows, command_line))}")
+    return 0 if met else 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

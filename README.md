@@ -29,6 +29,7 @@ Every Python package that the project names (numpy, scipy, optuna, spicelib, kla
 | `sizes/` | device sizes of each cell, the sizing record of the figures they are predicted to give, and the loop file |
 | `hyaline_loop/loop/` | the loop model: NTF, CT coefficients, the edge-timed simulator, the RC span, the loop derived with its amplifiers and their window, and the slew limits (see the document Loop model), and the jitter study's DT error-mapping model and its loops, each a state-space model or the `ctdsm` circuit (see the document Jitter study) |
 | `hyaline_loop/gmid/` | the gm/ID tables of both devices, their lookup and mismatch coefficients, and the hand equations of `ota` (see the document gm/ID tables) |
+| `hyaline_loop/optimise/` | the optuna study that sizes `ota` and its constant-gm reference on the hand equations, and its comparison with `signoff sim` (see the document Optimiser); its sizes are not yet the committed design |
 | `hyaline_loop/blocks/` | numeric netlists, the sizing record and the design parameter file |
 | `hyaline_loop/layout/` | layout primitives, cells and the guard-ring check |
 | `benches/` | ngspice decks and their post scripts |

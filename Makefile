@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/ctdsm.toml
-CELLS := ota
+CELLS := ota comparator
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)

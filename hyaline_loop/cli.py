@@ -9,8 +9,8 @@ LIMITS = "signoff/ctdsm.limits.toml"
 
 
 def build_netlist(options):
-    written = netlist.build(options.cell, f"xschem/{options.cell}.sch", options.sizes,
-                            f"build/netlist/{options.cell}.spice")
+    sizes = options.sizes or f"sizes/{options.cell}.toml"
+    written = netlist.build(options.cell, f"xschem/{options.cell}.sch", sizes, f"build/netlist/{options.cell}.spice")
     print(f"wrote {written}")
 
 
@@ -140,7 +140,7 @@ def main(arguments=None):
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("netlist", help="numeric netlist of a cell from its schematic and sizes")
     command.add_argument("cell", choices=sorted(netlist.PORTS))
-    command.add_argument("--sizes", default="sizes/ota.toml")
+    command.add_argument("--sizes", help="the sizes file (default sizes/CELL.toml)")
     command.set_defaults(run=build_netlist)
     command = commands.add_parser("design", help="the design parameter file, from the sizes, the sizing record "
                                   "and the loop file")

@@ -98,3 +98,59 @@ def test_netlist_sizes_are_drawn(built):
     fingers = sum(element.nf for element in elements if element.model != cells.MIM)
     dummies = 2 * 2
     assert gates.merged().count() == fingers + dummies
+
+
+@pytest.fixture(scope="module")
+def comparator(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("comparator")
+    spice = netlist.build("comparator", ROOT / "xschem/comparator.sch", ROOT / "sizes/comparator.toml",
+                          folder / "comparator.spice")
+    return cells.build("comparator", spice, folder / "gds" / "comparator.gds")
+
+
+def metal_labels(path, cell):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(cell)
+    found = set()
+    for layer in layout.layer_indexes():
+        info = layout.get_info(layer)
+        metal = layout.find_layer(info.layer, 20) if info.datatype == tech.LABEL_DATATYPE else None
+        if metal is None:
+            continue
+        drawn = db.Region(top.shapes(metal))
+        for shape in top.shapes(layer).each():
+            if shape.is_text() and not (db.Region(db.Box(shape.text_pos, shape.text_pos).enlarged(1, 1))
+                                        & drawn).is_empty():
+                found.add(shape.text_string)
+    return found
+
+
+def test_comparator_labels_its_ports_and_the_decision(comparator):
+    assert metal_labels(comparator, "comparator") >= {"inp", "inm", "clk", "dout", "doutb", "vdd", "vss",
+                                                      "decision"}
+
+
+def test_comparator_guard_ring_closed(comparator):
+    passed, message = check(str(comparator), "comparator")
+    assert passed, message
+
+
+def test_comparator_draws_every_finger_and_only_the_pairs_dummies(comparator):
+    layout = db.Layout()
+    layout.read(str(comparator))
+    top = layout.cell("comparator")
+    gates = db.Region(top.begin_shapes_rec(layout.find_layer(*tech.DIFF))) & \
+        db.Region(top.begin_shapes_rec(layout.find_layer(*tech.POLY)))
+    _, elements = cells.read_netlist(comparator.parent.parent / "comparator.spice", "comparator")
+    # 37 devices, the four of the two pairs in two fingers each, and a dummy at both ends of each pair
+    assert sum(element.nf for element in elements) == 41
+    assert gates.merged().count() == 41 + 2 * 2
+
+
+def test_comparator_without_its_labelled_net_fails(tmp_path):
+    spice = netlist.build("comparator", ROOT / "xschem/comparator.sch", ROOT / "sizes/comparator.toml",
+                          tmp_path / "comparator.spice")
+    spice.write_text(spice.read_text().replace(" decision ", " decided "))
+    with pytest.raises(BuildError, match="decision connects to no device"):
+        cells.build("comparator", spice, tmp_path / "gds" / "comparator.gds")

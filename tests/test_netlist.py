@@ -92,3 +92,27 @@ def test_an_unused_size_entry_fails(tmp_path):
     extra.write_text(open(SIZES).read() + "\n[mspare]\nw = 1\nl = 1\nnf = 1\n")
     with pytest.raises(BuildError, match="mspare"):
         built(tmp_path, extra)
+
+
+def test_comparator_netlist_has_its_ports_and_devices(tmp_path):
+    text = netlist.build("comparator", "xschem/comparator.sch", "sizes/comparator.toml",
+                         tmp_path / "comparator.spice").read_text()
+    assert text.splitlines()[1] == ".subckt comparator inp inm clk dout doutb vdd vss"
+    cards = [line.split() for line in text.splitlines() if line.startswith("X")]
+    assert len(cards) == 37
+    assert " m=" not in text.lower()
+    # the strongarm's pairs, the named sr-latch output, and the retiming latch's output stage
+    nodes = {card[0]: card[1:5] for card in cards}
+    assert nodes["XM1"] == ["na", "inp", "tail", "vss"] and nodes["XM2"] == ["nb", "inm", "tail", "vss"]
+    assert nodes["XM5"] == ["outm", "outp", "vdd", "vdd"] and nodes["XM6"] == ["outp", "outm", "vdd", "vdd"]
+    assert {"decision", "decisionb"} <= {node for card in cards for node in card[1:5]}
+    assert nodes["XMON2"][:2] == ["dout", "doutb"]
+
+
+def test_comparator_ports_in_another_order_fail(tmp_path):
+    text = open("xschem/comparator.sch").read()
+    schematic = tmp_path / "comparator.sch"
+    schematic.write_text(text.replace("{name=p1 lab=inp}", "{name=p1 lab=inpx}"))
+    with pytest.raises(BuildError, match="ports"):
+        netlist.build("comparator", schematic, "sizes/comparator.toml", tmp_path / "comparator.spice")
+    assert not (tmp_path / "comparator.spice").exists()

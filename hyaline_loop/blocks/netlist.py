@@ -7,7 +7,8 @@ from pathlib import Path
 
 from hyaline_loop.files import BuildError, read_toml, write_whole
 
-PORTS = {"ota": ["inp", "inm", "out", "ibias", "vdd", "vddo", "vss"]}
+PORTS = {"ota": ["inp", "inm", "out", "ibias", "vdd", "vddo", "vss"],
+         "comparator": ["inp", "inm", "clk", "dout", "doutb", "vdd", "vss"]}
 MOS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 MIN_W = 0.42

@@ -26,6 +26,15 @@ PLANS = {
                   "mc1", "mb0", "mb1", "mb2", "mb3", "md1", "mp3", "mp4", "mp5", "mp6", "mp7",
                   "md2", "mp1", "mp8", "mp9", "mpo"],
     },
+    "comparator": {
+        "pairs": [("m1", "m2"), ("m5", "m6")],
+        # inner nets that the delay bench times on the extracted netlist
+        "labels": ["decision"],
+        "order": ["mt", "m1", "m3", "m4", "mbn1", "mbn2", "mln1", "mln2", "mln3", "mln4", "mcn", "mtn1", "mtn2",
+                  "mfn1", "mfn2", "mon1", "mon2",
+                  "mr3", "mr1", "m5", "mr2", "mr4", "mbp1", "mbp2", "mlp1", "mlp2", "mlp3", "mlp4", "mcp",
+                  "mtp1", "mtp2", "mfp1", "mfp2", "mop1", "mop2"],
+    },
 }
 
 # spacing in um
@@ -369,10 +378,10 @@ def _layout(cell, ports, elements):
         wire(top, "met2", [(ring_x - TRACK_END + TRACK_WIDTH / 2, ty), (low, ty)], TRACK_WIDTH)
         _via(top, tech.VIA1, ring_x, ty, tech.VIA1_SIZE)
 
-    # port labels at the left end of each port's lowest track
-    for port in ports:
+    # port labels at the left end of each port's lowest track, and the same for the named inner nets
+    for port in ports + PLANS[cell].get("labels", []):
         if port not in tracks:
-            raise BuildError(f"{cell}: port {port} connects to no device")
+            raise BuildError(f"{cell}: net {port} connects to no device")
         ty, low, _ = min(tracks[port])
         x0 = (ring_x if port == substrate else low) - TRACK_END
         label(top, "met2", db.DBox(x0, ty - TRACK_WIDTH / 2, x0 + LABEL_LENGTH, ty + TRACK_WIDTH / 2), port)

@@ -47,7 +47,7 @@ class Stepper:
 
 
 def simulate(augmented, start, rise, fall, periods, node="v2", watch=("v1", "v2"), slopes=None, decisions=None,
-             sampled=None, delay=None):
+             sampled=None, delay=None, hysteresis=0.0):
     """Returns the decisions and the lowest and highest voltage of each watched node.
 
     With slopes, an array of records by watched nodes, the largest rate of change of
@@ -65,6 +65,9 @@ def simulate(augmented, start, rise, fall, periods, node="v2", watch=("v1", "v2"
     of its edges comes the delay of the decision that makes it after rise: pulse n
     runs from n + rise + d[n] to n + 1 + rise + d[n + 1]. The delays must keep every
     edge inside its own period.
+
+    With hysteresis, in the units of the comparator input, the comparator keeps its
+    previous decision until its input passes half of it the other way.
     """
     z = np.array(start, dtype=float)
     records = z.shape[0]
@@ -107,7 +110,8 @@ def simulate(augmented, start, rise, fall, periods, node="v2", watch=("v1", "v2"
         value = z @ readout + level_gain * level
         if sampled is not None:
             sampled[:, n] = value
-        bit = np.where(value >= 0, 1.0, -1.0) if decisions is None else decisions[:, n]
+        bit = np.where(value + 0.5 * hysteresis * previous_bit >= 0, 1.0, -1.0) if decisions is None \
+            else decisions[:, n]
         bits[:, n] = bit
         starts, ends = rise[:, n], fall[:, n]
         if delay is not None:

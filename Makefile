@@ -20,7 +20,7 @@ extract: $(EXTRACTED)
 build/netlist/%.spice: xschem/%.sch xschem/%.sym sizes/%.toml $(SOURCES)
 	$(PYTHON) -m hyaline_loop.cli netlist $*
 
-build/netlist/design.spice: sizes/ota.toml sizes/ota.record.toml sizes/ctdsm.loop.toml signoff/ctdsm.limits.toml $(SOURCES)
+build/netlist/design.spice: sizes/ota.toml sizes/ota.record.toml sizes/comparator.record.toml sizes/ctdsm.loop.toml signoff/ctdsm.limits.toml $(SOURCES)
 	$(PYTHON) -m hyaline_loop.cli design
 
 # the sizing record is committed; rewrite it only when the sizes are changed on purpose

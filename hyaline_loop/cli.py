@@ -15,7 +15,8 @@ def build_netlist(options):
 
 
 def build_design(options):
-    written = design.build(options.sizes, options.record, options.loop, LIMITS, "build/netlist/design.spice")
+    written = design.build(options.sizes, options.record, options.loop, LIMITS, "build/netlist/design.spice",
+                           options.comparator)
     print(f"wrote {written}")
     for name, value in design.read(written).items():
         print(f"  {name:<18} {value:.9g}")
@@ -70,13 +71,15 @@ def study_jitter(options):
 
 
 def study_delay(options):
+    from hyaline_loop.blocks.design import comparator_model
     from hyaline_loop.loop import delay, delay_report, jitter, loopfile
     design = loopfile.read(options.loop)
     setup = delay.SETUP if options.setup is None else options.setup
     try:
         keys = jitter.listed(options.pending) if options.pending else None
         figures = delay_report.read(options.against) if options.against else None
-        given = []
+        # the ctdsm comparator's own model, fitted to its delay bench at tt
+        given = [comparator_model(options.comparator)]
         if options.table:
             given.append(delay.fit(*delay.read_table(options.table)))
             print(f"fitted to {options.table}: d0 {given[-1].d0:.4g} s, d1 {given[-1].d1:.4g} s V^x1, "
@@ -147,6 +150,7 @@ def main(arguments=None):
     command.add_argument("--sizes", default="sizes/ota.toml")
     command.add_argument("--record", default="sizes/ota.record.toml")
     command.add_argument("--loop", default="sizes/ctdsm.loop.toml")
+    command.add_argument("--comparator", default="sizes/comparator.record.toml")
     command.set_defaults(run=build_design)
     command = commands.add_parser("record", help="the sizing record of a cell, from mismatch-free runs of its "
                                   "schematic; run only when the sizes are changed on purpose")
@@ -175,6 +179,8 @@ def main(arguments=None):
     command.add_argument("--d1", type=float, help="d1 in s V^x1 of a comparator to show")
     command.add_argument("--x1", type=float, help="x1 of a comparator to show with --d1 (the letter's 2)")
     command.add_argument("--setup", type=float, help="setup time in s of the retiming latch (1 ns)")
+    command.add_argument("--comparator", default="sizes/comparator.record.toml",
+                         help="the ctdsm comparator's fitted delay model, shown first after the letter's")
     command.add_argument("--report", metavar="FILE", help="write the study's report")
     command.add_argument("--against", metavar="FILE", help="fail where the figures differ from this report's")
     command.add_argument("--pending", metavar="FILE", help="fail on a missed trend that this pending list does not hold")

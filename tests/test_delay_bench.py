@@ -136,3 +136,23 @@ def test_a_common_mode_without_a_decision_reads_as_the_half_period():
 def test_no_decision_at_the_centre_fails():
     with pytest.raises(BuildError, match="vdd/2"):
         delay.figures(undecided_text(0.0))
+
+
+def test_design_file_takes_the_comparator_record(tmp_path):
+    from hyaline_loop.blocks import design
+    limits = "signoff/ctdsm.limits.toml"
+    written = design.build("sizes/ota.toml", "sizes/ota.record.toml", "sizes/ctdsm.loop.toml", limits,
+                           tmp_path / "design.spice", "sizes/comparator.record.toml")
+    values = design.read(written)
+    fitted = design.comparator_model("sizes/comparator.record.toml")
+    assert values["comparator_d1_s"] == pytest.approx(fitted.d1, rel=1e-5)
+    assert values["comparator_x1"] == pytest.approx(fitted.x1, rel=1e-5)
+    for text in ("[delay]\nd0_s = 0\nd1_s = 1e-9\n", "[delay]\nd0_s = 0\nd1_s = -1e-9\nx1 = 0.07\n", "d1_s = 1e-9\n"):
+        record = tmp_path / "record.toml"
+        record.write_text(text)
+        with pytest.raises(BuildError, match="delay model"):
+            design.build("sizes/ota.toml", "sizes/ota.record.toml", "sizes/ctdsm.loop.toml", limits,
+                         tmp_path / "bad.spice", record)
+        assert not (tmp_path / "bad.spice").exists()
+    with pytest.raises(BuildError, match="no such comparator record"):
+        design.comparator_model(tmp_path / "none.toml")

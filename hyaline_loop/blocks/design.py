@@ -3,7 +3,7 @@ from pathlib import Path
 
 from hyaline_loop import spice
 from hyaline_loop.blocks import record
-from hyaline_loop.files import BuildError, write_whole
+from hyaline_loop.files import BuildError, read_toml, write_whole
 
 PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$")
 
@@ -50,7 +50,23 @@ def loop_lines(loop_path, limits):
     return lines
 
 
-def build(sizes_path, record_path, loop_path, limits, output):
+def comparator_model(path):
+    from hyaline_loop.loop import delay
+    table = read_toml(path, "no such comparator record").get("delay")
+    try:
+        return delay.Model(float(table["d0_s"]), float(table["d1_s"]), float(table["x1"]))
+    except (TypeError, KeyError, ValueError) as error:
+        raise BuildError(f"{path}: [delay] needs d0_s, d1_s and x1 of a delay model ({error})") from None
+
+
+def comparator_lines(path):
+    model = comparator_model(path)
+    return [f"* comparator delay d0 + d1/|v|^x1 at tt, from {path}",
+            f".param comparator_d0_s = {model.d0:.6g}", f".param comparator_d1_s = {model.d1:.6g}",
+            f".param comparator_x1 = {model.x1:.6g}"]
+
+
+def build(sizes_path, record_path, loop_path, limits, output, comparator=None):
     # the nominal currents are copied from the sizing record and never simulated here, so that
     # a sizing fault in the netlist under test can't move the nominal that judges it
     values = record.bias(sizes_path)
@@ -61,6 +77,8 @@ def build(sizes_path, record_path, loop_path, limits, output):
              record.bias_lines(values).rstrip(),
              f"* mismatch-free class-ab quiescent current of ota at {record.IQ_SUPPLY} V, uA, from the sizing record"]
     lines += [f".param iq_{corner}_ua = {current:.6g}" for corner, current in currents.items()]
+    if comparator is not None:
+        lines += comparator_lines(comparator)
     return write_whole(output, "\n".join(lines + loop) + "\n")
 
 

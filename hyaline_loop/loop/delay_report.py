@@ -121,7 +121,10 @@ def write(design, cases, found, setup):
         "",
     ]
     lines += retiming_rows(found)
-    lines += ["", "The first two rows are the letter's comparator with its two signal-dependent delays."]
+    lines += ["", "The first two rows are the letter's comparator with its two signal-dependent delays. The third is "
+              "the ctdsm comparator's own model, fitted to its delay bench at tt and 3.3 V on the extracted cell "
+              "(sizes/comparator.record.toml), whose delay stays under the budget down to any input the "
+              "simulator can tell from zero."]
     return "\n".join(lines) + "\n"
 
 

@@ -36,7 +36,7 @@ Every Python package that the project names (numpy, scipy, optuna, spicelib, kla
 | `tests/` | tests, with project-written inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design notes, study reports and the table of the design review |
 
-`make` writes `build/netlist/ota.spice`, `build/netlist/design.spice` and `build/gds/ota.gds`. `make extract` writes the extracted netlist that signoff simulates, `build/extracted/ota.spice`. The design parameter file copies its nominal quiescent currents from the committed sizing record `sizes/ota.record.toml` and the loop at nominal RC from the committed loop file `sizes/ctdsm.loop.toml`, adds the nominal full scale at each supply, the tone frequency and the geometry of `r1`, and simulates nothing. The `loop` and `swing` benches take their loads from it. `make record` rewrites the record from mismatch-free runs of the schematic, and is run only when the sizes are changed on purpose. `make loop` (`hyaline-loop loop`) rewrites the loop file, which takes about 17 minutes on 8 cores, and is run only when the loop model changes. `hyaline-loop loop --table sizes/ctdsm.loop.toml` prints the committed loop without simulating.
+`make` writes the netlists `build/netlist/ota.spice` and `build/netlist/comparator.spice`, `build/netlist/design.spice` and the layouts `build/gds/ota.gds` and `build/gds/comparator.gds`. `make extract` writes the extracted netlists that signoff simulates in `build/extracted/`. The design parameter file copies its nominal quiescent currents from the committed sizing record `sizes/ota.record.toml` and the loop at nominal RC from the committed loop file `sizes/ctdsm.loop.toml`, adds the nominal full scale at each supply, the tone frequency and the geometry of `r1`, and simulates nothing. The `loop` and `swing` benches take their loads from it. `make record` rewrites the record from mismatch-free runs of the schematic, and is run only when the sizes are changed on purpose. `make loop` (`hyaline-loop loop`) rewrites the loop file, which takes about 17 minutes on 8 cores, and is run only when the loop model changes. `hyaline-loop loop --table sizes/ctdsm.loop.toml` prints the committed loop without simulating.
 
 `make jitter` runs the whole jitter study and writes its report `doc/jitter-study.md`: four loops (`ctdsm`, `ctdsm` with both NTF zeros at DC, and Architectures A and B of the reference's Table III), four DAC pulse shapes, independent and accumulated jitter, seven jitter levels (158 s on 8 cores). `make jitter-check` runs three levels of each shape and kind on `ctdsm` and the largest on each other loop (39 s), and fails where a figure differs from the committed report by more than 0.05 dB or where a miss of the DT model against the simulator is not listed in `signoff/pending`.
 
@@ -46,4 +46,4 @@ Every Python package that the project names (numpy, scipy, optuna, spicelib, kla
 
 ## Time
 
-`.ci/run` on a clean clone with an empty HOME took 15 minutes on this machine, which has 8 cores and 23 GiB, with six fault entries (run of the landing of the hand equations of `ota`). Of that, the tests with the gm/ID tables took about two and a half minutes, the sign-off's spec check 114 s and its fault pass 608 s, and the short jitter study and the delay study about a minute together. CI must end within 60 minutes.
+`.ci/run` in the worktree with an empty HOME took 23 minutes on this machine, which has 8 cores and 23 GiB, with six fault entries (run of the landing of the comparator). Of that, the tests took about two minutes, the sign-off's spec check 704 s, most of it the comparator's `delay` bench at fourteen points of about five minutes each, and its fault pass 516 s. CI must end within 60 minutes.

@@ -6,8 +6,8 @@
 
 | Port | Direction | Description |
 |---|---|---|
-| `inp`, `inm` | input | compared inputs; `dout` is high when `inp` was above `inm` at the rising edge |
-| `clk` | input | 4 MHz clock, full supply swing; decides on the rising edge, retimes on the falling edge |
+| `inp`, `inm` | input | compared inputs, `dout` high when `inp` was above `inm` at the rising edge |
+| `clk` | input | 4 MHz clock at full supply swing, deciding on the rising edge and retiming on the falling edge |
 | `dout`, `doutb` | output | retimed decision and its complement |
 | `vdd` | supply | 2.7 V to 3.6 V |
 | `vss` | supply | ground and substrate |
@@ -44,7 +44,7 @@ The `delay` bench (`benches/delay.sp`, post script `benches/delay.py`) runs the 
 
 | Figure | Meaning |
 |---|---|
-| `delay_10uv_ns`, `delay_1mv_ns` | delay from the rising clock edge to `decision` at 10 uV and 1 mV, worst sign and common mode; 125 ns where a common mode gave no decision in the half period |
+| `delay_10uv_ns`, `delay_1mv_ns` | delay from the rising clock edge to `decision` at 10 uV and 1 mV, worst sign and common mode, or 125 ns where a common mode gave no decision in the half period |
 | `delay_10uv_centre_ns`, `delay_1mv_centre_ns` | the same at `vdd/2` only |
 | `retime_ns` | delay from the falling clock edge to `dout`, worst point |
 | `hysteresis_mv` | trip point after a low decision less that after a high one, largest magnitude over the common modes that decide |
@@ -90,13 +90,13 @@ Extracted cell at the seven corners and at 2.7, 3.3 and 3.6 V (`signoff sim sign
 | `delay_1mv_centre_ns` | 1.70 | 2.90 (ss_hot, 2.7 V) |
 | `retime_ns` | 1.57 | 2.58 (ss_hot, 2.7 V) |
 | `delay_10uv_ns` | 119.9 | 125, no decision at `vdd/2` - 1 V (every corner at 2.7 V) |
-| `hysteresis_mv` | 45.1, at `vdd/2` - 1 V | 0.117 at 2.7 and 3.6 V (tt_cold, 3.3 V); 45.1 (tt, 3.3 V) |
+| `hysteresis_mv` | 45.1, at `vdd/2` - 1 V | 0.101 at the rows' supplies (ss_cold, 3.6 V), 45.1 at 3.3 V (tt) |
 | `kickback_inp_fc`, `kickback_inm_fc` | 23.3, 22.5 | 28.2, 27.3 (ff_hot, 3.6 V) |
 | `fit_misfit_pct` | 2.28 | 2.81 (ff_hot, 3.6 V) |
 
 At `vdd/2`, where the modulator's small inputs lie since `inm` is `vcm`, the regeneration margin at the worst corner is 124 - 3.71 = 120 ns (ss_hot, 2.7 V). The row `regeneration` misses at every corner at 2.7 V and at ss_cold, ff_cold and ff_hot at 3.6 V, because the nmos input pair runs in weak inversion with the common mode 1 V below `vdd/2` and leaves 10 uV undecided within the half period (0.35 V at 2.7 V), and because at ff the trip point at `vdd/2` + 1 V lies beyond the search. At tt and 3.3 V the low common mode decides 10 uV only after 119.9 ns, and its trip points then differ by 45.1 mV, which is the decision arriving at the end of the half period rather than a memory of the previous one. The misses stand in `signoff/pending`.
 
-The kickback of about 23 fC a decision at tt is the charge of the input pair's gates and drains as `na` and `nb` fall to ground, and it returns on reset. Through a follower of 1/gm of a few kilohms it moves `vcm` by tens of microvolts for a nanosecond. A divider held by a decoupling capacitor C moves by 23 fC over C, 23 uV for 1 nF.
+The kickback is about 23 fC a decision into each input at tt and 3.3 V, the charge of the input pair's gates as `na` and `nb` fall to ground, and it returns on reset. A divider held by a decoupling capacitor moves by that charge over the capacitor, 23 uV for 1 nF. A follower alone must carry it as a current of about 23 uA for a nanosecond through its output impedance, so it needs a capacitor on `vcm` as well.
 
 ## Regeneration time constant
 

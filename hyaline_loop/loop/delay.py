@@ -99,14 +99,15 @@ def read_table(path):
     return np.array(inputs), np.array(delays)
 
 
-# the fitted model must give every delay of the table within this share of it
+# the fitted model must give every delay of the table within this share of it, unless the caller sets its own
 FIT_TOLERANCE = 0.01
 # the delay must vary over the table by at least this share of its largest value
 LEAST_SPREAD = 1e-3
 
 
-def fit(inputs, delays):
-    """d0, d1 and x1 from a table of delay against input; fails on a table that cannot set them."""
+def fit(inputs, delays, tolerance=FIT_TOLERANCE):
+    """d0, d1 and x1 from a table of delay against input; fails on a table that cannot set them or
+    that the model misses by more than tolerance at any point."""
     inputs = np.abs(np.asarray(inputs, dtype=float))
     delays = np.asarray(delays, dtype=float)
     if inputs.shape != delays.shape or inputs.ndim != 1:
@@ -134,7 +135,7 @@ def fit(inputs, delays):
     found = optimize.least_squares(residuals, guess, bounds=([0, -np.inf, 1e-3], [np.inf, np.inf, 20]),
                                    x_scale=[delays.min(), 1.0, 1.0], xtol=1e-15, ftol=1e-15, gtol=1e-15)
     worst = np.abs(found.fun).max()
-    if not worst <= FIT_TOLERANCE:
+    if not worst <= tolerance:
         raise ValueError(f"the table does not follow d0 + d1/|v|^x1: a delay is {100 * worst:.2g}% off the best fit")
     singular = np.linalg.svd(found.jac * [delays.min(), 1.0, 1.0], compute_uv=False)
     if not singular[-1] > 1e-6 * singular[0]:

@@ -28,7 +28,7 @@ Each row gives the case in which the plan would fail, its severity, the fix, and
      - Timed at ``dout``, the delay is half a period plus the latch delay at every input, so d1 fits to 0, x1 is undefined, and a row against the half period always or never fails.
      - high
      - The bench times the SR-latch output from the rising edge, fits d0, d1 and x1 there, and reports the falling-edge delay to ``dout`` on its own.
-     - The fit of d0, d1 and x1 to a table of delay against input is built and fails on a constant table (``tests/test_delay.py``), and ``make delay`` shows the input below which the ``ctdsm`` comparator misses the retiming edge for given d0, d1 and x1 (Comparator delay study). The bench and its rows are pending ``hyaline:build:comparator`` (the ``delay`` bench and the rows ``regeneration`` and ``hysteresis``).
+     - The fit of d0, d1 and x1 to a table of delay against input is built and fails on a constant table (``tests/test_delay.py``), and ``make delay`` shows the input below which the ``ctdsm`` comparator misses the retiming edge for given d0, d1 and x1 (Comparator delay study). The ``delay`` bench times the SR-latch net ``decision`` from the rising edge on the extracted ``comparator`` and ``dout`` from the falling edge on its own, and its fit goes into the comparator record (Comparator, Delay bench). The row ``regeneration`` misses at the low input common mode and is pending ``ctdsm:spec:regeneration``; the rest of the cell is pending ``hyaline:build:comparator``.
    * - R4, full scale and RC move by 2.6 over the corners
      - With the DAC current from a fixed reference, FS follows ``r1``: at ff and 125 C the -6 dBFS tone is -2.6 dBFS at RC 0.59, past the stable range, and at ss and -40 C it is -8.7 dBFS at RC 1.55, about 6 dB lost.
      - high

@@ -3,7 +3,7 @@ import re
 
 import numpy as np
 
-from hyaline_loop.loop import circuit, delay, span, spectrum
+from hyaline_loop.loop import circuit, delay, jitter, span, spectrum
 
 COMMAND = "hyaline-loop delay --report doc/delay-study.md"
 # a fresh run on the report's seeds repeats its figures, which the report rounds to 0.01 dB
@@ -130,11 +130,7 @@ def write(design, cases, found, setup):
 
 def read(path):
     """The report's figures: the chosen amplitude and the three SNRs."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise ValueError(f"cannot read the delay report {path}: {error.strerror}") from None
+    text = jitter.read_text(path, "delay report")
     amplitude, snr = None, {}
     for line in text.splitlines():
         found = AMPLITUDE.match(line)

@@ -199,13 +199,18 @@ def pending_key(found):
     return f"{PENDING_PREFIX}{found.loop}_{found.shape}_{found.kind}"
 
 
-def listed(path):
-    """Keys of the pending list."""
+def read_text(path, what):
+    """A study input's whole text; a missing or unreadable file fails naming what it is."""
     try:
         with open(path) as handle:
-            lines = handle.read().splitlines()
+            return handle.read()
     except OSError as error:
-        raise ValueError(f"cannot read the pending list {path}: {error.strerror}") from None
+        raise ValueError(f"cannot read the {what} {path}: {error.strerror}") from None
+
+
+def listed(path):
+    """Keys of the pending list."""
+    lines = read_text(path, "pending list").splitlines()
     return {line.split()[0] for line in lines if line.strip() and not line.startswith("#")}
 
 

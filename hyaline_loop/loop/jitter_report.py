@@ -232,11 +232,7 @@ def write(design, points):
 
 def read(path):
     """The report's figures: (loop, shape, kind, sigma label) to the DT model's and the simulator's mean SNR."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise ValueError(f"cannot read the jitter report {path}: {error.strerror}") from None
+    text = jitter.read_text(path, "jitter report")
     figures = {}
     current = None
     for line in text.splitlines():

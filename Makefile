@@ -7,7 +7,7 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 SOURCES := $(wildcard hyaline_loop/*.py hyaline_loop/*/*.py)
 
-.PHONY: all netlist design layout extract record loop jitter jitter-check delay delay-check tables ring-check test signoff clean
+.PHONY: all netlist design layout extract record size loop jitter jitter-check delay delay-check tables ring-check test signoff clean
 .DELETE_ON_ERROR:
 
 all: netlist design layout
@@ -26,6 +26,11 @@ build/netlist/design.spice: sizes/ota.toml sizes/ota.record.toml sizes/comparato
 # the sizing record is committed; rewrite it only when the sizes are changed on purpose
 record:
 	for cell in $(CELLS); do $(PYTHON) -m hyaline_loop.cli record $$cell || exit 1; done
+
+# the optimiser's study of ota and its reference, written into sizes/ with the sizing record from the
+# schematic; about 15 minutes on 7 cores, and committed, so run it only to size again on purpose
+size:
+	$(PYTHON) -m hyaline_loop.cli size --calibration sizes/ota.calibration.toml --wiring sizes/ota.wiring.toml -j 7
 
 # the loop file is committed too; the search and the limits take a few minutes on all cores
 loop:

@@ -4,6 +4,7 @@ import sys
 from hyaline_loop import spice
 from hyaline_loop.blocks import design, netlist, record
 from hyaline_loop.files import BuildError, write_whole
+from hyaline_loop.optimise import size
 
 LIMITS = "signoff/ctdsm.limits.toml"
 
@@ -130,6 +131,13 @@ def gmid(options):
         raise BuildError(str(error)) from None
 
 
+def size_ota(options):
+    try:
+        size.run(options)
+    except (ValueError, OSError) as error:
+        raise BuildError(str(error)) from None
+
+
 def build_layout(options):
     # imported here so that the netlist commands run without the klayout module
     from hyaline_loop.layout import cells
@@ -198,6 +206,10 @@ def main(arguments=None):
     command.add_argument("--vds", type=float, default=1.35, help="drain-source voltage magnitude in V")
     command.add_argument("--vsb", type=float, default=0.0, help="source-bulk voltage magnitude in V")
     command.set_defaults(run=gmid)
+    command = commands.add_parser("size", help="the optimiser's study of ota and its constant-gm reference, "
+                                  "written into the sizes file, the reference and the sizing record")
+    size.add_arguments(command)
+    command.set_defaults(run=size_ota)
     command = commands.add_parser("layout", help="the layout of a cell, from its numeric netlist")
     command.add_argument("cell", choices=sorted(netlist.PORTS))
     command.set_defaults(run=build_layout)

@@ -11,7 +11,7 @@ from hyaline_loop.blocks import design, record
 from hyaline_loop.files import BuildError
 from hyaline_loop.gmid import lookup, ota
 
-SIZES = "sizes/ota.toml"
+SIZES = "tests/cases/ota.hand.toml"
 FIXTURE = "tests/fixtures/ota_signoff.toml"
 UT = ota.thermal_voltage(27)
 LAMBDA = 0.05
@@ -481,3 +481,57 @@ def test_the_command_prints_every_corner_and_supply(capsys):
 def test_the_command_fails_on_a_missing_file(capsys, tmp_path):
     assert ota.main(["--against", str(tmp_path / "figures.toml")]) == 1
     assert "figures.toml" in capsys.readouterr().err
+
+
+def bare_nodes(**changed):
+    # a five-node ota with no capacitance but the Miller capacitors, equal sides and no mirror poles
+    values = dict(gm_n=40e-6, gm_p=30e-6, p_g=1e-7, p_f=0.0, n_g=1e-7, n_f=0.0, casp_gm=50e-6, casp_gds=1e-7,
+                  casn_gm=50e-6, casn_gds=1e-7, forward=40e-6, backward=40e-6, gp_g=0.0, gp_f=0.0, gn_g=0.0,
+                  gn_f=0.0, mpo_gm=200e-6, mpo_cgd=0.0, mno_gm=200e-6, mno_cgd=0.0, out_g=1e-6, out_f=0.0,
+                  cmp=0.8e-12, cmn=0.8e-12)
+    values.update(changed)
+    return ota.Nodes(**values)
+
+
+def test_the_five_node_gain_falls_as_gm_over_the_miller_capacitors():
+    nodes = bare_nodes()
+    frequency = 1e6
+    found = nodes.gain(2j * math.pi * frequency, 0.0)
+    assert found.real > 0 or abs(found.real) < 0.05 * abs(found)
+    assert abs(found) == pytest.approx(70e-6 / (2 * math.pi * frequency * 1.6e-12), rel=0.03)
+    assert nodes.gain(1e-3, 0.0).real > 0
+
+
+def test_the_five_node_gain_agrees_with_the_folded_one_on_committed_sizes(sizes, conditions):
+    parts = ota.devices(sizes, conditions)
+    point = ota.operating_point(parts, conditions.vdd, ota.bias_current(sizes))
+    first, output = ota.first_stage(parts, point), ota.output_stage(parts, point, point["gates"])
+    cp, cn = ota.mim(sizes, "cmp"), ota.mim(sizes, "cmn")
+    nodes = ota.nodes(first, output, cp, cn)
+    assert abs(nodes.gain(2j * math.pi * 1e-4, 1e-9)) == pytest.approx(abs(ota.dc_gain(first, output, 1e9)),
+                                                                         rel=0.1)
+
+
+def test_the_mirror_halves_the_current_above_its_pole():
+    # the pmos and nmos inverting halves pass the mirror: at its only pole they lose 3 dB and 45 degrees
+    pole = 2 * math.pi * 5e6
+    nodes = bare_nodes(x2_pole=pole)
+    assert nodes.mirrored(1e-3) == pytest.approx(35e-6)
+    assert nodes.mirrored(1j * pole) == pytest.approx(35e-6 / (1 + 1j))
+    # the cascoded diode's second pole, and the zero it gives the nmos half
+    nodes = bare_nodes(x2_pole=pole, fn1_pole=4 * pole)
+    s = 1j * pole
+    loop = 1 + s / pole + s * s / (4 * pole * pole)
+    assert nodes.mirrored(s) == pytest.approx((20e-6 * (1 + s / (4 * pole)) + 15e-6) / loop)
+
+
+def test_a_mirror_pole_below_the_crossover_costs_phase_margin():
+    use = follower()
+    amplifier = ota.Amplifier(gm=70e-6, buffer=1.0, buffer_f=0.0, gate_g=1e-9, gate_f=0.0, gm_out=300e-6,
+                              out_g=1e-6, out_f=0.0, miller=1.6e-12, input_f=0.0, nodes=bare_nodes())
+    gbw = 70e-6 / (2 * math.pi * 1.6e-12)
+    _, without = ota.crossover(amplifier, use, gbw)
+    slow = ota.Amplifier(**{**amplifier.__dict__, "nodes": bare_nodes(x2_pole=2 * math.pi * gbw / 2)})
+    _, with_pole = ota.crossover(slow, use, gbw)
+    # a pole at half the crossover and its zero at the crossover take atan(2) - atan(1), less the crossover's fall
+    assert 8 < without - with_pole < 19.5

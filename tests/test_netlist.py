@@ -7,7 +7,7 @@ from hyaline_loop.blocks import netlist
 from hyaline_loop.files import BuildError
 
 SCHEMATIC = "xschem/ota.sch"
-SIZES = "sizes/ota.toml"
+SIZES = "tests/cases/ota.hand.toml"
 
 
 def built(tmp_path, sizes=SIZES):

@@ -32,7 +32,7 @@ def edges(loop):
     return {"gbw_low": ("gbw_rc_ratio", low * (1 + limits.GBW_MARGIN), +1),
             "gbw_high": ("gbw_rc_ratio", high * (1 - limits.GBW_MARGIN), -1),
             "pm_low": ("pm_least_deg", limits.PM_LOW_DEG + limits.PM_MARGIN_DEG, +1),
-            "pm_high": ("pm_most_deg", limits.PM_HIGH_DEG, -1),
+            "pm_high": ("pm_most_deg", limits.PM_HIGH_DEG - limits.PM_HIGH_MARGIN_DEG, -1),
             "slew": ("slew_v_per_s", 4e6 * (1 + limits.SLEW_MARGIN), +1),
             "gain_low": ("gain_low_db", limits.GAIN_DB + limits.GAIN_MARGIN_DB, +1),
             "gain_high": ("gain_high_db", limits.GAIN_DB + limits.GAIN_MARGIN_DB, +1),

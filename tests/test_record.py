@@ -1,5 +1,6 @@
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -78,7 +79,8 @@ def test_design_file_copies_the_record(tmp_path):
     written.write_text(RECORD)
     values = design.read(design.build(sizes, written, tmp_path / LOOP, LIMITS, tmp_path / "design.spice"))
     assert values["iq_ss_hot_ua"] == 14.4 and values["iq_tt_ua"] == 13.78
-    assert values["ibias_ota"] == pytest.approx(2e-6)
+    with open(sizes, "rb") as handle:
+        assert values["ibias_ota"] == pytest.approx(tomllib.load(handle)["bias"]["ibias_ua"] * 1e-6)
 
 
 @pytest.mark.parametrize("text, message", [

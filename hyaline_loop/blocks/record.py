@@ -4,6 +4,7 @@ import math
 import os
 import re
 import tempfile
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -77,6 +78,24 @@ def disagreement(written, measured):
     return abs(measured[worst] / written[worst] - 1), worst
 
 
+def kept_study(output, sizes_digest):
+    """The optimiser's predicted sections of an earlier record of the same sizes, which a new record keeps."""
+    output = Path(output)
+    if not output.is_file():
+        return []
+    text = output.read_text()
+    try:
+        table = tomllib.loads(text)
+    except tomllib.TOMLDecodeError:
+        return []
+    if table.get("sizes_digest") != sizes_digest or "study" not in table:
+        return []
+    lines = text.splitlines()
+    start = lines.index("[study]")
+    origin = lines[0].removeprefix("# ").split(";")[0]
+    return ["", f"# [study] and [[point]] kept from the earlier record of these sizes, {origin}"] + lines[start:]
+
+
 def write(cell, sizes_path, bench, limits, output):
     measured = schematic_currents(cell, sizes_path, bench, limits)
     lines = [f"# written by {COMMAND} {cell}; rewrite it only when the sizes are changed on purpose",
@@ -88,6 +107,7 @@ def write(cell, sizes_path, bench, limits, output):
              "[iq_ua]",
              f"supply_v = {IQ_SUPPLY}"]
     lines += [f"{corner} = {current:.6g}" for corner, current in measured.items()]
+    lines += kept_study(output, digest(sizes_path))
     return write_whole(output, "\n".join(lines) + "\n")
 
 

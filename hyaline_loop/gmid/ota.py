@@ -10,6 +10,8 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
+import numpy as np
+
 from hyaline_loop import spice
 from hyaline_loop.blocks import design
 from hyaline_loop.files import BuildError
@@ -403,7 +405,7 @@ def first_stage(parts, point, middle=None, gates=None):
     ops = point["ops"]
     if middle is None:
         found = {name: parts[name].small(ops[name].vgs, ops[name].vds, ops[name].vsb, ops[name].current)
-                 for name in ("mn1", "mp1", "mp5", "mn5", "mp7", "mn7")}
+                 for name in ("mn1", "mp1", "mp5", "mn4", "mn5", "mp7", "mn7")}
     else:
         found = dict(middle)
         vdd, fp2, fn2 = point["vdd"], point["nodes"]["fp2"], point["nodes"]["fn2"]
@@ -471,7 +473,12 @@ def decibels(value):
 @dataclass(frozen=True)
 class Amplifier:
     """The ota folded into three nodes: the cascode sources (fp2 and fn2), the gates of the output pair,
-    and the output, with the Miller capacitors from the output to the cascode sources."""
+    and the output, with the Miller capacitors from the output to the cascode sources.
+
+    The inverting input's half of each pair reaches fn2 through the summing mirror (mn4 and mn5, on the gate
+    node x2), whose pole `mirror_pole` (rad/s) makes a doublet of the input transconductance: a pole there and
+    a zero at twice it. Given `nodes`, the gain is solved on the five nodes apart instead (see Nodes), and the
+    folded values serve the second-pole estimate only."""
     gm: float
     buffer: float
     buffer_f: float
@@ -482,6 +489,8 @@ class Amplifier:
     out_f: float
     miller: float
     input_f: float
+    mirror_pole: float = math.inf
+    nodes: object = None
 
     def transimpedance(self, s, load):
         y_buffer = self.buffer + s * (self.buffer_f + self.miller)
@@ -492,12 +501,146 @@ class Amplifier:
                        + s * self.miller * self.gm_out * self.buffer)
         return numerator / denominator
 
+    def transconductance(self, s):
+        return self.gm * (1 + 1 / (1 + s / self.mirror_pole)) / 2
+
+    def gain(self, s, load):
+        """Output voltage over differential input, positive at low frequency."""
+        if self.nodes is not None:
+            return self.nodes.gain(s, load)
+        return self.transconductance(s) * self.transimpedance(s, load)
+
+
+@dataclass(frozen=True)
+class Nodes:
+    """The ota on five nodes: fp2 (P), fn2 (N), the output gates gp and gn, and the output.
+
+    For a differential input v the nmos pair draws gm_n v / 2 out of P; the pmos pair draws gm_p v / 2 out of
+    N directly, and the inverting halves of both pairs, (gm_n + gm_p) v / 2 at low frequency, are drawn out of N
+    by mn5 through the summing mirror. The cascodes mp7 and mn7 carry P and N onto gp and gn, the class-AB pair
+    mp9 and mn9 couples gp and gn (forward and backward, as in gate_split), and each Miller capacitor runs from
+    the output to its cascode source. The output devices' gate-drain capacitances couple their gates to the
+    output.
+
+    The summing mirror's input is a cascoded diode: x2 (the gates of mn4 and mn5, pole x2_pole = gm of mn4
+    over its capacitance) and fn1 (the source of mn6, pole fn1_pole = gm of mn6 over its capacitance) close a
+    loop of second order, 1 + s / x2_pole + s^2 / (x2_pole fn1_pole). The pmos half enters at fn1; the nmos
+    half enters at x2 through fp1 (pole fp1_pole, gm of mp6 over its capacitance), and the loop gives it a
+    zero at fn1_pole."""
+    gm_n: float
+    gm_p: float
+    p_g: float
+    p_f: float
+    n_g: float
+    n_f: float
+    casp_gm: float
+    casp_gds: float
+    casn_gm: float
+    casn_gds: float
+    forward: float
+    backward: float
+    gp_g: float
+    gp_f: float
+    gn_g: float
+    gn_f: float
+    mpo_gm: float
+    mpo_cgd: float
+    mno_gm: float
+    mno_cgd: float
+    out_g: float
+    out_f: float
+    cmp: float
+    cmn: float
+    x2_pole: float = math.inf
+    fn1_pole: float = math.inf
+    fp1_pole: float = math.inf
+    # wiring between two of the five nodes, as (node, node, F)
+    coupled: tuple = ()
+
+    def mirrored(self, s):
+        """The current that mn5 draws out of N for a unit differential input."""
+        loop = 1 + s / self.x2_pole + s * s / (self.x2_pole * self.fn1_pole)
+        nmos = self.gm_n / 2 * (1 + s / self.fn1_pole) / (1 + s / self.fp1_pole)
+        return (nmos + self.gm_p / 2) / loop
+
+    def gain(self, s, load):
+        matrix = np.zeros((5, 5), dtype=complex)
+        p, n, gp, gn, out = range(5)
+        matrix[p, p] = self.p_g + self.casp_gm + self.casp_gds + s * (self.p_f + self.cmp)
+        matrix[p, gp] = -self.casp_gds
+        matrix[p, out] = -s * self.cmp
+        matrix[n, n] = self.n_g + self.casn_gm + self.casn_gds + s * (self.n_f + self.cmn)
+        matrix[n, gn] = -self.casn_gds
+        matrix[n, out] = -s * self.cmn
+        matrix[gp, p] = -(self.casp_gm + self.casp_gds)
+        matrix[gp, gp] = self.casp_gds + self.gp_g + self.forward + s * (self.gp_f + self.mpo_cgd)
+        matrix[gp, gn] = -self.backward
+        matrix[gp, out] = -s * self.mpo_cgd
+        matrix[gn, n] = -(self.casn_gm + self.casn_gds)
+        matrix[gn, gp] = -self.forward
+        matrix[gn, gn] = self.casn_gds + self.gn_g + self.backward + s * (self.gn_f + self.mno_cgd)
+        matrix[gn, out] = -s * self.mno_cgd
+        matrix[out, p] = -s * self.cmp
+        matrix[out, n] = -s * self.cmn
+        matrix[out, gp] = self.mpo_gm - s * self.mpo_cgd
+        matrix[out, gn] = self.mno_gm - s * self.mno_cgd
+        matrix[out, out] = (self.out_g + load + s * (self.out_f + self.cmp + self.cmn + self.mpo_cgd
+                                                      + self.mno_cgd))
+        index = {"fp2": p, "fn2": n, "gp": gp, "gn": gn}
+        for first_node, second_node, capacitance in self.coupled:
+            i, j = index[first_node], index[second_node]
+            matrix[i, i] += s * capacitance
+            matrix[j, j] += s * capacitance
+            matrix[i, j] -= s * capacitance
+            matrix[j, i] -= s * capacitance
+        # currents into each node for a unit differential input
+        drive = np.array([-self.gm_n / 2, -self.gm_p / 2 - self.mirrored(s), 0, 0, 0], dtype=complex)
+        return complex(np.linalg.solve(matrix, drive)[out])
+
+
+def mirror_pole(first, output, wiring_f=0.0):
+    """gm of mn4 over the capacitance of x2, in rad/s. x2 carries the gates of mn4 and mn5, the drains of
+    mn6 and mp8 and the source of mn8, which are the twins of mn7, mp9 and mn9, and its wiring."""
+    mn4, mn5, mn7 = first["mn4"], first["mn5"], first["mn7"]
+    mp9, mn9 = output["mp9"], output["mn9"]
+    return mn4.gm / (mn4.cgg + mn5.cgg + mn7.cdd + mp9.cdd + mn9.cgg - mn9.cgd + wiring_f)
+
+
+def nodes(first, output, cmp, cmn, wiring=None):
+    """The five-node model's values. A gate node has no conductance to ground: its cascode and the class-AB
+    pair are all that load it. With `wiring` (see the module wiring) the layout's wiring capacitance is added
+    at each node, its couplings from the output to fp2, fn2, gp and gn join the Miller and gate-drain
+    capacitors, and the other couplings between the five nodes are kept as they are."""
+    mp7, mn7, mp5, mn5, mn1, mp1 = (first[name] for name in ("mp7", "mn7", "mp5", "mn5", "mn1", "mp1"))
+    mpo, mno, mp9, mn9 = (output[name] for name in ("mpo", "mno", "mp9", "mn9"))
+    at = wiring.at if wiring is not None else (lambda node: 0.0)
+    between = wiring.between if wiring is not None else (lambda first_node, second_node: 0.0)
+    # mn6, mp6, mp2, mn2 and mp4 are the twins of mn7, mp7, mp1, mn1 and mp5, at the same currents
+    fn1_f = first["mn4"].cdd + mp1.cdd + mn7.cgg + at("fn1")
+    fp1_f = mp5.cdd + mn1.cdd + mp7.cgg + at("fp1")
+    coupled = tuple((first_node, second_node, between(first_node, second_node))
+                    for first_node, second_node in (("fp2", "fn2"), ("fp2", "gp"), ("fp2", "gn"), ("fn2", "gp"),
+                                                    ("fn2", "gn"), ("gp", "gn")))
+    return Nodes(x2_pole=mirror_pole(first, output, at("x2")), fn1_pole=(mn7.gm + mn7.gmb) / fn1_f,
+                 fp1_pole=(mp7.gm + mp7.gmb) / fp1_f, gm_n=mn1.gm, gm_p=mp1.gm,
+                 p_g=mp5.gds + mn1.gds, p_f=mp5.cdd + mn1.cdd + mp7.cgg + at("fp2"),
+                 n_g=mn5.gds + mp1.gds, n_f=mn5.cdd + mp1.cdd + mn7.cgg + at("fn2"),
+                 casp_gm=mp7.gm + mp7.gmb, casp_gds=mp7.gds, casn_gm=mn7.gm + mn7.gmb, casn_gds=mn7.gds,
+                 forward=mp9.gm + mp9.gds + mn9.gds, backward=mn9.gm + mn9.gmb + mp9.gds + mn9.gds,
+                 gp_g=0.0, gp_f=mpo.cgg - mpo.cgd + mp7.cdd + mn9.cdd + mp9.cgg + at("gp"),
+                 gn_g=0.0, gn_f=mno.cgg - mno.cgd + mn7.cdd + mp9.cdd + mn9.cgg + at("gn"),
+                 mpo_gm=mpo.gm, mpo_cgd=mpo.cgd + between("gp", "out"), mno_gm=mno.gm,
+                 mno_cgd=mno.cgd + between("gn", "out"), out_g=mpo.gds + mno.gds,
+                 out_f=mpo.cdd - mpo.cgd + mno.cdd - mno.cgd + at("out"), cmp=cmp + between("fp2", "out"),
+                 cmn=cmn + between("fn2", "out"), coupled=coupled)
+
 
 def amplifier(first, output, vp_per_vn):
     k = vp_per_vn
     mp7, mn7, mp5, mn5, mn1, mp1 = (first[name] for name in ("mp7", "mn7", "mp5", "mn5", "mn1", "mp1"))
     mpo, mno, mp9, mn9 = (output[name] for name in ("mpo", "mno", "mp9", "mn9"))
-    return {"gm": mn1.gm + mp1.gm,
+    return {"mirror_pole": mirror_pole(first, output),
+            "gm": mn1.gm + mp1.gm,
             "buffer": mp7.gm + mp7.gmb + mn7.gm + mn7.gmb,
             "buffer_f": mp5.cdd + mn1.cdd + mp7.cgg + mn5.cdd + mp1.cdd + mn7.cgg,
             "gate_g": first["up"] * k + first["down"],
@@ -507,6 +650,16 @@ def amplifier(first, output, vp_per_vn):
             "out_f": mpo.cdd + mno.cdd,
             # the inverting input's pair gates see half their gate-source swing and all of the gate-drain
             "input_f": (mn1.cgg + mn1.cgd + mp1.cgg + mp1.cgd) / 2}
+
+
+def folded(first, output, cmp, cmn, wiring=None):
+    """The Amplifier of one operating point, with its five-node model and, given, the layout's wiring; the
+    wiring of inm loads the inverting input."""
+    vp, vn = gate_split(first, output)
+    values = amplifier(first, output, vp / vn)
+    if wiring is not None:
+        values["input_f"] += wiring.at("inm")
+    return Amplifier(miller=cmp + cmn, nodes=nodes(first, output, cmp, cmn, wiring), **values)
 
 
 def network(use, amplifier, s):
@@ -520,7 +673,7 @@ def network(use, amplifier, s):
 def return_ratio(amplifier, use, frequency):
     s = 2j * math.pi * frequency
     share, load = network(use, amplifier, s)
-    return amplifier.gm * amplifier.transimpedance(s, load) * share
+    return amplifier.gain(s, load) * share
 
 
 def crossover(amplifier, use, gbw):
@@ -629,7 +782,7 @@ def least(figures):
     return min(figures, key=lambda name: figures[name]["phase_margin_deg"])
 
 
-def evaluate(sizes, conditions, uses, rail, ibias=None, slopes=None):
+def evaluate(sizes, conditions, uses, rail, ibias=None, slopes=None, wiring=None):
     """The ota's hand figures at one corner and supply, in SI units."""
     parts = devices(sizes, conditions)
     vdd, temp = conditions.vdd, conditions.temp
@@ -650,14 +803,13 @@ def evaluate(sizes, conditions, uses, rail, ibias=None, slopes=None):
         rails[side] = gain_away(parts, point, first, vout, sink, rail.load_ohm)
 
     # loop gain in each use
-    vp, vn = gate_split(first, output)
-    folded = Amplifier(miller=cp + cn, **amplifier(first, output, vp / vn))
-    gbw = folded.gm / (2 * math.pi * folded.miller)
+    amplified = folded(first, output, cp, cn, wiring)
+    gbw = amplified.gm / (2 * math.pi * amplified.miller)
     each = {}
     for use in uses:
-        frequency, margin = crossover(folded, use, gbw)
+        frequency, margin = crossover(amplified, use, gbw)
         each[use.name] = {"crossover_hz": frequency, "phase_margin_deg": margin,
-                          "second_pole_hz": second_pole(folded, use)}
+                          "second_pole_hz": second_pole(amplified, use)}
         if slopes and use.name in slopes:
             each[use.name]["excursion_v"] = excursion(slopes[use.name], gbw)
 
@@ -670,10 +822,10 @@ def evaluate(sizes, conditions, uses, rail, ibias=None, slopes=None):
         op = ops[name]
         peaks[name] = parts[name].peak(op.vds, op.vsb)
         density += 2 * noise_factor(first[name].gm / op.current, peaks[name], temp) * first[name].gm
-    noise = math.sqrt(4 * BOLTZMANN * (temp + 273.15) * density) / folded.gm
+    noise = math.sqrt(4 * BOLTZMANN * (temp + 273.15) * density) / amplified.gm
 
     tail_n, tail_p = ops["mn3"], ops["mp3"]
-    return {"gm_n_a_per_v": first["mn1"].gm, "gm_p_a_per_v": first["mp1"].gm, "gm_a_per_v": folded.gm,
+    return {"gm_n_a_per_v": first["mn1"].gm, "gm_p_a_per_v": first["mp1"].gm, "gm_a_per_v": amplified.gm,
             "gbw_hz": gbw, "gain_db": decibels(gain), "gain_low_db": decibels(rails["low"]),
             "gain_high_db": decibels(rails["high"]), "slew_rise_v_per_s": rise, "slew_fall_v_per_s": fall,
             "iq_a": gates.output_p, "noise_v_per_rthz": noise,

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from hyaline_loop.files import BuildError, write_whole
 from hyaline_loop.gmid import lookup, ota
+from hyaline_loop.gmid import wiring as ota_wiring
 from hyaline_loop.optimise import limits, reference, study
 
 PROGRAM = "python3 -m hyaline_loop.optimise.against"
@@ -44,20 +45,18 @@ def read_logs(paths):
     return found
 
 
-def predicted(sizes, loop, corner, vdd, bias, idac, folder=lookup.FOLDER, calibration=None):
+def predicted(sizes, loop, corner, vdd, bias, idac, folder=lookup.FOLDER, calibration=None, wiring=None):
     """The hand figures at the bias and DAC current that the simulation ran with."""
     conditions = ota.conditions(corner, vdd, folder=folder)
     _, cap = reference.corner_passives(corner)
     rail = ota.Rail(loop.values["r2_ohm"], idac)
     uses = ota.uses(loop.values)
-    hand = ota.evaluate(sizes, conditions, uses, rail, ibias=bias)
+    hand = ota.evaluate(sizes, conditions, uses, rail, ibias=bias, wiring=wiring)
     parts = ota.devices(sizes, conditions)
     point = ota.operating_point(parts, vdd, bias)
     first = ota.first_stage(parts, point)
     output = ota.output_stage(parts, point, point["gates"])
-    vp, vn = ota.gate_split(first, output)
-    folded = ota.Amplifier(miller=ota.mim(sizes, "cmp", cap) + ota.mim(sizes, "cmn", cap),
-                           **ota.amplifier(first, output, vp / vn))
+    folded = ota.folded(first, output, ota.mim(sizes, "cmp", cap), ota.mim(sizes, "cmn", cap), wiring)
     scale = calibration.scale(corner) if calibration else 1.0
     shift = calibration.shift(corner) if calibration else {use: 0.0 for use in study.USES}
     return {"ugf_hz": hand["uses"]["int1"]["crossover_hz"] * scale,
@@ -69,7 +68,7 @@ def predicted(sizes, loop, corner, vdd, bias, idac, folder=lookup.FOLDER, calibr
             "iq_ua": hand["iq_a"] * 1e6}
 
 
-def compare(sizes, loop, simulated, iq_free, bias_default, folder=lookup.FOLDER, calibration=None):
+def compare(sizes, loop, simulated, iq_free, bias_default, folder=lookup.FOLDER, calibration=None, wiring=None):
     rows = []
     for corner in ota.specification_corners(ota.LIMITS):
         for vdd in limits.SUPPLIES:
@@ -79,7 +78,7 @@ def compare(sizes, loop, simulated, iq_free, bias_default, folder=lookup.FOLDER,
             if (corner, vdd) in iq_free:
                 sim["iq_ua"] = iq_free[(corner, vdd)]["iq_ua"]
             bias = sim.get("ibias_ota", bias_default)
-            hand = predicted(sizes, loop, corner, vdd, bias, sim["idac_ua"] * 1e-6, folder, calibration)
+            hand = predicted(sizes, loop, corner, vdd, bias, sim["idac_ua"] * 1e-6, folder, calibration, wiring)
             rows.append((corner, vdd, bias, hand, sim))
     return rows
 
@@ -135,6 +134,7 @@ def main(argv=None):
     parser.add_argument("--loop", default="sizes/ctdsm.loop.toml")
     parser.add_argument("--tables", default=str(lookup.FOLDER))
     parser.add_argument("--calibration", help="calibration to apply to the prediction")
+    parser.add_argument("--wiring", help="the layout's wiring to add to the prediction, for extracted runs")
     parser.add_argument("--write-calibration", help="where to write simulated over predicted at each corner")
     args = parser.parse_args(argv)
     try:
@@ -146,9 +146,11 @@ def main(argv=None):
         if args.calibration:
             from hyaline_loop.optimise import command
             calibration = command.read_calibration(args.calibration)
+        wiring = ota_wiring.read(args.wiring) if args.wiring else None
         simulated = read_logs(args.logs)
         iq_free = read_logs(args.iq) if args.iq else {}
-        rows = compare(sizes, loop, simulated, iq_free, sizes["bias"]["ibias_ua"] * 1e-6, args.tables, calibration)
+        rows = compare(sizes, loop, simulated, iq_free, sizes["bias"]["ibias_ua"] * 1e-6, args.tables, calibration,
+                       wiring)
     except (BuildError, OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from hyaline_loop.files import BuildError, read_toml
 from hyaline_loop.gmid import lookup, ota
+from hyaline_loop.gmid import wiring as ota_wiring
 from hyaline_loop.optimise import limits, output, sizing, study
 
 PROGRAM = "python3 -m hyaline_loop.optimise"
@@ -68,6 +69,7 @@ def main(argv=None):
     parser.add_argument("--loop", default="sizes/ctdsm.loop.toml", help="the loop file")
     parser.add_argument("--tables", default=str(lookup.FOLDER), help="folder of the gm/ID tables")
     parser.add_argument("--calibration", help="simulated over predicted figures at each corner")
+    parser.add_argument("--wiring", help="the layout's wiring capacitance, from an extracted ota")
     parser.add_argument("--out", default="build/optimise", help="folder for the sizes, reference and record")
     parser.add_argument("--sizes-path", default="sizes/ota.toml", help="the path the record names for the sizes")
     parser.add_argument("--hand", default="sizes/ota.toml", help="hand-sized ota to print beside the study's")
@@ -78,14 +80,17 @@ def main(argv=None):
     command = f"{PROGRAM} --seed {args.seed} --trials {args.trials}"
     if args.calibration:
         command += f" --calibration {args.calibration}"
+    if args.wiring:
+        command += f" --wiring {args.wiring}"
     try:
         # every input is read before the study starts, so that a bad one stops it at once
         loop = limits.read_loop(args.loop)
         coefficients = limits.check_tables(args.tables)
         calibration = read_calibration(args.calibration) if args.calibration else None
+        wiring = ota_wiring.read(args.wiring) if args.wiring else None
         started = time.perf_counter()
         best, found = study.run(loop, coefficients, args.seed, args.trials, args.jobs, args.tables, calibration,
-                                progress=not args.quiet)
+                                wiring, progress=not args.quiet)
         elapsed = time.perf_counter() - started
         summary = {"seed": args.seed, "trials": args.trials, "best_trial": study.best_trial(found).number,
                    "feasible": best.feasible, "run_s": round(elapsed, 1),
@@ -106,7 +111,7 @@ def main(argv=None):
     gates, capacitors = sizing.gate_area(best.design.sizes)
     print(f"gate area {gates:.0f} um2, Miller capacitors {capacitors:.0f} um2")
     if args.hand and Path(args.hand).is_file():
-        evaluator = study.Evaluator(loop, args.jobs, args.tables, calibration)
+        evaluator = study.Evaluator(loop, args.jobs, args.tables, calibration, wiring)
         try:
             points, sizes = hand_sized(args.hand, evaluator)
         finally:

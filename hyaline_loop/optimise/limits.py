@@ -21,10 +21,16 @@ IQ_WINDOW = 0.3
 IQ_SIGMAS = 3.0
 
 # margins from the hand equations against sign-off on the hand-sized ota (the document gm/ID tables,
-# section Against sign-off): GBW within 3.4%, phase margin 1.2 to 3.5 degrees optimistic, gain 0.3 V from
-# a rail up to 3.1 dB low, quiescent current 2 to 13% high
+# section Against sign-off): GBW within 3.4%, gain 0.3 V from a rail up to 3.1 dB low, quiescent current 2 to
+# 13% high. The phase margins are predicted for the extracted cell: the hand equations with the wiring of an
+# extracted layout, calibrated at each corner against extracted runs of an earlier design, and the margin is
+# what that calibration may not carry to another design. Between two designs four times apart in gate area
+# the simulated less predicted margin moved by 2.4 to 2.5 degrees in each use (the document optimiser,
+# section Calibration); the layout of a new design moves too, so 3 degrees below and 1.5 degrees above,
+# where a miss costs only a slower loop
 GBW_MARGIN = 0.034
-PM_MARGIN_DEG = 3.5
+PM_MARGIN_DEG = 3.0
+PM_HIGH_MARGIN_DEG = 1.5
 GAIN_MARGIN_DB = 3.1
 # no sign-off figure holds the slew rate, the linear range or the headroom yet. The slew rate is a tail
 # current over the Miller capacitance, so it takes the largest current error, that of the quiescent current
@@ -123,8 +129,10 @@ def supply_current(parts, point):
             + point["gates"].output_p)
 
 
-def evaluate_point(sizes, reference_design, corner, vdd, loop, folder=lookup.FOLDER, bias=None, gbw_scale=1.0):
-    """Hand figures of ota at one corner and supply, biased from the reference, or from `bias` in A."""
+def evaluate_point(sizes, reference_design, corner, vdd, loop, folder=lookup.FOLDER, bias=None, gbw_scale=1.0,
+                   wiring=None):
+    """Hand figures of ota at one corner and supply, biased from the reference, or from `bias` in A, with the
+    layout's wiring when given."""
     conditions = ota.conditions(corner, vdd, folder=folder)
     res, cap = reference.corner_passives(corner)
     rc = reference.rc(corner, r1_ohm=loop.values["r1_ohm"])
@@ -135,7 +143,7 @@ def evaluate_point(sizes, reference_design, corner, vdd, loop, folder=lookup.FOL
     rail = ota.Rail(loop.values["r2_ohm"], idac)
     uses = ota.uses(loop.values)
     slope = slope_at(loop, rc, vdd)
-    hand = ota.evaluate(sizes, conditions, uses, rail, ibias=bias, slopes={"int1": slope})
+    hand = ota.evaluate(sizes, conditions, uses, rail, ibias=bias, slopes={"int1": slope}, wiring=wiring)
 
     # the folded amplifier again, from lookups that are now cached, for the GBW as gbw_tracking reads it
     parts = ota.devices(sizes, conditions)
@@ -144,9 +152,7 @@ def evaluate_point(sizes, reference_design, corner, vdd, loop, folder=lookup.FOL
     point["branch_n"] = parts["mb1"].current(point["vsg_ref"], vdd - point["vgs_ref"])
     first = ota.first_stage(parts, point)
     output = ota.output_stage(parts, point, point["gates"])
-    vp, vn = ota.gate_split(first, output)
-    folded = ota.Amplifier(miller=ota.mim(sizes, "cmp", cap) + ota.mim(sizes, "cmn", cap),
-                           **ota.amplifier(first, output, vp / vn))
+    folded = ota.folded(first, output, ota.mim(sizes, "cmp", cap), ota.mim(sizes, "cmn", cap), wiring)
     crossing = hand["uses"]["int1"]["crossover_hz"]
     reading = crossing / 5 * abs(ota.return_ratio(folded, uses[0], crossing / 5)) * gbw_scale
     margins = [use["phase_margin_deg"] for use in hand["uses"].values()]
@@ -172,7 +178,7 @@ def violations(figures, loop):
     return {"gbw_low": low * (1 + GBW_MARGIN) - ratio,
             "gbw_high": ratio - high * (1 - GBW_MARGIN),
             "pm_low": (PM_LOW_DEG + PM_MARGIN_DEG - figures["pm_least_deg"]) / 10,
-            "pm_high": (figures["pm_most_deg"] - PM_HIGH_DEG) / 10,
+            "pm_high": (figures["pm_most_deg"] - PM_HIGH_DEG + PM_HIGH_MARGIN_DEG) / 10,
             "slew": 1 - figures["slew_v_per_s"] / (figures["slew_needed_v_per_s"] * (1 + SLEW_MARGIN)),
             "gain_low": (GAIN_DB + GAIN_MARGIN_DB - figures["gain_low_db"]) / 10,
             "gain_high": (GAIN_DB + GAIN_MARGIN_DB - figures["gain_high_db"]) / 10,

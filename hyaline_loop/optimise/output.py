@@ -12,7 +12,8 @@ ORDER = ("mb0", "mb1", "mb2", "mb3", "mb4", "mb5", "mb6", "mc1", "mc2", "md1", "
          "mn3", "mp1", "mp2", "mp3", "mp4", "mp5", "mp6", "mp7", "mn4", "mn5", "mn6", "mn7", "mp8", "mp9", "mn8", "mn9",
          "mpo", "mno", "cmp", "cmn")
 SIZES = "ota.toml"
-REFERENCE = "bias.toml"
+# the constant-gm reference of the bias cell, whose other devices the study does not size
+REFERENCE = "bias.reference.toml"
 RECORD = "ota.record.toml"
 
 
@@ -53,18 +54,24 @@ def reference_text(found, currents, command):
     return "\n".join(lines) + "\n"
 
 
-def record_text(points, sizes_text_written, sizes_path, command, summary):
-    iq = {figures["corner"]: figures["iq_a"] for figures in points if figures["vdd"] == limits.OBJECTIVE_SUPPLY}
-    lines = [f"# written by {command}; figures predicted by the hand equations on the gm/ID tables, not simulated",
-             'cell = "ota"', f'sizes = "{sizes_path}"', f'sizes_digest = "{digest(sizes_text_written)}"', "",
-             "[study]"] + [f"{key} = {json.dumps(value) if isinstance(value, str) else number(value)}"
-                           for key, value in summary.items()]
-    lines += ["", "# mismatch-free class-ab quiescent current at each corner", "[iq_ua]",
-              f"supply_v = {limits.OBJECTIVE_SUPPLY}"]
-    lines += [f"{corner} = {number(value * 1e6)}" for corner, value in iq.items()]
+def record_text(points, sizes_digest, sizes_path, command, summary, currents, simulated=True):
+    """The sizing record: the mismatch-free quiescent current at each corner, which the iq rows hold the design
+    against, from the schematic when `simulated`, and the study's predicted figures at each corner and supply."""
+    source = "mismatch-free runs of the schematic" if simulated else "the hand equations, not simulated"
+    lines = [f"# written by {command}; [iq_ua] from {source}, [study] and [[point]] predicted by the hand",
+             "# equations on the gm/ID tables",
+             'cell = "ota"', f'sizes = "{sizes_path}"', f'sizes_digest = "{sizes_digest}"', "",
+             "# mismatch-free class-ab quiescent current at each corner, "
+             + ("at the sizes file's ibias_ua, as the benches bias ota" if simulated
+                else "at the reference's current of each corner"),
+             "[iq_ua]", f"supply_v = {limits.OBJECTIVE_SUPPLY}"]
+    lines += [f"{corner} = {number(value)}" for corner, value in currents.items()]
+    lines += ["", "[study]"] + [f"{key} = {json.dumps(value) if isinstance(value, str) else number(value)}"
+                                for key, value in summary.items()]
     keys = ("ibias_ua", "supply_ua", "iq_ua", "gain_low_db", "gain_high_db", "gbw_rc_ratio", "gbw_read_mhz", "rc",
             "pm_int1_deg", "pm_int2_deg", "pm_follower_deg", "slew_v_per_us", "slew_needed_v_per_us", "excursion_mv",
             "linear_mv", "headroom_mv")
+    lines += ["", "# predicted at the reference's current of each corner; iq_ua is the mismatch-free class-ab current"]
     for figures in points:
         values = row(figures)
         lines += ["", "[[point]]", f'corner = "{figures["corner"]}"', f"vdd = {figures['vdd']}"]
@@ -84,8 +91,9 @@ def row(figures):
             "linear_mv": figures["linear_v"] * 1e3, "headroom_mv": figures["headroom_v"] * 1e3}
 
 
-def write(folder, best, command, summary, sizes_path="sizes/ota.toml"):
-    """The sizes, the reference and the record, each read back before any of them is written."""
+def texts(best, command, summary, sizes_path="sizes/ota.toml", schematic=None):
+    """The sizes, the reference and the record, each read back. Without the schematic's currents the record
+    holds the predicted mismatch-free current at 2.7 V in their place."""
     if best.design is None or any(isinstance(figures, str) for figures in best.points):
         raise BuildError("the study's best point has no solved figures: " + "; ".join(best.errors[:3]))
     currents = {figures["corner"]: figures["ibias_a"] for figures in best.points
@@ -95,11 +103,19 @@ def write(folder, best, command, summary, sizes_path="sizes/ota.toml"):
     table = dict(best.design.sizes)
     table["bias"] = {"ibias_ua": round(currents["tt"] * 1e6, 4)}
     sizes = sizes_text(table, command)
-    texts = {SIZES: sizes, REFERENCE: reference_text(best.design.reference, currents, command),
-             RECORD: record_text(best.points, sizes, sizes_path, command, summary)}
-    for name, text in texts.items():
+    iq = schematic if schematic is not None else {
+        figures["corner"]: figures["iq_a"] * 1e6 for figures in best.points if figures["vdd"] == limits.OBJECTIVE_SUPPLY}
+    found = {SIZES: sizes, REFERENCE: reference_text(best.design.reference, currents, command),
+             RECORD: record_text(best.points, digest(sizes), sizes_path, command, summary, iq, schematic is not None)}
+    for name, text in found.items():
         try:
             tomllib.loads(text)
         except tomllib.TOMLDecodeError as error:
             raise BuildError(f"{name} would not read back: {error}") from None
-    return [write_whole(Path(folder) / name, text) for name, text in texts.items()]
+    return found
+
+
+def write(folder, best, command, summary, sizes_path="sizes/ota.toml", schematic=None):
+    """The sizes, the reference and the record, all made and read back before any of them is written."""
+    found = texts(best, command, summary, sizes_path, schematic)
+    return [write_whole(Path(folder) / name, text) for name, text in found.items()]

@@ -50,9 +50,9 @@ def points():
 
 
 def task(arguments):
-    sizes, reference_design, corner, vdd, loop, folder, bias, scale, shift = arguments
+    sizes, reference_design, corner, vdd, loop, folder, bias, scale, shift, wiring = arguments
     try:
-        found = limits.evaluate_point(sizes, reference_design, corner, vdd, loop, folder, bias, scale)
+        found = limits.evaluate_point(sizes, reference_design, corner, vdd, loop, folder, bias, scale, wiring)
     except ValueError as error:
         return f"{corner}, {vdd:g} V: {error}"
     for use in USES:
@@ -65,10 +65,11 @@ def task(arguments):
 class Evaluator:
     """The hand figures of one design at every corner and supply, in a pool of worker processes."""
 
-    def __init__(self, loop, workers=WORKERS, folder=lookup.FOLDER, calibration=None):
+    def __init__(self, loop, workers=WORKERS, folder=lookup.FOLDER, calibration=None, wiring=None):
         self.loop = loop
         self.folder = folder
         self.calibration = calibration or Calibration()
+        self.wiring = wiring
         self.pool = multiprocessing.get_context("fork").Pool(workers) if workers > 1 else None
 
     def close(self):
@@ -78,7 +79,8 @@ class Evaluator:
 
     def figures(self, design, bias=None):
         jobs = [(design.sizes, design.reference, corner, vdd, self.loop, self.folder, bias,
-                 self.calibration.scale(corner), self.calibration.shift(corner)) for corner, vdd in points()]
+                 self.calibration.scale(corner), self.calibration.shift(corner), self.wiring)
+                for corner, vdd in points()]
         return self.pool.map(task, jobs) if self.pool is not None else [task(job) for job in jobs]
 
 
@@ -127,13 +129,13 @@ def suggest(trial):
 
 
 def run(loop, coefficients, seed=SEED, trials=TRIALS, workers=WORKERS, folder=lookup.FOLDER, calibration=None,
-        progress=True):
+        wiring=None, progress=True):
     """A TPE study with a fixed seed and trial count. Returns the best feasible outcome, or the least infeasible
     one, and the study."""
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     warnings.filterwarnings("ignore", category=optuna.exceptions.ExperimentalWarning)
     conditions = ota.conditions(sizing.SIZING_CORNER, sizing.SIZING_SUPPLY, folder=folder)
-    evaluator = Evaluator(loop, workers, folder, calibration)
+    evaluator = Evaluator(loop, workers, folder, calibration, wiring)
     order = limits.KINDS
 
     def objective(trial):

@@ -1,6 +1,6 @@
 # Optimiser
 
-The optimiser sizes `ota` and the constant-gm reference of the `bias` cell for the loop file's design GBW G of 12 MHz. It is an optuna study over the inversion level and length of each device group, the branch currents, the Miller capacitors and the reference, judged by the hand equations of the document gm/ID tables (section OTA hand equations) at the seven corners of the specification at 2.7 V and 3.6 V. No simulator runs inside the study. `python3 -m hyaline_loop.optimise` runs it and writes the sizes, the reference and a sizing record to `build/optimise/`.
+The optimiser sizes `ota` and the constant-gm reference of the `bias` cell for the loop file's design GBW G of 12 MHz. It is an optuna study over the inversion level and length of each device group, the branch currents, the Miller capacitors and the reference, judged by the hand equations of the document gm/ID tables (section OTA hand equations) at the seven corners of the specification at 2.7 V and 3.6 V. No simulator runs inside the study. `hyaline-loop size` (`make size`) runs it and writes the sizes file `sizes/ota.toml`, the reference `sizes/bias.reference.toml` and the sizing record `sizes/ota.record.toml`; `python3 -m hyaline_loop.optimise` runs the same study and writes its files to `build/optimise/` instead, for trials that are not to be committed.
 
 ## Reference
 
@@ -42,13 +42,13 @@ The study minimises the supply current of one `ota` (bias branches, the pmos tai
 
 ## Limits and margins
 
-Every limit is held at every corner at 2.7 V and 3.6 V. The margins are the hand equations' measured error against sign-off on the hand-sized `ota` (the document gm/ID tables, section Against sign-off).
+Every limit is held at every corner at 2.7 V and 3.6 V. The phase margins are predicted for the extracted cell (sections Hand equations and Calibration), the other figures for the schematic. The margins are the hand equations' measured error against sign-off on the hand-sized `ota` (the document gm/ID tables, section Against sign-off), except where the table says otherwise.
 
 | Limit | Predicted figure | Margin | Source of the margin |
 |---|---|---|---|
 | GBW times rc within 0.8 to 1.2 of G | f times the first integrator's loop gain at a fifth of its crossover, as `gbw_tracking` reads it, times the corner's rc | 3.4% on each side | GBW within 3.4% of sign-off |
-| phase margin of each use at least 55 degrees | first integrator, second integrator and follower with the `loop` bench's loads | 3.5 degrees | 1.2 to 3.5 degrees optimistic |
-| phase margin of each use at most 75 degrees | as above | none | the hand figure is high, so the simulated one lies lower |
+| phase margin of each use at least 55 degrees | first integrator, second integrator and follower with the `loop` bench's loads and the layout's wiring | 3 degrees | what the calibration may not carry from one design to the next |
+| phase margin of each use at most 75 degrees | as above | 1.5 degrees | as above |
 | slew rate at least the loop file's limit over rc, scaled by vdd over 3.6 V, 1.27 times it at ss_cold | (tail_n + tail_p) / (Cmp + Cmn) | 13% | no sign-off figure, so the largest current error, that of the quiescent current |
 | DC gain 0.3 V from each rail at least 60 dB | `swing` bench load, the DAC current from `r1` at the corner's res corner | 3.1 dB | gains 0.3 V from a rail within 3.1 dB |
 | first integrator's virtual-ground ramp inside both pairs' linear range | slope of the loop file at the corner's rc, scaled by vdd over 3.6 V, over 2 pi GBW | 3.4% | GBW error |
@@ -56,97 +56,125 @@ Every limit is held at every corner at 2.7 V and 3.6 V. The margins are the hand
 | quiescent spread | 3 sigma at most 30% | none | |
 | area | gate area and both Miller capacitors at most 3201 um2 | none | three `ota` in a third of the modulator's 0.2 mm2 at the hand-sized layout's 6.94 um2 of layout for each um2 of gate and MiM |
 
-The virtual-ground edge term, which a short transient of one integrator with its DAC is to calibrate, is not in the study yet, so the excursion limit holds the ramp term only. The input common-mode range is held through the operating point at mid-rail, which the hand equations solve or reject.
+The virtual-ground edge term is not in the study, so the excursion limit holds the ramp term only (section Open items). The input common-mode range is held through the operating point at mid-rail, which the hand equations solve or reject. No limit holds the input pairs' offset or noise.
+
+## Hand equations
+
+The loop gain of each use is solved on five nodes: the cascode sources `fp2` and `fn2`, the output gates `gp` and `gn`, and the output, with the Miller capacitors from the output to the cascode sources and the output devices' gate-drain capacitances from their gates to the output. The nmos pair's direct half enters at `fp2`, the pmos pair's at `fn2`, and the inverting halves of both pairs reach `fn2` through the summing mirror. The mirror's input is a cascoded diode, so the gate node `x2` of `mn4` and `mn5` and the source `fn1` of `mn6` form a loop of second order, and the nmos half passes `fp1` on its way to `x2`. An earlier form lumped the cascode sources and the gates into one node each and left the mirror out. On a design whose mirror pole lay below the crossover (5.1 MHz against 7.8 MHz) it was 8 to 10 degrees optimistic in every use.
+
+On the committed sizes the hand equations without calibration agree with the schematic's phase margins within 1 degree at every corner and supply, with the first integrator's crossover 4.6 to 7.1% high (section Predicted against simulated).
+
+With `--wiring` the study adds the capacitance of an extracted layout at each node. `python3 -m hyaline_loop.gmid.wiring` reads it from the wiring capacitors of an extracted `ota` and writes `sizes/ota.wiring.toml`: each signal node's capacitance to the supplies, the bias lines and the tails, and the couplings between the five nodes, where a coupling to a signal node outside them counts at both ends as capacitance to ground. The committed file is the wiring of the layout of the design before the committed one (the fourth run of the table in section Study), which carried 54 fF on `gp`, 72 fF on `fp2` and 46 fF on `x2`.
 
 ## Calibration
 
-With `--calibration` the predicted GBW and phase margins are corrected at each corner by the simulated figures of an earlier best design. The GBW is scaled by the ratio of the first integrator's simulated crossover to the predicted one, and each use's phase margin is shifted by its simulated less predicted value, both the mean of the two supplies. `python3 -m hyaline_loop.optimise.against` writes the file. The calibration in `build/optimise/calibration.toml` came from the first study's best sizes at the benches' ideal bias of 5.32 uA, where the predicted crossover was 1.4 to 6.2% low and the predicted phase margins 4.5 to 15 degrees high, far more than on the hand-sized `ota`. It was fed back once.
+With `--calibration` the predicted GBW and phase margins are corrected at each corner from simulated figures of an earlier design. The GBW is scaled by the ratio of the first integrator's simulated crossover to the predicted one, and each use's phase margin is shifted by its simulated less predicted value, both the mean of the two supplies. `python3 -m hyaline_loop.optimise.against` writes the file, from `signoff sim` logs of the `loop` and `swing` benches with the ideal bias source set to the reference's current at each corner.
+
+Calibrated against the schematic, the designs passed the schematic's limits but lost 13 to 28 degrees of phase margin on extraction at tt, far more than the hand-sized `ota` (3.7 degrees), because their small devices and Miller capacitors of 0.2 to 0.34 pF left the wiring a large share of each node. The committed calibration, `sizes/ota.calibration.toml`, is therefore taken against the extracted cell of the fourth design, with that design's wiring in the hand figures. It lowers the phase margins by 5.7 to 11.7 degrees and the GBW by 1 to 16%. On that design (cascodes of 3.11 and 10.56 um at 0.5 um) the hand equations with its wiring were 7 to 12 degrees optimistic, and on the committed one (7.8 and 26.3 um at 0.75 um) they are close, for a cause that the five nodes do not show. The calibration therefore over-corrects the committed design, whose extracted phase margins lie 6 to 11 degrees above the calibrated prediction.
 
 ## Study
 
-The study is a TPE sampler (multivariate, seed 20261223, 200 random trials first) with one constraint per limit, each the worst over the fourteen points. A trial whose sizes can't be drawn or whose operating point the hand equations can't solve is infeasible. The fourteen points of a trial are evaluated in four worker processes, so the same seed and trial count give the same sizes. The chosen design is the feasible trial of least objective, or, when none is feasible, the trial of least summed violation, and the command then exits with status 2.
+The study is a TPE sampler (multivariate, seed 20261223, 200 random trials first) with one constraint per limit, each the worst over the fourteen points. A trial whose sizes can't be drawn or whose operating point the hand equations can't solve is infeasible. The fourteen points of a trial are evaluated in worker processes (`-j`), whose count does not change the result, so the same seed, trial count and inputs give the same sizes. The chosen design is the feasible trial of least objective. `hyaline-loop size` writes nothing when no trial is feasible, and `python3 -m hyaline_loop.optimise` then writes the trial of least summed violation and exits with status 2. The sizing record's quiescent currents come from mismatch-free runs of the schematic at the new sizes (`benches/iq.sp` at each corner at 2.7 V, at the sizes file's bias), since the `iq` rows hold the design against them, and the predicted figures of each corner and supply go beside them.
 
-| Run | Command | Trials | Time | Feasible | Best trial | Worst supply current |
+Each run took 5000 trials. The first three used the lumped hand equations and the phase-margin margins of the hand-sized design (3.5 degrees below, none above). The mirror's doublet came in with the fourth, the five nodes with the fifth, and the 3 and 1.5 degree margins with the last.
+
+| Run | Hand equations, calibration | Time | Best trial | Worst supply current | Phase margin on the schematic | On the extracted cell |
 |---|---|---|---|---|---|---|
-| first | `python3 -m hyaline_loop.optimise --seed 20261223 --trials 3000` | 3000 | 654 s | 123 | 2777 | 146.5 uA (ff_hot) |
-| calibrated | `python3 -m hyaline_loop.optimise --seed 20261223 --trials 3000 --calibration build/optimise/calibration.toml` | 3000 | 632 s | 0 | 2575 | 91.9 uA (ff_hot), phase margin 75.00 degrees against 75 |
-| calibrated | `python3 -m hyaline_loop.optimise --seed 20261223 --trials 5000 --calibration build/optimise/calibration.toml` | 5000 | 1207 s | 6 | 4837 | 90.4 uA (ff_hot) |
-| calibrated, again | the same | 5000 | 1163 s | 6 | 4837 | 90.4 uA (ff_hot), the same sizes |
+| 1 | lumped, calibrated from an earlier design four times larger | 1207 s | 4837 | 90.4 uA | 64.1 to 80.7 degrees | not run |
+| 2 | with the mirror's pole, calibrated from run 1's schematic | 867 s | 4640 | 28.3 uA | 51.0 to 60.7 | not run |
+| 3 | five nodes, calibrated from run 2's schematic | 750 s | 4948 | 54.9 uA | 58.7 to 74.0 | 19.0 to 61.7 (benches' bias) |
+| 4 | as run 3, calibrated from run 3's schematic | 740 s | 4581 | 45.0 uA | 55.5 to 73.0 | 31.2 to 64.0 (benches' bias) |
+| 5, committed | with run 4's wiring, calibrated from run 4's extracted cell | 806 s | 4750 | 79.2 uA | 68.0 to 82.6 | 64.9 to 79.2 |
 
-The first run had neither the even finger count of the pairs, the 20 um Miller side nor the area limit. Its best design had 5573 um2 of gate and 26.7 um Miller sides, and the layout refused it. The design below is that of the last two runs, which differ only in the sizes file's `ibias_ua` (2.005 uA, the variable, in the first of them and 1.795 uA, the reference's current at tt, in the second). Each trial takes about 0.24 s on four worker processes, and the sampler's own time grows with the trial count.
+Runs 1 and 2 were `python3 -m hyaline_loop.optimise`, runs 3 to 5 `hyaline-loop size` with `--folder` outside the project, and `make size` then wrote the committed files (1029 s, the same sizes as run 5). The phase margins are those of the three uses over the seven corners at 2.7 and 3.6 V, each corner at the reference's current, except for the two extracted figures marked, which ran at the sizes file's one bias current as the benches do.
 
 ## Design
 
-`build/optimise/ota.toml` holds the sizes in the form of the sizes file, with `ibias_ua` at the reference's current at tt, which the benches take until `bias` exists. `build/optimise/bias.toml` holds the reference and its current at every corner, and `build/optimise/ota.record.toml` the predicted figures at every corner and supply, with the quiescent currents at 2.7 V in the layout of the sizing record. The last study chose input pairs at 0.5 um and a gm/ID of 10 /V at tt with two fingers of 0.44 um (nmos) and 1.44 um (pmos), tails of 10.5 uA (29 and 81 um wide at 4 um), and Miller capacitors of 19.44 um a side. The replica `m1` is 0.42 um by 0.5 um, the least width of the device, `m2` is eight times as wide, and R is 62.6 kOhm (42.36 um long). The reference gives 1.157 uA at ss_cold, 1.795 uA at tt and 3.120 uA at ff_hot.
+The study chose input pairs at 0.5 um with two fingers of 0.48 um (nmos) and 2.01 um (pmos), tails of 3.47 um (nmos) and 8.14 um (pmos) at 3 um, cascodes of 7.8 um and 26.3 um at 0.75 um, a summing mirror of 13.71 um at 2 um, output devices of 11.56 um and 39.76 um at 0.75 um, and Miller capacitors of 12.93 um a side. The reference's `m1` is 1.8 um by 0.5 um, `m2` is eight times as wide, and R is 31.3 kOhm (21.17 um long). It gives 2.083 uA at ss_cold, 3.095 uA at tt and 4.957 uA at ff_hot, and the sizes file's `ibias_ua` is the tt current, which every bench takes until `bias` exists.
 
 ## Against the hand-sized design
 
-The hand-sized `ota` runs from its ideal 2 uA at every corner, and the optimised one from the reference's current at each corner. The predicted figures are the hand equations' (the optimised design's with the calibration), and the simulated ones are from the runs of the next section and, for the hand-sized `ota`, from the sign-off figures of the document gm/ID tables (section Against sign-off). The simulated GBW times rc is the first integrator's simulated crossover scaled by the predicted ratio of GBW to crossover, since the `loop` bench does not yet print `gbw_rc_ratio`.
+The hand-sized `ota` runs from its ideal 2 uA at every corner, the optimised one from the reference's current at each corner. The figures are predicted by the hand equations, and the simulated phase margins are those of run 5 above.
 
 | Figure | Hand-sized | Optimised |
 |---|---|---|
-| worst supply current at 2.7 V, predicted | 39.6 uA (ff_hot) | 90.4 uA (ff_hot) |
-| gate area and Miller capacitors | 956 and 800 um2 | 1762 and 756 um2 |
-| layout bounding box after `make all` | 12189 um2 | 28418 um2 |
-| least gain 0.3 V from a rail, predicted / simulated | 97.9 / 98.4 dB | 79.0 / 79.2 dB (ff_hot, 3.6 V, below vdd) |
-| GBW times rc over G, predicted | 0.372 to 0.807 | 0.865 to 1.045 |
-| GBW times rc over G, simulated | 0.38 to 0.84 (crossover times rc) | 0.852 to 0.943 |
-| phase margin of the three uses, predicted / simulated | 76.4 to 86.5 / 74.2 to 84.1 degrees | 58.7 to 74.9 / 64.1 to 80.7 degrees |
-| quiescent current at 2.7 V, predicted / simulated | 13.3 to 15.8 / 13.06 to 14.40 uA | 4.32 to 13.46 / 3.25 to 12.02 uA |
-| quiescent current sigma, predicted / simulated (40 samples at 2.005 uA) | not computed | 5.1% / 5.0 to 8.1% |
+| worst supply current at 2.7 V, predicted | 39.6 uA (ff_hot) | 79.2 uA (ff_hot) |
+| gate area and Miller capacitors | 956 and 800 um2 | 799 and 334 um2 |
+| GBW times rc over G, predicted | 0.38 to 0.81 | 0.83 to 1.03 |
+| GBW times rc over G, extracted (estimate) | not run | 0.914 to 0.979 |
+| phase margin of the three uses, extracted | 70.5 and more (sign-off) | 64.9 to 79.2 degrees |
 
-The hand-sized `ota` misses the GBW window by a factor of about two, as expected of a design for 6.8 MHz, and runs from a bias that does not track R. The optimised one costs 2.3 times its current and 2.3 times its layout area for a GBW that tracks rc.
+The hand-sized `ota` misses the GBW window by a factor of about two and runs from a bias that does not track R. The optimised one costs twice its worst supply current at ff_hot, where the reference's current is 2.5 times the hand-sized bias, for a GBW that tracks rc, in less gate and capacitor area. The extracted GBW times rc is the first integrator's extracted crossover scaled by the predicted ratio of GBW to crossover, since the `loop` bench does not yet print `gbw_rc_ratio`.
 
 ## Predicted against simulated
 
-The sizes were simulated on the schematic in a copy of the project with `build/optimise/ota.toml` and `ota.record.toml` as its sizes and sizing record, after `make all`, which drew the layout. Until `bias` exists the benches bias `ota` from one ideal source. The benches were therefore run as they stand, at the sizes file's 1.795 uA at every corner, and then each corner alone with the ideal source set to the reference's predicted current there. The table gives the second set, predicted with the calibration / simulated. The first set agrees with its prediction as closely (crossover within 13% after the calibration and 6.2% before it, phase margins 3 to 6 degrees above the calibrated prediction, 64.1 to 80.7 degrees in all).
+The sizes were simulated in a copy of the project with them as its sizes and sizing record, after `make all`, each corner alone with the ideal source set to the reference's predicted current there:
 
 ```
-signoff sim signoff/ctdsm.toml loop swing iq --schematic -j 4
-signoff sim signoff/ctdsm.toml iq --schematic --samples 0 --at vdd=2.7,3.6 --at iq_tolerance=0.3 -j 4
 signoff sim signoff/ctdsm.toml loop swing --schematic --corner CORNER --at ibias_ota=CURRENT -j 4
 signoff sim signoff/ctdsm.toml iq --schematic --corner CORNER --samples 0 --at vdd=2.7,3.6 --at iq_tolerance=0.3 --at ibias_ota=CURRENT -j 4
-python3 -m hyaline_loop.optimise.against build/optimise/ota.toml LOGS --iq IQ_LOGS --calibration build/optimise/calibration.toml
+signoff sim signoff/ctdsm.toml loop swing --corner CORNER --at ibias_ota=CURRENT -j 8
+python3 -m hyaline_loop.optimise.against sizes/ota.toml SCHEMATIC_LOGS --iq IQ_LOGS
+python3 -m hyaline_loop.optimise.against sizes/ota.toml EXTRACTED_LOGS --calibration sizes/ota.calibration.toml --wiring sizes/ota.wiring.toml
 ```
 
-| Corner | vdd (V) | ibias (uA) | GBW x rc / G | PM int1 (deg) | PM int2 | PM follower | Gain 0.3 V above vss (dB) | Gain 0.3 V below vdd | Iq (uA) | Supply, predicted (uA) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.7 | 1.795 | 0.922 / 0.881 | 71.8 / 77.1 | 68.3 / 73.4 | 63.7 / 68.4 | 93.1 / 92.5 | 94.8 / 96.1 | 7.44 / 6.17 | 51.3 |
-| tt | 3.6 | 1.795 | 0.969 / 0.913 | 72.6 / 77.8 | 68.4 / 73.4 | 64.8 / 70.1 | 92.9 / 92.4 | 94.3 / 95.7 | 9.10 / 7.55 | 53.4 |
-| tt_cold | 2.7 | 1.370 | 0.963 / 0.895 | 71.7 / 76.4 | 68.2 / 72.8 | 63.2 / 67.5 | 99.1 / 97.0 | 100.2 / 101.0 | 6.48 / 5.05 | 39.7 |
-| tt_cold | 3.6 | 1.370 | 1.024 / 0.939 | 72.6 / 77.4 | 68.2 / 72.8 | 64.6 / 69.4 | 99.8 / 97.9 | 99.8 / 101.8 | 8.22 / 6.41 | 41.8 |
-| tt_hot | 2.7 | 2.493 | 0.893 / 0.868 | 71.6 / 78.0 | 68.2 / 74.3 | 63.5 / 69.8 | 85.3 / 83.6 | 83.6 / 84.6 | 9.83 / 8.55 | 71.1 |
-| tt_hot | 3.6 | 2.493 | 0.931 / 0.891 | 72.3 / 78.3 | 68.3 / 73.9 | 64.5 / 71.0 | 84.8 / 82.7 | 83.2 / 83.2 | 11.71 / 10.13 | 73.4 |
-| ss_cold | 2.7 | 1.157 | 0.971 / 0.883 | 73.8 / 77.7 | 71.8 / 75.7 | 66.1 / 69.3 | 98.4 / 98.9 | 100.8 / 101.2 | 4.32 / 3.25 | 31.9 |
-| ss_cold | 3.6 | 1.157 | 1.045 / 0.927 | 74.9 / 78.8 | 72.0 / 75.8 | 67.7 / 71.9 | 99.1 / 99.8 | 101.0 / 102.4 | 5.68 / 4.29 | 33.7 |
-| ss_hot | 2.7 | 2.077 | 0.909 / 0.852 | 74.2 / 80.4 | 71.9 / 77.9 | 67.4 / 73.8 | 86.2 / 86.4 | 85.7 / 87.2 | 7.33 / 6.21 | 58.0 |
-| ss_hot | 3.6 | 2.077 | 0.951 / 0.876 | 74.9 / 80.7 | 72.1 / 77.4 | 68.4 / 74.9 | 85.7 / 85.4 | 85.5 / 86.1 | 8.88 / 7.55 | 60.0 |
-| ff_cold | 2.7 | 1.673 | 0.930 / 0.898 | 68.9 / 74.3 | 63.6 / 68.7 | 59.4 / 64.1 | 98.4 / 95.0 | 99.0 / 100.4 | 9.55 / 7.73 | 50.5 |
-| ff_cold | 3.6 | 1.673 | 0.987 / 0.943 | 69.6 / 75.2 | 63.3 / 68.6 | 60.3 / 65.7 | 99.1 / 95.8 | 98.3 / 100.6 | 11.72 / 9.54 | 53.1 |
-| ff_hot | 2.7 | 3.120 | 0.865 / 0.875 | 68.5 / 74.7 | 63.5 / 69.6 | 58.7 / 64.3 | 81.5 / 80.1 | 79.7 / 81.0 | 13.46 / 12.02 | 90.4 |
-| ff_hot | 3.6 | 3.120 | 0.899 / 0.899 | 69.1 / 75.2 | 63.5 / 69.3 | 59.6 / 65.6 | 81.8 / 79.3 | 79.0 / 79.2 | 15.76 / 14.03 | 93.1 |
+The schematic against the hand equations alone, predicted / simulated:
 
-At tt, 27 C and 2.7 V the first integrator's crossover is predicted 1.6% high before the calibration and 4.6% high after it, against 25% and 10%, and the gains 0.3 V from each rail are predicted 0.6 dB high and 1.3 dB low, against 3 dB. Over the fourteen points the uncalibrated crossover lies within 6.2% of the simulated one and the gains within 3.4 dB.
+| Corner | vdd (V) | ibias (uA) | Crossover (MHz) | PM int1 (deg) | PM int2 | PM follower | Gain 0.3 V above vss (dB) | Gain 0.3 V below vdd | Iq (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.7 | 3.095 | 12.88 / 12.14 | 81.0 / 80.8 | 72.9 / 73.0 | 76.9 / 77.2 | 81.8 / 81.1 | 83.7 / 79.2 | 10.42 / 11.20 |
+| tt | 3.6 | 3.095 | 13.47 / 12.70 | 81.4 / 81.1 | 72.6 / 72.6 | 77.8 / 77.8 | 82.7 / 82.6 | 84.4 / 80.4 | 12.46 / 13.54 |
+| tt_cold | 2.7 | 2.421 | 12.67 / 11.97 | 81.4 / 80.9 | 73.3 / 73.2 | 77.5 / 77.5 | 84.8 / 84.3 | 86.1 / 80.5 | 8.32 / 9.07 |
+| tt_cold | 3.6 | 2.421 | 13.50 / 12.66 | 81.8 / 81.3 | 72.9 / 72.7 | 78.4 / 78.3 | 86.2 / 85.8 | 87.1 / 82.0 | 10.50 / 11.46 |
+| tt_hot | 2.7 | 4.100 | 12.83 / 12.23 | 80.3 / 80.6 | 72.5 / 72.8 | 76.0 / 76.9 | 76.4 / 76.3 | 78.4 / 76.2 | 12.78 / 14.74 |
+| tt_hot | 3.6 | 4.100 | 13.34 / 12.69 | 80.7 / 80.9 | 72.3 / 72.6 | 76.8 / 77.5 | 77.0 / 77.2 | 78.5 / 77.0 | 14.95 / 17.31 |
+| ss_cold | 2.7 | 2.083 | 9.65 / 9.16 | 82.0 / 82.0 | 76.4 / 76.4 | 78.1 / 78.8 | 83.9 / 86.0 | 86.1 / 79.6 | 5.38 / 6.05 |
+| ss_cold | 3.6 | 2.083 | 10.32 / 9.71 | 82.7 / 82.6 | 76.2 / 76.2 | 79.4 / 79.8 | 85.1 / 87.3 | 87.3 / 81.2 | 7.02 / 7.96 |
+| ss_hot | 2.7 | 3.492 | 9.87 / 9.37 | 81.7 / 82.1 | 75.8 / 76.3 | 77.8 / 78.8 | 77.1 / 78.2 | 79.1 / 76.1 | 9.64 / 11.01 |
+| ss_hot | 3.6 | 3.492 | 10.26 / 9.73 | 82.1 / 82.4 | 75.7 / 76.1 | 78.5 / 79.4 | 77.6 / 79.6 | 79.7 / 77.2 | 11.26 / 13.03 |
+| ff_cold | 2.7 | 2.904 | 17.14 / 16.06 | 80.3 / 79.4 | 69.2 / 68.8 | 76.2 / 75.6 | 85.4 / 82.8 | 86.4 / 81.5 | 12.90 / 13.53 |
+| ff_cold | 3.6 | 2.904 | 18.14 / 16.93 | 80.6 / 79.7 | 68.5 / 68.2 | 76.9 / 76.3 | 86.6 / 84.5 | 87.0 / 82.7 | 15.70 / 16.66 |
+| ff_hot | 2.7 | 4.957 | 17.11 / 16.36 | 78.7 / 78.7 | 68.1 / 68.3 | 73.7 / 74.2 | 74.9 / 74.6 | 76.7 / 76.1 | 17.64 / 20.01 |
+| ff_hot | 3.6 | 4.957 | 17.79 / 16.95 | 79.1 / 79.1 | 67.8 / 68.0 | 74.5 / 74.9 | 75.3 / 75.3 | 76.6 / 76.6 | 20.57 / 23.34 |
 
-The phase margin is where the prediction fails. On these sizes the hand equations are 2.0 to 4.8 degrees high in the first integrator, 0 to 2 in the second and 4.5 to 9.4 in the follower, while on the first study's sizes, four times the gate area, they were 6.9 to 10.9, 4.5 to 7.8 and 9.7 to 15 degrees high. The calibration taken there therefore over-corrects here, and the simulated phase margins land 3 to 6 degrees above the calibrated prediction. Every use stays above 55 degrees (64.1 at least), but the first integrator exceeds 75 degrees at twelve of the fourteen points (80.7 at most, ss_hot, 3.6 V) and the second at ss_cold and ss_hot (77.9 at most). The hand equations leave out the pole of the summing mirror (`mn4`, `mn5`) and of the cascodes' drains in its branch, which grows with the devices, so a calibration measured on one design does not carry to another of a different size.
+The extracted cell against the study's prediction (wiring and calibration), predicted / simulated:
 
-The quiescent current is predicted 12 to 33% high, more than on the hand-sized `ota`. The input pairs' fingers of 0.44 um and the replica's 0.42 um lie far from the tables' 5 um, and the kit's models are binned in width.
+| Corner | vdd (V) | Crossover (MHz) | PM int1 (deg) | PM int2 | PM follower |
+|---|---|---|---|---|---|
+| tt | 2.7 | 11.71 / 11.50 | 69.5 / 76.9 | 64.0 / 70.3 | 61.6 / 72.1 |
+| tt | 3.6 | 12.26 / 12.04 | 70.1 / 77.3 | 63.8 / 69.9 | 62.8 / 72.9 |
+| tt_cold | 2.7 | 11.79 / 11.33 | 69.9 / 77.2 | 64.7 / 70.5 | 61.3 / 72.5 |
+| tt_cold | 3.6 | 12.59 / 12.01 | 70.5 / 77.5 | 64.4 / 70.0 | 62.7 / 73.5 |
+| tt_hot | 2.7 | 11.03 / 11.59 | 68.8 / 76.7 | 63.2 / 70.1 | 61.6 / 71.7 |
+| tt_hot | 3.6 | 11.49 / 12.04 | 69.4 / 77.1 | 63.0 / 69.8 | 62.7 / 72.4 |
+| ss_cold | 2.7 | 8.89 / 8.70 | 71.3 / 78.5 | 68.1 / 73.9 | 62.9 / 74.0 |
+| ss_cold | 3.6 | 9.53 / 9.24 | 72.3 / 79.2 | 68.1 / 73.7 | 64.8 / 75.4 |
+| ss_hot | 2.7 | 7.88 / 8.91 | 71.2 / 78.7 | 66.9 / 73.8 | 65.6 / 74.2 |
+| ss_hot | 3.6 | 8.21 / 9.27 | 71.8 / 79.0 | 66.9 / 73.6 | 66.7 / 75.0 |
+| ff_cold | 2.7 | 16.02 / 15.12 | 67.3 / 75.2 | 59.6 / 65.9 | 59.1 / 70.1 |
+| ff_cold | 3.6 | 16.99 / 15.95 | 67.8 / 75.3 | 59.0 / 65.2 | 60.0 / 70.8 |
+| ff_hot | 2.7 | 15.04 / 15.41 | 66.3 / 74.2 | 58.4 / 65.2 | 58.1 / 68.3 |
+| ff_hot | 3.6 | 15.67 / 15.97 | 66.9 / 74.6 | 58.2 / 64.9 | 59.2 / 69.1 |
+
+At tt, 27 C and 2.7 V the crossover is predicted 6.1% high before the calibration, against 25%, and 1.8% high after it on the extracted cell, against 10%. The gain 0.3 V above vss is predicted 0.7 dB high, within 3 dB, and the gain 0.3 V below vdd 4.5 dB high (83.7 against 79.2 dB, on the schematic and on the extracted cell), a listed miss of `tests/test_optimise_schematic.py`. Over the fourteen points the hand equations put that gain 0 to 6.5 dB high, the least gain 0.3 V from a rail is 74.6 dB simulated against the 60 dB floor, and the quiescent current is predicted 5 to 14% low.
 
 ## Limits that hold and that do not
 
+Simulated at the reference's current of each corner:
+
 | Limit | Predicted, worst | Simulated, worst | Status |
 |---|---|---|---|
-| GBW times rc within 0.8 to 1.2 of G | 0.865 (ff_hot, 2.7 V) and 1.045 (ss_cold, 3.6 V) | 0.852 and 0.943 (estimate) | met |
-| phase margin at least 55 degrees | 58.7 (follower, ff_hot, 2.7 V) | 64.1 (follower, ff_cold, 2.7 V) | met |
-| phase margin at most 75 degrees | 74.9 (first integrator, ss_cold and ss_hot, 3.6 V) | 80.7 (first integrator, ss_hot, 3.6 V) | missed in simulation at 12 points |
-| gain 0.3 V from a rail at least 60 dB | 79.0 dB | 79.2 dB | met |
-| slew rate | 7.63 V/us against 3.25 V/us with the margin (ss_cold, 2.7 V) | not simulated | predicted only |
-| virtual-ground ramp inside the linear range | 16.1 mV against 50.7 mV (ss_cold, 3.6 V) | not simulated | ramp term only |
-| tails' headroom at least 50 mV | 54 mV (ss_cold, 2.7 V) | not simulated | predicted only |
-| quiescent spread, 3 sigma at most 30% | 15.3% | 15 to 24% | met |
+| GBW times rc within 0.8 to 1.2 of G | 0.830 (ss_hot, 2.7 V) and 1.032 (ff_cold, 3.6 V) | 0.914 and 0.979 (extracted, estimate) | met |
+| phase margin at least 55 degrees | 58.1 (follower, ff_hot, 2.7 V) | 64.9 (second integrator, ff_hot, 3.6 V, extracted) | met |
+| phase margin at most 75 degrees | 72.3 (first integrator, ss_cold, 3.6 V) | 79.2 (first integrator, ss_cold, 3.6 V, extracted) | missed at 12 of 14 points |
+| gain 0.3 V from a rail at least 60 dB | 74.9 dB | 74.6 dB (ff_hot, 2.7 V, extracted) | met |
+| slew rate | 6.46 V/us against 3.25 V/us with the margin (ss_cold, 2.7 V) | not simulated | predicted only |
+| virtual-ground ramp inside the linear range | 14.2 mV against 34.5 mV (ss_cold, 3.6 V) | not simulated | ramp term only |
+| tails' headroom at least 50 mV | 74 mV (ss_cold, 2.7 V) | not simulated | predicted only |
+| quiescent spread, 3 sigma at most 30% | 18.3% | not simulated here | |
 
-The `iq_mc` row of the first set of runs reads 0 at ff_hot, because the sizing record's nominal is the prediction at the reference's current there (13.46 uA at 3.120 uA), while those runs bias every corner at 1.795 uA (7.55 uA simulated). The sizing record of the sizes file must hold a schematic current within 2%, so the record that `make record` writes from a schematic run, not this predicted one, is the one to keep beside these sizes.
+The upper phase-margin limit is missed because the calibration came from a design whose hand figures were far more optimistic. A calibration refreshed from the committed design's extracted runs would lower the predicted phase margins by 0 to 3 degrees instead of 7 to 12, and the next study would then trade phase margin for current.
 
 ## Open items
 
-The design meets the GBW window in simulation, with the first integrator's crossover at 14.7 to 15.1 MHz and every phase margin at least 64 degrees at ff_hot, so the window can be held at that corner. The phase margin's upper limit is missed because the calibration came from a design of another size, and a second feedback from these sizes would be needed to close it. The hand equations' mirror pole, the virtual-ground edge term from an integrator transient, a slew bench, and a bias cell that replaces the ideal source are not yet in place, and the sizing record that goes beside the sizes must come from a schematic run while the predicted quiescent current is 12 to 33% high.
+A study calibrated from the committed design's own extracted runs is the next step toward the upper phase-margin limit. The virtual-ground edge term from an integrator transient is not in the study, a slew bench does not judge the slew rate, and a bias cell does not yet replace the ideal source. The study holds no limit on the input pairs' offset or noise, whose pairs are small (0.48 by 0.5 um fingers in the nmos pair), so the noise bench of the first integrator must judge the sizes when it is built.

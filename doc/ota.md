@@ -25,7 +25,7 @@ PMOS threshold on this device is high (about 1.2 V at gm/ID of 10, tt; 1.36 V at
 
 ## Hand calculation
 
-The sizes are a hand calculation on gm/ID, made before the device tables and the optimiser exist. The input pairs run in weak to moderate inversion (gm/ID near 17) at 1 um length for gm per current and offset, the mirrors and tails at 4 um for output resistance and matching, and the class-AB stacks at 2 um. The operating point below is ngspice on the schematic netlist at tt, 27 C, 2.7 V, output at `vdd/2`, and the hand figures beside it are worked from it. The `loop` and `swing` figures are from `signoff sim signoff/ctdsm.toml loop --schematic --corner tt` and its `swing` counterpart, with the bench loads below.
+The first sizes were a hand calculation on gm/ID, made before the device tables and the optimiser existed. The optimiser's sizes have since replaced them (see the document Optimiser), and this section and the table below describe the hand-sized design. The input pairs run in weak to moderate inversion (gm/ID near 17) at 1 um length for gm per current and offset, the mirrors and tails at 4 um for output resistance and matching, and the class-AB stacks at 2 um. The operating point below is ngspice on the schematic netlist at tt, 27 C, 2.7 V, output at `vdd/2`, and the hand figures beside it are worked from it. The `loop` and `swing` figures are from `signoff sim signoff/ctdsm.toml loop --schematic --corner tt` and its `swing` counterpart, with the bench loads below.
 
 | Quantity | Hand | Schematic, tt, 2.7 V |
 |---|---|---|
@@ -39,17 +39,17 @@ The translinear estimate sets the gate-source sums of `md3` (W/L 2) and `md4` (W
 
 ## Sign-off figures
 
-The extracted cell, from `signoff run signoff/ctdsm.toml` on this schematic and these sizes with the bench loads below, over the seven corners of the specification at 2.7 V and 3.6 V. The worst value and where it fell are given.
+The extracted cell, from `signoff run signoff/ctdsm.toml` on the optimiser's sizes with the bench loads below, over the seven corners of the specification at 2.7 V and 3.6 V, every corner biased at the sizes file's 3.095 uA. The worst value and where it fell are given.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| `ota_gain_low` | at least 60 dB | 98.4 dB | ff_hot, 2.7 V |
-| `ota_gain_high` | at least 60 dB | 101.7 dB | ff_hot, 3.6 V |
-| `ota_pm` | at least 55 deg | 70.5 deg (`vcm` follower) | ff_cold, 3.6 V |
+| `ota_gain_low` | at least 60 dB | 75.8 dB | ff_hot, 2.7 V |
+| `ota_gain_high` | at least 60 dB | 75.7 dB | ss_hot, 2.7 V |
+| `ota_pm` | at least 55 deg | 64.5 deg | ff_cold, 3.6 V |
 | `iq_mc` | at least 0.95 | 1 (every sample of 40 at every corner) | all |
-| `swing_low` | at most 0.3 V | 0.05 V (the end of the sweep) | every corner |
+| `swing_low` | at most 0.3 V | 0.133 V | ff_hot, 3.6 V |
 
-The layout is 12189 um2 with 710.7 fF of extracted wiring capacitance. DRC (KLayout deck and Magic full rules), LVS and extraction are clean.
+The layout is 11266 um2 with 621.2 fF of extracted wiring capacitance. DRC (KLayout deck and Magic full rules), LVS and extraction are clean. The hand-sized design gave 98.4 and 101.7 dB, 70.5 degrees and 0.05 V in the same rows, on 12189 um2.
 
 ## Bench loads
 
@@ -76,32 +76,77 @@ These currents are from `signoff run signoff/ctdsm.toml`. ngspice applies no tem
 
 `loop` prints the least phase margin of the three uses as `pm_deg`. In the schematic run at tt and 2.7 V the second integrator, with `rz` and the virtual-ground capacitance, has 78.5 degrees against 82.4 in the first. In `signoff run signoff/ctdsm.toml` on the extracted cell the follower has the least margin at five of the seven corners, and the second integrator at ss_cold and tt_cold.
 
+## Step bench
+
+The `step` bench measures how fast `ota` slews in its three uses and how far the first virtual ground moves at a DAC edge. Each `ota` takes its bias from an ideal `ibias_ota` source and carries the `loop` bench's loads and net capacitances (section Bench loads). One transient of 1.6 us with a maximum step of 0.5 ns holds every case, and the post script `benches/step.py` reads the figures from its log. The sign-off configuration lists the bench but no row reads it yet.
+
+| Use | Drive | Figures |
+|---|---|---|
+| `vcm` follower | a step of 1 V centred on `vdd/2`, rising at 0.2 us and falling at 0.9 us | `follower_slew_rise_v_per_us`, `follower_slew_fall_v_per_us` |
+| first integrator | the same step on the non-inverting input and on the far end of `r1` | `int1_slew_rise_v_per_us`, `int1_slew_fall_v_per_us` |
+| second integrator | the second DAC's full-scale current, reversed at 0.3 us and back at 1.0 us | `int2_slope_rise_v_per_us`, `int2_slope_fall_v_per_us` |
+| first integrator with its DAC | the first DAC's full-scale current, reversed at 0.5 us and 1.2 us while `vin` holds the output ramping | `vg1_edge_mv`, `vg1_ramp_mv`, `vg1_edge_term_mv` |
+
+A slew figure is the output's slope between 20% and 80% of its step, from the level before the step to the settled level before the next. The step of 1 V is about nine times the slew rate over 2 pi GBW (0.11 V at tt), so the ota slews over that part of it. The first integrator is not driven through `r1` alone, because `vin` within the supplies asks at most vdd/2 over r1 c1 of the output, 1.36 V/us at 3.6 V, which is under a third of the slew rate. With the step on both ends of the network, `c1` carries the virtual ground along and the output must follow the step.
+
+Each DAC current is `fs_ratio` times the DAC's ratio times vdd across a `res_xhigh_po` copy of `r1`, as in `swing`, and an ideal source reverses it within 1 ns. Before its edge the second integrator's input current through `r2` cancels its DAC current, so the output rests, then steps by 2 I2 rz (0.113 V at 3.6 V) and ramps at 2 I2 over c2. The peak slope is the largest slope of the output in the 125 ns after the edge, in the sense of the step. For the first integrator, `vin` is half of full scale from `vcm`, the peak of the -6 dBFS tone, on the side that makes each edge turn the output to the loop file's largest slope, 1.23 V/us at 3.6 V (the document Loop model, section Slew rate). `vg1_edge_mv` is the largest distance of `vg1` from `vcm` in the 125 ns after either edge. `vg1_ramp_mv` is the same reading on a copy whose DAC holds the after-edge current through both windows, so that only the ramp moves its virtual ground, and `vg1_edge_term_mv` is the difference.
+
+The figures below are those of the hand-sized design, from `signoff sim signoff/ctdsm.toml step --schematic --at vdd=2.7,3.6 -j 4`, which ran the fourteen corner and supply points in 14 s on four cores, about 4 s a point. On the extracted cell, `signoff sim signoff/ctdsm.toml step --at vdd=2.7,3.6 -j 4` took 40 s, and one point alone took 12 s.
+
+| Figure | tt, 2.7 V | tt, 3.6 V | ss_cold, 2.7 V | ss_cold, 3.6 V | ff_hot, 2.7 V | ff_hot, 3.6 V |
+|---|---|---|---|---|---|---|
+| `follower_slew_rise_v_per_us` | 4.51 | 4.80 | 3.39 | 4.24 | 5.28 | 5.36 |
+| `follower_slew_fall_v_per_us` | 4.73 | 4.69 | 4.02 | 4.31 | 5.47 | 5.34 |
+| `int1_slew_rise_v_per_us` | 4.38 | 4.68 | 3.29 | 4.18 | 5.19 | 5.23 |
+| `int1_slew_fall_v_per_us` | 4.59 | 4.59 | 3.98 | 4.24 | 5.22 | 4.96 |
+| `int2_slope_rise_v_per_us` | 8.13 | 10.80 | 6.95 | 9.03 | 9.78 | 13.14 |
+| `int2_slope_fall_v_per_us` | 6.27 | 8.36 | 5.21 | 7.48 | 7.11 | 9.31 |
+| `vg1_edge_mv` | 51.4 | 67.2 | 38.5 | 50.2 | 72.6 | 94.7 |
+| `vg1_ramp_mv` | 21.8 | 28.4 | 18.7 | 23.7 | 27.3 | 35.6 |
+| `vg1_edge_term_mv` | 29.6 | 38.8 | 19.8 | 26.4 | 45.3 | 59.1 |
+
+The least rates are those of the rising step at ss_cold and 2.7 V, 3.39 V/us in the follower and 3.29 V/us in the first integrator, against 4.02 and 3.98 V/us falling. Over the fourteen points the peak slope of the second integrator is 1.2 to 2.6 times the 20% to 80% rates of the other two uses at the same point. In the waveform of the second simulation below, the DAC edge first pulls that output against the step through `c2` and `rz`, and the peak slope comes as the output recovers. After the edge the first virtual ground leaves `vcm` by 1.9 to 3.0 times the distance that the ramp alone gives, and at tt and 3.6 V by more than the nmos pair's linear range of 36.7 mV (the document gm/ID tables, section Virtual-ground excursion).
+
+`tests/test_step_bench.py` holds the bench against the hand equations of the document gm/ID tables (section OTA hand equations) at tt and 3.6 V, and against a second simulation of the same deck with a maximum step of 0.1 ns at ss_cold and 2.7 V, where rise and fall differ most. The second simulation's waveforms are read in Python, and the test holds the bench's figures within 5% of them (10% for the peak slopes). In `python3 -m pytest -q tests/test_step_bench.py` they agreed within 0.1% on every slew, peak slope and virtual-ground figure.
+
+| Figure at tt, 3.6 V | Hand | Bench | Held within |
+|---|---|---|---|
+| slew rate, (I_tail,n + I_tail,p) / (Cmp + Cmn) | 4.96 V/us | 4.69 to 4.80 V/us (follower), 4.59 to 4.68 V/us (first integrator) | 20% |
+| `vg1_ramp_mv`, slope / (2 pi GBW), 1.227 V/us at 7.02 MHz | 27.8 mV | 28.4 mV | 15% |
+| `vg1_edge_mv`, 2 I1 over gm of `mpo` and `mno` (21.6 uA over 366.7 uS), less the 9.3 mV of the ramp before the edge | 49.6 mV | 67.2 mV | 35%, missed |
+
+The edge figure is 35.4% over the hand figure and stands in the test as a listed miss.
+
+On the optimiser's sizes, at the sizes file's 3.095 uA at every corner, the same command gave 8.4 to 12.9 V/us of slew in the first integrator (least rising at ss_cold, 2.7 V), 3.1 to 9.2 V/us of peak slope in the second, and 18.4 to 37.5 mV of first virtual ground after the edge (9.7 to 19.9 mV on the ramp alone), the largest at ff_hot and 3.6 V. The test's edge figure remains a listed miss on these sizes.
+
 ## Sizing record
 
-The figures that the sizing step predicts are kept in `sizes/ota.record.toml`, beside the sizes. Today the record holds the mismatch-free class-AB quiescent current at each corner of the specification at 2.7 V, from ngspice on the schematic netlist. `make record` writes it and is run only when the sizes are changed on purpose. The record carries a digest of the sizes table, so a change of the sizes without a new record fails `tests/test_record.py`, as does a schematic current more than 2% from the record. The extracted cell is held within 5% by `tests/test_design_extracted.py`.
+The figures that the sizing step predicts are kept in `sizes/ota.record.toml`, beside the sizes. `hyaline-loop size` writes it with the sizes: the mismatch-free class-AB quiescent current at each corner of the specification at 2.7 V from ngspice on the schematic netlist, at the sizes file's bias, and the study's predicted figures at each corner and supply. `make record` rewrites the currents after the sizes are changed by hand. Both are run only when the sizes are changed on purpose. The record carries a digest of the sizes table, so a change of the sizes without a new record fails `tests/test_record.py`, as does a schematic current more than 2% from the record. The extracted cell is held within 5% by `tests/test_design_extracted.py`.
 
 The build copies the currents from the record into the design parameter file and never simulates them, because a nominal taken from the netlist under test would move with a sizing fault. The `iq` post script holds each mismatch sample against that nominal.
 
 | Corner | Quiescent current at 2.7 V |
 |---|---|
-| tt | 13.78 uA |
-| tt_cold | 13.26 uA |
-| tt_hot | 14.28 uA |
-| ss_cold | 13.06 uA |
-| ss_hot | 14.40 uA |
-| ff_cold | 13.22 uA |
-| ff_hot | 14.19 uA |
+| tt | 11.20 uA |
+| tt_cold | 10.94 uA |
+| tt_hot | 11.86 uA |
+| ss_cold | 7.97 uA |
+| ss_hot | 10.03 uA |
+| ff_cold | 14.21 uA |
+| ff_hot | 13.96 uA |
 
 ## Planted fault
 
-The fault `tests/faults/output_nmos_quartered.patch` quarters the width of `mno`. Through the translinear loop this roughly halves the quiescent current, while the design parameter file stays byte-identical, so the fault entry `output_nmos_quartered_iq` is caught by `iq_mc`. In the fault pass of `.ci/run` on a clean clone, the faulted extracted cell drew 4.75 to 8.58 uA over the 40 samples of each of the seven corners, against nominals of 13.06 to 14.40 uA, and `iq_mc` read 0 at every corner.
+The fault `tests/faults/output_nmos_quartered.patch` quarters the width of `mno`. Through the translinear loop this roughly halves the quiescent current, while the design parameter file stays byte-identical, so the fault entry `output_nmos_quartered_iq` is caught by `iq_mc`. In the fault pass of `.ci/run` on a clean clone of the hand-sized design, the faulted extracted cell drew 4.75 to 8.58 uA over the 40 samples of each of the seven corners, against nominals of 13.06 to 14.40 uA, and `iq_mc` read 0 at every corner. On the optimiser's sizes `iq_mc` reads 0 at every corner too.
 
-The same fault is not caught by `ota_gain_low` or `swing_low`. With `mno` in triode at 0.3 V from `vss`, the cascoded first stage still carries most of the gain. The entries `output_nmos_quartered_gain` and `output_nmos_quartered_swing` therefore stand in `signoff/pending` with the figures of each attempt, all from the fault pass of `signoff run signoff/ctdsm.toml` on the extracted cell.
+The same fault is not caught by `ota_gain_low` or `swing_low`. With `mno` in triode at 0.3 V from `vss`, the cascoded first stage still carries most of the gain. The entries `output_nmos_quartered_gain` and `output_nmos_quartered_swing` therefore stand in `signoff/pending` as out of reach after three attempts, with the figures of each attempt, all from the fault pass of `signoff run signoff/ctdsm.toml` on the extracted cell.
 
 | Attempt | Load of `swing` | Least gain at 0.3 V from `vss` | Largest `swing_low` |
 |---|---|---|---|
 | none, design | loop file, DAC current of each corner and supply | 98.4 dB (ff_hot, 2.7 V) | 0.05 V (every corner) |
 | 1 | 100 kOhm and 10 uA | 86.2 dB (ff_hot, 3.6 V) | 0.0885 V (ss_hot, 2.7 V) |
 | 2 | loop file, DAC current of each corner and supply | 85.5 dB (ff_hot, 3.6 V, 12.71 uA) | 0.0786 V (ss_hot, 2.7 V, 7.05 uA) |
+| none, optimiser's sizes | as attempt 2 | 75.8 dB (ff_hot, 2.7 V) | 0.133 V (ff_hot, 3.6 V) |
+| 3, optimiser's sizes | as attempt 2 | 65.6 dB (ff_hot, 3.6 V) | 0.235 V (ff_hot, 3.6 V) |
 
 The larger DAC current at ff and 3.6 V took 0.7 dB more gain than the stand-in, and the smaller current at ss and 2.7 V gave back some swing. Both rows stay well inside their limits.

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 from hyaline_loop.files import BuildError
@@ -15,3 +16,14 @@ def run_log(folder):
     if not log.is_file():
         raise BuildError(f"{log}: no such log")
     return log.read_text()
+
+
+def number(word, line):
+    """A finite number from one word of a log line, or a clear error naming the line."""
+    try:
+        value = float(word)
+    except ValueError:
+        raise BuildError(f"can't read '{line.strip()}'") from None
+    if not math.isfinite(value):
+        raise BuildError(f"can't read '{line.strip()}'")
+    return value

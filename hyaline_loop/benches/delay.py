@@ -1,11 +1,10 @@
 import csv
-import math
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from hyaline_loop.benches import run_log, settings
+from hyaline_loop.benches import number, run_log, settings
 from hyaline_loop.files import BuildError
 from hyaline_loop.loop import delay as model
 
@@ -20,16 +19,6 @@ FIT_TOLERANCE = 0.05
 TABLE = "delay_table.csv"
 # a common mode at which the latch gives no decision within the half period reads as this delay, a lower bound
 UNDECIDED_NS = 125.0
-
-
-def number(word, line):
-    try:
-        value = float(word)
-    except ValueError:
-        raise BuildError(f"can't read '{line.strip()}'") from None
-    if not math.isfinite(value):
-        raise BuildError(f"can't read '{line.strip()}'")
-    return value
 
 
 def parse(text):

@@ -1,7 +1,6 @@
-import math
 import sys
 
-from hyaline_loop.benches import run_log, settings
+from hyaline_loop.benches import number, run_log, settings
 from hyaline_loop.files import BuildError
 
 SLEWING = ("follower", "int1")
@@ -9,16 +8,6 @@ SENSES = ("rise", "fall")
 CASES = ("edge", "ramp")
 # the deck steps by 1 V; an output that moves by less than half of it has not followed the step
 LEAST_STEP_V = 0.5
-
-
-def number(word, line):
-    try:
-        value = float(word)
-    except ValueError:
-        raise BuildError(f"can't read '{line.strip()}'") from None
-    if not math.isfinite(value):
-        raise BuildError(f"can't read '{line.strip()}'")
-    return value
 
 
 def parse(text):

@@ -13,11 +13,10 @@ import argparse
 import math
 import re
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from hyaline_loop.files import BuildError, write_whole
+from hyaline_loop.files import BuildError, read_toml, write_whole
 
 PROGRAM = "python3 -m hyaline_loop.gmid.wiring"
 # nodes that carry the differential signal; every other net is a supply or a bias line, or a tail, which is
@@ -83,13 +82,7 @@ def text(found, command):
 
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise BuildError(f"{path}: no wiring file; write it with {PROGRAM}")
-    try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise BuildError(f"{path}: {error}") from None
+    table = read_toml(path, f"no wiring file; write it with {PROGRAM}")
     ground, coupling = table.get("ground_ff"), table.get("coupling_ff")
     if not isinstance(ground, dict) or set(ground) != set(SIGNAL) or not isinstance(coupling, dict):
         raise BuildError(f"{path}: [ground_ff] must give {', '.join(SIGNAL)}, and [coupling_ff] must be there")

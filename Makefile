@@ -38,7 +38,7 @@ loop:
 
 # the full jitter sweep on its four loops and its committed report, about three minutes on 8 cores
 jitter:
-	$(PYTHON) -m hyaline_loop.cli jitter --report doc/jitter-study.md
+	$(PYTHON) -m hyaline_loop.cli jitter --report doc/jitter-study.md --previous doc/jitter-study-untrimmed.md
 
 # the short form that CI and the jitter faults run: three jitter levels a shape and kind on ctdsm,
 # the largest on each other loop

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of hyaline-loop found the faults below in the plan of ``ctdsm``. Findings R1 to R12 came from the first reading of the plan, R13 to R20 from the reading after the first cell, and R21 to R26 from the reading after the loop model and the jitter study. S1 to S5 are the cases of a second reading of the plan against the specification.
+The design review of hyaline-loop found the faults below in the plan of ``ctdsm``. Findings R1 to R12 came from the first reading of the plan, R13 to R20 from the reading after the first cell, R21 to R26 from the reading after the loop model and the jitter study, and R27 to R34 from the reading after the optimised ``ota`` and the comparator, when the integrating capacitors came to be trimmed. S1 to S5 are the cases of a second reading of the plan against the specification.
 
 Each row gives the case in which the plan would fail, its severity, the fix, and what covers the fix today. Severity is high where a binding row or a planted fault would be missed or the block would not work, medium where a margin or a study figure is at stake, and low otherwise. Where the part that answers a finding is not built yet, the row of ``signoff/pending`` that stands for it is named.
 
@@ -18,7 +18,7 @@ Each row gives the case in which the plan would fail, its severity, the fix, and
      - Both integrators invert, so a resistor from ``v2`` into the first virtual ground puts the resonator poles on the real axis and one NTF zero outside the unit circle, about 8 dB of in-band noise at every corner.
      - high
      - The resonator drives the first ``ota``'s non-inverting input from a divider between ``v2`` and ``vcm``, with the signs taken from the generated netlist.
-     - ``tests/test_loop_spice.py`` runs the resonator of the loop file in ngspice ``.pz``; the reversed divider gives real poles and fails the check, and ngspice agrees with the loop model's eigenvalues. The poles lie 6.57% off the imaginary axis against 2%, a listed miss, pending ``hyaline:study:resonator_damping`` (Loop model, Resonator damping).
+     - ``tests/test_loop_spice.py`` runs the resonator of the loop file in ngspice ``.pz``; the reversed divider gives real poles and fails the check, and ngspice agrees with the loop model's eigenvalues. The poles of the loop derived for the trimmed span lie 6.28% off the imaginary axis against 2%, a listed miss, pending ``hyaline:study:resonator_damping`` (Loop model, Resonator damping).
    * - R2, the DAC dump moves ``vcm``
      - A single-ended DAC dumping into ``vcm`` puts about 20 uA into it each period; a 500 kOhm divider moves by volts, and a stiff one costs over 1.8 mA at 3.6 V.
      - high
@@ -33,7 +33,7 @@ Each row gives the case in which the plan would fail, its severity, the fix, and
      - With the DAC current from a fixed reference, FS follows ``r1``: at ff and 125 C the -6 dBFS tone is -2.6 dBFS at RC 0.59, past the stable range, and at ss and -40 C it is -8.7 dBFS at RC 1.55, about 6 dB lost.
      - high
      - The DAC current is a fraction of ``vdd`` across a resistor matched to ``r1``, and the loop model chooses the NTF over RC 0.59 to 1.55 with an overload case.
-     - ``make loop`` chooses the NTF over the span with FS a fraction of ``vdd``, with stability, swing and overload recovery at every point, held against the loop file by ``tests/test_loop_file.py``. The DAC reference is pending ``hyaline:build:bias``.
+     - ``make loop`` derives the loop with FS a fraction of ``vdd``, now for the trimmed span RC 0.9 to 1.1 (R33), with stability, swing and overload recovery at its fast end and at both ends of the reset code's span, held against the loop file by ``tests/test_loop_file.py``. The DAC reference is pending ``hyaline:build:bias``.
    * - R5, nominal values have no source a bench can read
      - FS was to be read from a datasheet of the last sign-off run, which a clean clone lacks, and the ``iq`` bench can't find the mismatch-free current inside a mismatch sample.
      - high
@@ -103,12 +103,12 @@ Each row gives the case in which the plan would fail, its severity, the fix, and
      - ngspice drops the body's tc1, so the corners span RC 0.75 to 1.29 where silicon spans 0.59 to 1.55.
      - high
      - The loop model keeps the silicon span, and the crossings study runs the modulator at both ends with scaled resistors.
-     - ``make loop`` keeps RC 0.59 to 1.55. The crossings study is pending ``hyaline:build:study_crossings``.
+     - ``make loop`` takes the silicon span 0.59 to 1.55 through the trim: the code and residual at each untrimmed RC, and the reset code over effective RC 0.70 to 1.87 (Loop model, Trim and reset code). The crossings study is pending ``hyaline:build:study_crossings``.
    * - R19, the SQNR targets lay above the loop's ceiling
      - 75 dB at nominal and 71 dB at the ends came from single records, where a DT MOD2 loop averages at most 73.1 dB.
      - medium
      - Targets of 72 dB at nominal, 70 dB at RC 0.75 and 1.29 and 65 dB at 0.59 and 1.55, on averaged records.
-     - The loop model uses these targets. The three points short of them after three attempts are pending ``hyaline:study:loop_sqnr_rc0p75``, ``hyaline:study:loop_sqnr_rc1`` and ``hyaline:study:loop_sqnr_rc1p29``, held against the loop file by ``tests/test_loop_file.py``.
+     - The loop over the untrimmed span missed these targets at four of its five points after three attempts. The loop is now derived for the trimmed span with a target of 72 dB at each of RC 0.9, 0.95, 1, 1.05 and 1.1 with its amplifiers, which it meets at 73.29 dB at worst on 1,024 records (Loop model, Choice of the NTF), held against the pending list by ``tests/test_loop_file.py``.
    * - R20, the bias and DAC noise can use the whole allowance
      - An unfiltered 2 uA reference mirrored into an 8 uA DAC sink gave 120 uV in band at the input, against about 90 uV for all noise at 70 dB.
      - high
@@ -118,7 +118,7 @@ Each row gives the case in which the plan would fail, its severity, the fix, and
      - Amplifiers of 10 to 100 MHz cost 4.1 to 1.1 dB at RC 0.59, while the ``ota`` reaches about 10 MHz at 41 uA.
      - high
      - The loop is derived with its amplifiers, and every ``ota`` is biased from a constant-gm reference of ``res_xhigh_po`` with MiM Miller capacitors, so GBW goes as 1/(R C).
-     - ``make loop`` derives the loop with two-pole amplifiers of G/rc and fits ``c2``, ``rz``, the divider and ``dac2_ratio`` to the ideal loop's pulse response, which gives G = 12 MHz (Loop model, Amplifiers in the loop). The fit is held by ``tests/test_amplifiers.py`` and the model against ngspice by ``tests/test_amplifiers_spice.py``. The reference is pending ``hyaline:build:bias``.
+     - ``make loop`` derives the loop with two-pole amplifiers of G/rc and fits ``c2``, ``rz``, the divider and ``dac2_ratio`` to the ideal loop's pulse response, which gives G = 8 MHz for the trimmed span (Loop model, Amplifiers in the loop). The fit is held by ``tests/test_amplifiers.py`` and the model against ngspice by ``tests/test_amplifiers_spice.py``. The reference is pending ``hyaline:build:bias``.
    * - R22, the jitter study can't fail on the ``ctdsm`` loop
      - Every term of the ``ctdsm`` loop filter is of Table II, exact in the edge errors, and the DT model refuses a repeated pole at z = 1, so Table I's terms of order 2 and 3 run only in unit tests.
      - medium
@@ -128,7 +128,7 @@ Each row gives the case in which the plan would fail, its severity, the fix, and
      - With G the lowest passing GBW, a loop derived for G and run at 0.95 G already misses, and an optimiser checked within 25% can't hold 14 corner and supply points in such a window.
      - high
      - The window is set first, 0.8 to 1.2 of G and 55 to 75 degrees, and G is the lowest centre that passes over the whole window.
-     - ``make loop`` sets the window first and takes G as the lowest grid point whose window holds on 1,024 records (Loop model, Amplifiers in the loop); the window check and the worst pick are held by ``tests/test_amplifiers.py``. The optimiser is pending ``hyaline:build:optimiser``.
+     - ``make loop`` sets the window first, costs it at 55, 75 and 85 degrees, and takes G as the lowest grid point whose window holds on 1,024 records (Loop model, Amplifiers in the loop); the window check and the worst pick are held by ``tests/test_amplifiers.py``. The optimiser is pending ``hyaline:build:optimiser``.
    * - R24, ``gbw_tracking`` would read the crossover
      - The crossover is 0.82 of the GBW at 55 degrees and 0.97 at 75, so a correct ``ota`` at 55 degrees fails an 11% window.
      - high
@@ -143,7 +143,47 @@ Each row gives the case in which the plan would fail, its severity, the fix, and
      - Silicon's reference current there is 0.79 to 0.85 of the simulator's, while the rz step goes with ``vdd``, and the pairs' linear range shrinks, so the rz step is worst at RC 1.55.
      - high
      - Slew limits at every RC with the bias scaling, the rz-step cost at RC 1.55 too, and the ``slew`` row at 1.27 times the limit at ss and -40 C.
-     - ``make loop`` takes the slew limits at every RC of the span, referred to nominal RC as the bias scales them, and runs the rz step at RC 0.59 and 1.55 (Loop model, Slew rate), held by ``tests/test_loop_file.py``. The row is pending ``hyaline:build:row_slew`` and the sizing ``hyaline:build:optimiser``.
+     - ``make loop`` takes the slew limits at every RC of the span, referred to nominal RC as the bias scales them, and runs the rz step at both ends of the trimmed span, RC 0.9 and 1.1 (Loop model, Slew rate), held by ``tests/test_loop_file.py``. The row is pending ``hyaline:build:row_slew`` and the sizing ``hyaline:build:optimiser``.
+   * - R27, the tuning search rounds down
+     - The successive approximation keeps a bit while ``tune`` is high, so it ends at the largest code below a residual of 1: at untrimmed RC 1.399 it leaves 0.9025, under the ``rc_trim`` limit of 0.92.
+     - high
+     - The detector's threshold is 1.05 times nominal RC, half a step up, so the search picks the nearest code, and the crossings study runs ``tune`` at untrimmed RC 1.29 and 1.40.
+     - ``hyaline_loop.loop.trim`` runs the search with the threshold at 1.05, and the loop file gives the code and residual at each untrimmed RC of its table; ``tests/test_trim.py`` holds each half-step boundary from both sides and the residual at 1.399 within 0.948 to 1.050. The detector is pending ``hyaline:build:rc_tune``, the bench ``hyaline:build:bench_tune`` and the row ``hyaline:build:row_rc_trim``.
+   * - R28, a half-period charge takes the duty cycle into the residual
+     - A 51/49 clock moves a half-period residual by 2%, and each nanosecond of skew between the charge switch and the comparator's edge by 0.8%.
+     - high
+     - The replica charges over a whole period and the detector decides every second period; ``tune`` runs at 45% and 55% duty cycle.
+     - Pending ``hyaline:build:rc_tune`` and ``hyaline:build:bench_tune``.
+   * - R29, the reset code's span was taken for the middle of the range
+     - Code 8 is k = 1.2023, so the reset span is effective RC 0.709 to 1.864, and the search's first decision runs at 1.864.
+     - high
+     - Stability, rails and overload recovery at the reset code over effective RC 0.70 to 1.87.
+     - ``make loop`` runs the loop at the reset code at effective RC 0.70, 0.9, 1.2, 1.55 and 1.87 on 1,024 records, all stable (Loop model, Trim and reset code), and the overload case at 0.70 and 1.87; ``hyaline-loop loop --reset`` runs the check on a loop file, and ``tests/test_trim.py`` holds it against a patched copy that is unstable at 0.70.
+   * - R30, nmos trim switches open during the rz step
+     - At ss, -40 C and 2.7 V a 10/0.5 um nmos switch rises from 3.05 kOhm at 1.35 V to 107 kOhm at 1.50 V, while the second virtual ground moves by 2 I rz at each DAC reversal.
+     - high
+     - Transmission gates only, sized over the virtual ground's whole excursion at every corner and supply.
+     - Pending ``hyaline:build:trim_bank``.
+   * - R31, the replica's mismatch has no budget
+     - A 0.69 um wide 100 kOhm replica has 1.05% against ``r1``, which takes a residual of 0.949 to 0.917 at three sigma, and ``tune`` on copies outside the Monte Carlo would never see it.
+     - high
+     - The replica is drawn from the units of ``r1``, wide enough for about 0.2% against it, and ``tune`` runs in the seeded Monte Carlo against ``rc_trim``.
+     - Pending ``hyaline:build:rc_tune`` and ``hyaline:build:row_rc_trim``.
+   * - R32, the regeneration row asked for a decision the modulator never needs
+     - The ``delay`` bench moved both inputs 1 V from ``vdd/2`` with a 10 uV difference, which the nmos StrongARM leaves undecided, while in ``ctdsm`` the input common mode stays within 5 mV of ``vdd/2`` below 10 mV of difference.
+     - high
+     - The row reads the delay with ``inm`` at ``vdd/2``, and ``hysteresis`` takes the worst preparation up to the largest input the loop gives one period before a small one.
+     - Not yet answered: the row still reads the worst common mode and misses, pending ``ctdsm:spec:regeneration`` and ``hyaline:build:comparator``.
+   * - R33, the untrimmed loop misses the SNDR row before any device noise
+     - The loop derived over RC 0.59 to 1.55 gives 63.8 dB of SQNR at RC 0.59, and with a C-only trim the GBW is off the trimmed loop by k.
+     - high
+     - The capacitors and the reference's resistor are trimmed with one code, and the loop is derived for the residual span 0.9 to 1.1.
+     - ``make loop`` derives the loop for RC 0.9 to 1.1 at 73.29 to 74.52 dB with its amplifiers at G/rc on 1,024 records, where the loop before gave 69.35 to 70.88 dB (Loop model, Choice of the NTF), and writes the banks of ``c1`` and ``c2``. The banks are pending ``hyaline:build:trim_bank`` and the trimmed reference ``hyaline:build:bias``.
+   * - R34, the loop file's NTF is not the loop that is built
+     - The file named zeros at 31.74 kHz while the built resonator sat at 15.5 kHz, because the solve matched only the sum of the resonator's poles.
+     - medium
+     - The loop file states the NTF as built, from its pulse response, beside the target.
+     - The solve now matches the resonator's angle, and the loop file gives the NTF as built, zeros at 19.61 kHz against the target's 21.49 kHz at a match RC of 0.913 (Loop model, NTF as built); ``tests/test_loop_model.py`` holds the computed NTF of an exactly solved loop to its target within 1e-6 and ``tests/test_loop_file.py`` the file's figures to a fresh computation.
    * - S1, device noise is outside the SNDR row
      - The ``fft`` bench is a noiseless transient, and a DAC source with a gain of 8 to the virtual ground needs only about 20 uV of gate noise to use the whole allowance at 65 dB.
      - high

@@ -37,6 +37,12 @@ def design_loop(options):
     if options.table:
         print(command.table(loopfile.read(options.table)))
         return
+    if options.reset:
+        lines, failures = command.reset_lines(command.reset_check(loopfile.read(options.reset)))
+        print("\n".join(lines))
+        if failures:
+            raise BuildError("the loop is unstable at the reset code:\n  " + "\n  ".join(failures))
+        return
     try:
         found = command.design()
     except ValueError as error:
@@ -53,6 +59,8 @@ def study_jitter(options):
         # read before the run, so that a bad list or report fails at once
         keys = jitter.listed(options.pending) if options.pending else None
         figures = jitter_report.read(options.against) if options.against else None
+        previous = jitter_report.read(options.previous) if options.previous else None
+        previous_name = jitter_report.title(options.previous) if options.previous else None
         found = jitter.study(design, options.short,
                              report=lambda done, total: command.progress("jitter study", done, total))
     except ValueError as error:
@@ -68,7 +76,8 @@ def study_jitter(options):
     if failures:
         raise BuildError("jitter study failed:\n  " + "\n  ".join(failures))
     if options.report:
-        print(f"wrote {write_whole(options.report, jitter_report.write(design, found))}")
+        text = jitter_report.write(design, found, previous, previous_name)
+        print(f"wrote {write_whole(options.report, text)}")
 
 
 def study_delay(options):
@@ -167,6 +176,8 @@ def main(arguments=None):
     command = commands.add_parser("loop", help="the loop of ctdsm over the rc span, its limits and the loop file")
     command.add_argument("--output", default="sizes/ctdsm.loop.toml")
     command.add_argument("--table", metavar="FILE", help="print the table of an existing loop file and simulate nothing")
+    command.add_argument("--reset", metavar="FILE", help="run a loop file's loop at the reset code over the "
+                         "untrimmed span and fail where it is unstable")
     command.set_defaults(run=design_loop)
     command = commands.add_parser("jitter", help="the jitter study: the DT error-mapping model against the "
                                   "edge-timed simulator on four loops, four pulse shapes and two kinds of jitter")
@@ -176,6 +187,8 @@ def main(arguments=None):
     command.add_argument("--report", metavar="FILE", help="write the study's report")
     command.add_argument("--against", metavar="FILE", help="fail where the figures differ from this report's")
     command.add_argument("--pending", metavar="FILE", help="fail on a miss that this pending list does not hold")
+    command.add_argument("--previous", metavar="FILE", help="a report of an earlier loop, whose ctdsm figures the "
+                         "report gives beside its own")
     command.set_defaults(run=study_jitter)
     command = commands.add_parser("delay", help="the comparator delay study: the three cases of the Cherry, "
                                   "Snelgrove and Schvan letter and the input below which the ctdsm comparator misses "

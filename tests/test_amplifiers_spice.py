@@ -94,7 +94,7 @@ def test_distance_just_inside_and_past_one_percent():
     assert distance(base, base + np.array([0, 0.0101, 0])) > LIMIT
 
 
-@pytest.mark.parametrize("rc", [0.75, 1.29])
+@pytest.mark.parametrize("rc", [0.9, 1.1])
 def test_the_loop_with_its_amplifiers_in_ngspice_gives_the_simulators_samples(tmp_path, table, rc):
     loop = loopfile.loop_of(table)
     gbw = table["amplifiers"]["gbw_hz"] / rc
@@ -105,7 +105,7 @@ def test_the_loop_with_its_amplifiers_in_ngspice_gives_the_simulators_samples(tm
 
 def test_an_amplifier_twice_as_fast_fails_the_comparison(tmp_path, table):
     loop = loopfile.loop_of(table)
-    rc = 0.75
+    rc = 0.9
     gbw = table["amplifiers"]["gbw_hz"] / rc
     bits, expected = simulator(loop, rc, gbw)
     found = ngspice(loop, rc, 2 * gbw, bits, tmp_path)

@@ -5,7 +5,7 @@ import pytest
 
 TABLE = "doc/design_review.rst"
 COLUMNS = ["Finding", "Failing case", "Severity", "Fix or reason for none", "Covered by"]
-FINDINGS = [f"R{number}" for number in range(1, 27)] + [f"S{number}" for number in range(1, 6)]
+FINDINGS = [f"R{number}" for number in range(1, 35)] + [f"S{number}" for number in range(1, 6)]
 SEVERITIES = ("high", "medium", "low")
 
 

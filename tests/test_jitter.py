@@ -243,8 +243,11 @@ def test_rz_loop_keeps_the_ntf(design):
     nrz = coefficients.equivalent(architectures.circuit_loop(design, "nrz"), design["clock"]["alpha"],
                                   design["clock"]["beta"], rc)
     rz = coefficients.equivalent(architectures.circuit_loop(design, "rz"), *architectures.RZ_EDGES, rc)
-    # the loop filters agree up to the comparator's scale
-    assert rz[1][:3] == pytest.approx(nrz[1][:3], abs=1e-4)
+    # the loop filters agree up to the comparator's scale; the solve matches the resonator's angle, and its
+    # radius follows the damping, which the pulse shape moves by under 0.1%
+    assert coefficients.pole_angle(np.roots(rz[1])) == pytest.approx(coefficients.pole_angle(np.roots(nrz[1])),
+                                                                     rel=1e-9)
+    assert np.max(np.abs(np.roots(rz[1]))) == pytest.approx(np.max(np.abs(np.roots(nrz[1]))), abs=1e-3)
     assert rz[0][1:3] / rz[0][1] == pytest.approx(nrz[0][1:3] / nrz[0][1], abs=1e-3)
     assert abs(rz[0][3]) < 1e-9
 
@@ -438,6 +441,34 @@ def test_report_figures_and_a_stale_report(design, tmp_path):
     assert len(jitter_report.stale([fake(0.0, loop="architecture_b")], figures)) == 1
     del figures[("ctdsm", "nrz", "independent", "1e-3")]
     assert "no row" in jitter_report.stale([fake(0.0)], figures)[0]
+
+
+def test_report_gives_the_previous_loop_beside_its_own(design, tmp_path):
+    points = [fake(0.0, shape, kind, sigma, loop) for loop in jitter.LOOPS for shape in jitter.SHAPES
+              for kind in jitter.KINDS for sigma in jitter.JITTER]
+    before = tmp_path / "before.md"
+    before.write_text(jitter_report.write(design, points).replace("# Jitter study", "# Jitter study before", 1))
+    previous = jitter_report.read(before)
+    previous[("ctdsm_dc", "fixed_off", "accumulated", "1e-2")] = (60.0, 61.25)
+    text = jitter_report.write(design, points, previous, jitter_report.title(before))
+    assert '"Jitter study before"' in text
+    row = next(line for line in text.splitlines() if line.startswith("| ctdsm_dc | fixed_off | accumulated |"))
+    simulated = np.mean(fake(0.0).simulated)
+    assert row == f"| ctdsm_dc | fixed_off | accumulated | {simulated:.2f} | {simulated:.2f} | 61.25 | {simulated:.2f} |"
+    # the section's rows are not read as the study's own
+    again = tmp_path / "again.md"
+    again.write_text(text)
+    assert len(jitter_report.read(again)) == len(points)
+    del previous[("ctdsm", "rz", "independent", "1e-5")]
+    with pytest.raises(ValueError, match="no row for ctdsm, rz, independent, 1e-5"):
+        jitter_report.write(design, points, previous, "before")
+
+
+def test_report_without_a_title_fails(tmp_path):
+    path = tmp_path / "report.md"
+    path.write_text("| 1e-3 | 70.00 |\n")
+    with pytest.raises(ValueError, match="no title"):
+        jitter_report.title(path)
 
 
 def test_report_without_a_loop_fails(design):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hyaline_loop.loop import command, limits, loopfile, span
+from hyaline_loop.loop import command, limits, loopfile, ntf, span
 
 LOOP_FILE = Path("sizes/ctdsm.loop.toml")
 PENDING = Path("signoff/pending")
@@ -22,6 +22,16 @@ def rc_name(rc):
     return f"{rc:g}".replace(".", "p")
 
 
+def test_ntf_as_built_is_that_of_the_loop_file(table):
+    found = table["ntf"]
+    built = ntf.as_built(loopfile.loop_of(table), found["second_scale"], 1.0, table["amplifiers"]["gbw_hz"],
+                         table["amplifiers"]["design_phase_margin_deg"])
+    assert built["zero_hz"] == pytest.approx(found["built_zero_hz"], rel=1e-6)
+    assert built["zero_radius"] == pytest.approx(found["built_zero_radius"], rel=1e-9)
+    assert built["out_of_band_gain"] == pytest.approx(found["built_out_of_band_gain"], rel=1e-6)
+    assert list(built["numerator"]) == pytest.approx(found["built_numerator"], rel=1e-6, abs=1e-12)
+
+
 def test_ideal_values_follow_from_the_chosen_ntf(table):
     found = table["ntf"]
     loop = command.derive((found["out_of_band_gain"], found["zero_fraction"], found["design_rc"]), found["a1"],
@@ -30,7 +40,7 @@ def test_ideal_values_follow_from_the_chosen_ntf(table):
         assert loop[key] == pytest.approx(table["ideal"][key], rel=1e-6), key
 
 
-@pytest.mark.parametrize("rc", [0.59, 1.0, 1.55])
+@pytest.mark.parametrize("rc", [0.9, 1.1])
 def test_span_figures_are_those_of_the_loop_file(table, rc):
     # the simulator is deterministic for a seed, so a stale loop file or a changed model shows here
     sweep = table["span"]
@@ -44,22 +54,26 @@ def test_span_figures_are_those_of_the_loop_file(table, rc):
 
 
 def misses(table):
-    sweep = table["span"]
+    sweep, reset, overload = table["span"], table["reset"], table["overload"]
     found = set()
     for index, rc in enumerate(sweep["rc"]):
-        if sweep["sqnr_db"][index] < span.TARGETS[rc]:
+        if sweep["amplifier_sqnr_db"][index] < sweep["target_db"][index]:
             found.add(f"hyaline:study:loop_sqnr_rc{rc_name(rc)}")
         if not sweep["stable"][index]:
             found.add(f"hyaline:study:loop_stable_rc{rc_name(rc)}")
         if not sweep["within_swing"][index]:
             found.add(f"hyaline:study:loop_swing_rc{rc_name(rc)}")
+    for index, rc in enumerate(reset["rc"]):
+        if not reset["stable"][index]:
+            found.add(f"hyaline:study:loop_reset_stable_rc{rc_name(rc)}")
     if not table["amplifiers"]["met"]:
         found.add("hyaline:study:loop_window")
     for rc, cost in zip(table["limits"]["rz_step_rc"], table["limits"]["rz_step_cost_db"]):
         if cost >= limits.COST_LIMIT:
             found.add(f"hyaline:study:loop_rz_step_rc{rc_name(rc)}")
-    if not table["overload"]["recovered"]:
-        found.add("hyaline:study:loop_overload")
+    for rc, recovered in zip(overload["rc"], overload["recovered"]):
+        if not recovered:
+            found.add(f"hyaline:study:loop_overload_rc{rc_name(rc)}")
     return found
 
 
@@ -69,27 +83,35 @@ def test_pending_lists_every_miss_of_the_loop_file_and_nothing_met(table):
 
 
 def test_misses_are_found_in_both_directions(table):
-    worse = {**table, "span": {**table["span"], "sqnr_db": [0.0] * len(table["span"]["rc"])},
+    count, resets, cases = len(table["span"]["rc"]), len(table["reset"]["rc"]), len(table["overload"]["rc"])
+    worse = {**table, "span": {**table["span"], "amplifier_sqnr_db": [0.0] * count},
+             "reset": {**table["reset"], "stable": [False] * resets},
              "amplifiers": {**table["amplifiers"], "met": False},
-             "limits": {**table["limits"], "rz_step_cost_db": [1.0, 1.0]}}
-    better = {**table, "span": {**table["span"], "sqnr_db": [99.0] * len(table["span"]["rc"]),
-                                "stable": [True] * 5, "within_swing": [True] * 5},
+             "limits": {**table["limits"], "rz_step_cost_db": [1.0, 1.0]},
+             "overload": {**table["overload"], "recovered": [False] * cases}}
+    better = {**table, "span": {**table["span"], "amplifier_sqnr_db": [99.0] * count,
+                                "stable": [True] * count, "within_swing": [True] * count},
+              "reset": {**table["reset"], "stable": [True] * resets},
               "amplifiers": {**table["amplifiers"], "met": True},
               "limits": {**table["limits"], "rz_step_cost_db": [0.999, 0.999]},
-              "overload": {**table["overload"], "recovered": True}}
+              "overload": {**table["overload"], "recovered": [True] * cases}}
     assert {f"hyaline:study:loop_sqnr_rc{rc_name(rc)}" for rc in span.SPAN} | {
-        "hyaline:study:loop_window", "hyaline:study:loop_rz_step_rc0p59",
-        "hyaline:study:loop_rz_step_rc1p55"} <= misses(worse)
+        "hyaline:study:loop_window", "hyaline:study:loop_rz_step_rc0p9", "hyaline:study:loop_rz_step_rc1p1",
+        "hyaline:study:loop_reset_stable_rc0p7", "hyaline:study:loop_overload_rc1p87"} <= misses(worse)
     assert misses(better) == set()
 
 
 def test_table_prints_every_figure_the_issue_names(table):
     text = command.table(table)
-    for rc in ("0.59", "1", "1.55"):
+    for rc in ("0.9", "1", "1.1"):
         assert re.search(rf"^{re.escape(rc)}\s+\d+\.\d\d", text, re.M), rc
+    for rc in ("0.59", "0.75", "1", "1.29", "1.4", "1.55"):
+        assert re.search(rf"^  {re.escape(rc)}\s+\d+\s+\d\.\d{{4}}\s+\d\.\d{{4}}\s+\d+\.\d\d", text, re.M), rc
     for words in ("recovers in", "G = ", "window: gbw times rc from 0.8 to 1.2", "worst cost inside it",
-                  "untracked", "first ", "second ", "rz step cost at rc 0.59", "rz step cost at rc 1.55"):
-        assert words in text
+                  "untracked", "first ", "second ", "rz step cost at rc 0.9", "rz step cost at rc 1.1",
+                  "ntf as built", "reset code 8", "reset code, effective rc 0.7", "reset code, effective rc 1.87",
+                  "phase margins costed: 55, 75, 85", "c1: ", "c2: "):
+        assert words in text, words
 
 
 def run_command(*arguments, cwd=None):

@@ -128,7 +128,7 @@ def test_a_run_that_prints_no_poles_is_void(tmp_path, loop):
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="listed miss: signoff/pending hyaline:study:resonator_damping; "
-                          "abs(real)/abs(pole) = 0.0657 in ngspice and in the eigenvalues")
+                          "abs(real)/abs(pole) = 0.0628 in ngspice and in the eigenvalues")
 def test_resonator_poles_lie_within_two_percent_of_the_imaginary_axis(tmp_path, loop):
     found = poles(spice.run(resonator_deck(loop), tmp_path))
     assert on_axis(found), f"poles {found}: abs(real)/abs(pole) = {damping(found):.4f}"

@@ -12,12 +12,14 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import optimize
 
-from hyaline_loop.loop import circuit, mapping, span
+from hyaline_loop.loop import circuit, coefficients, mapping, span
 
 DESIGN_MARGIN = 65.0
 WINDOW = (0.8, 1.2)
 FACTORS = (0.8, 0.9, 1.0, 1.1, 1.2)
-MARGINS = (55.0, 75.0)
+MARGINS = (55.0, 75.0, 85.0)
+# G must hold the window up to 75 degrees; the points at 85 degrees show whether its upper edge can move out
+REQUIRED_MARGINS = (55.0, 75.0)
 RETIMES = (1e-9, 4e-9)
 GRID = (6e6, 8e6, 10e6, 12e6, 14e6, 16e6)
 UNTRACKED = (0.7, 1.0, 1.4)
@@ -26,12 +28,12 @@ RECORDS = 1024
 SEED = 20261223
 
 # the fit: l[1..64] of the pulse response, the first four samples weighted up, and the
-# sum of the resonator's poles (the z^-1 term of its denominator) held tightly
+# angle of the resonator's poles, which sets the NTF zeros, held tightly
 FITTED = ("c2", "rz", "divider", "dac2_ratio")
 SAMPLES = 64
 EARLY = 4
 EARLY_WEIGHT = 10.0
-RESONATOR_SCALE = 1e-3
+RESONATOR_SCALE = 1e-4
 
 
 def edges(retime):
@@ -41,7 +43,7 @@ def edges(retime):
 
 def response(loop, rc, gbw=None, phase_margin=None, count=SAMPLES):
     """The sampled pulse response l[1..count] from a decision to the comparator input, with
-    the sign of L(z), and the sum of the two poles of largest magnitude (the resonator)."""
+    the sign of L(z), and the angle in radians a period of the resonator's poles."""
     augmented = mapping.Augmented(circuit.StateSpace(circuit.elements(loop, rc), gbw, phase_margin), 0.0, 1.0)
     phi, current, previous, seen = mapping.pulse_terms(augmented, loop["alpha"], loop["beta"])
     readout, level = augmented.readout("v2")
@@ -51,14 +53,13 @@ def response(loop, rc, gbw=None, phase_margin=None, count=SAMPLES):
         samples[k] = -(state @ readout + (level * seen if k == 0 else 0.0))
         state = phi @ state + (previous if k == 0 else 0.0)
     poles = np.linalg.eigvals(phi[:augmented.count, :augmented.count])
-    pair = poles[np.argsort(-np.abs(poles))[:2]]
-    return samples, float(np.sum(pair).real)
+    return samples, coefficients.pole_angle(poles)
 
 
 @dataclass
 class Fit:
     loop: dict
-    # rms of the weighted sample residuals over the largest ideal sample, and the resonator's pole-sum error
+    # rms of the weighted sample residuals over the largest ideal sample, and the resonator's angle error in radians
     residual: float
     resonator: float
     largest: float
@@ -157,8 +158,25 @@ def worst(costs):
     return max(costs, key=lambda point: bound(costs[point]))
 
 
-def met(costs, limit=COST_LIMIT):
-    return bound(costs[worst(costs)]) < limit
+def required(costs, margins=REQUIRED_MARGINS):
+    """The costs at the given phase margins."""
+    return {point: cost for point, cost in costs.items() if point.margin in margins}
+
+
+def met(costs, limit=COST_LIMIT, margins=REQUIRED_MARGINS):
+    """Whether every point at the given phase margins meets the criterion."""
+    return bound(costs[worst(required(costs, margins))]) < limit
+
+
+def upper_edge(costs, limit=COST_LIMIT, margins=MARGINS):
+    """The highest costed phase margin up to which every point from the lowest meets the criterion,
+    or None when the points at the lowest already miss."""
+    found = None
+    for margin in sorted(margins):
+        if not met(costs, limit, [value for value in margins if value <= margin]):
+            break
+        found = margin
+    return found
 
 
 def lowest(results):

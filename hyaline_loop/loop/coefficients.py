@@ -34,14 +34,23 @@ def equivalent(loop, alpha, beta, rc=1.0):
     return mapping.loop_filter(mapping.Augmented(space, 0.0, 1.0), alpha, beta)
 
 
+def pole_angle(poles):
+    """Angle in radians a period of the complex pole of largest magnitude in the upper half plane,
+    0 when every pole is real."""
+    upper = np.asarray(poles)[np.asarray(poles).imag > 0]
+    return float(np.angle(upper[np.argmax(np.abs(upper))])) if upper.size else 0.0
+
+
 def solve(target_numerator, target_denominator, alpha, beta, a1, r1, r2, fs_ratio, divider_ohm, rc=1.0):
     """The loop whose DT equivalent at the given RC matches L(z) = target.
 
     The target must be (l1 z^-1 + l2 z^-2) / (1 - 2 cos(theta) z^-1 + z^-2). The
     CT loop has a third numerator term from the half-period delay, which rz
-    cancels. The divider damps the resonator, so only the z^-1 term of the
-    denominator is matched and the resonator's poles sit a little inside the unit
-    circle and below the target angle. A target with both zeros at DC (theta = 0) has no
+    cancels. The divider damps the resonator, so its poles can't lie on the unit
+    circle: their angle is matched to the target's and they sit a little inside
+    it. Matching the z^-1 term of the denominator instead would pull the angle
+    down by far more than the damping, since a pole sum of 2 r cos(theta) with r
+    just under 1 needs a much smaller theta. A target with both zeros at DC (theta = 0) has no
     resonator: the divider is held at 0, the loop's denominator is (1 - z^-1)^2 as the
     target's, and the numerator alone is matched.
     """
@@ -50,7 +59,7 @@ def solve(target_numerator, target_denominator, alpha, beta, a1, r1, r2, fs_rati
     if len(target_denominator) != 3 or len(target_numerator) != 3 or target_numerator[0] != 0:
         raise ValueError("the target must be a strictly proper second-order loop filter")
     theta = np.arccos(np.clip(-target_denominator[1] / 2, -1, 1))
-    wanted = np.array([target_numerator[1], target_numerator[2], 0.0, target_denominator[1]])
+    wanted = np.array([target_numerator[1], target_numerator[2], 0.0, theta])
 
     at_dc = theta == 0
 
@@ -59,8 +68,8 @@ def solve(target_numerator, target_denominator, alpha, beta, a1, r1, r2, fs_rati
         d = 0.0 if at_dc else np.exp(logs[3])
         numerator, denominator = equivalent(build(a1, a2, k2, kz, d, r1, r2, fs_ratio, divider_ohm),
                                             alpha, beta, rc)
-        found = np.array([numerator[1], numerator[2], numerator[3], denominator[1]])
-        return ((found - wanted) / np.array([abs(wanted[0]), abs(wanted[0]), abs(wanted[0]), 1e-2]))[:len(logs)]
+        found = np.array([numerator[1], numerator[2], numerator[3], pole_angle(np.roots(denominator))])
+        return ((found - wanted) / np.array([abs(wanted[0]), abs(wanted[0]), abs(wanted[0]), 1e-3]))[:len(logs)]
 
     # two roots give the same decisions, since the second integrator's dac path and the
     # rz/r2 feedthrough of v1 trade against each other; the one with the larger k2 has the smaller rz

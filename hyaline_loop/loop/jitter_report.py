@@ -5,7 +5,7 @@ import numpy as np
 
 from hyaline_loop.loop import architectures, errormap, jitter, ntf, span, spectrum
 
-COMMAND = "hyaline-loop jitter --report doc/jitter-study.md"
+COMMAND = "hyaline-loop jitter --report doc/jitter-study.md --previous doc/jitter-study-untrimmed.md"
 # a fresh run on the report's seed repeats its figures, which the report rounds to 0.01 dB
 STALE_DB = 0.05
 
@@ -96,7 +96,33 @@ def loops_section(design):
     return lines
 
 
-def write(design, points):
+def beside(points, previous, name):
+    """The simulator's SNR at the smallest and the largest jitter of the ctdsm loops, from the previous report
+    and from this study, for each pulse shape and kind of jitter."""
+    low, high = jitter.label(min(jitter.JITTER)), jitter.label(max(jitter.JITTER))
+    lines = ["## Beside the loop before", "",
+             f"The loop file's loop before the trimmed RC span was derived over the untrimmed span, RC 0.59 to 1.55. "
+             f"Its figures come from the report \"{name}\", which `make jitter` wrote for that loop. Simulator SNR "
+             f"in dB at sigma "
+             f"{low} T and {high} T:", "",
+             f"| Loop | Pulse shape | Jitter | Before, {low} | Now, {low} | Before, {high} | Now, {high} |",
+             "|---|---|---|---|---|---|---|"]
+    fresh = {(found.loop, found.shape, found.kind, jitter.label(found.sigma)): float(np.mean(found.simulated))
+             for found in points}
+    for loop in ("ctdsm", "ctdsm_dc"):
+        for shape in jitter.SHAPES:
+            for kind in jitter.KINDS:
+                keys = [(loop, shape, kind, level) for level in (low, high)]
+                missing = [key for key in keys if key not in previous or key not in fresh]
+                if missing:
+                    raise ValueError(f"the report \"{name}\" or this study has no row for {', '.join(missing[0])}")
+                lines.append(f"| {loop} | {shape} | {kind} | {previous[keys[0]][1]:.2f} | {fresh[keys[0]]:.2f} | "
+                             f"{previous[keys[1]][1]:.2f} | {fresh[keys[1]]:.2f} |")
+    return lines + [""]
+
+
+def write(design, points, previous=None, previous_name=None):
+    """The report; given the figures of a previous report, the ctdsm loops' figures beside its own."""
     missed = jitter.misses(points)
     lines = [
         "# Jitter study",
@@ -164,6 +190,8 @@ def write(design, points):
         "",
     ]
     lines += loops_section(design)
+    if previous is not None:
+        lines += beside(points, previous, previous_name)
     lines += ["## Results", "", "SNR in dB. The difference is the DT model's mean less the simulator's."]
     summary = []
     for loop in jitter.LOOPS:
@@ -228,6 +256,14 @@ def write(design, points):
                      f"DT model {np.mean(miss.modelled):.2f} dB, simulator {np.mean(miss.simulated):.2f} dB, "
                      f"input error {miss.input_error:.1e}")
     return "\n".join(lines) + "\n"
+
+
+def title(path):
+    """The report's title, its first heading."""
+    for line in jitter.read_text(path, "jitter report").splitlines():
+        if line.startswith("# "):
+            return line[2:].strip()
+    raise ValueError(f"the jitter report {path} has no title")
 
 
 def read(path):

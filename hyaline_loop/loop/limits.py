@@ -6,8 +6,9 @@ import numpy as np
 
 from hyaline_loop.loop import amplifiers, circuit, large_signal, simulate, span, spectrum
 
-LIMIT_RC = 0.59
-RZ_STEP_RC = (0.59, 1.55)
+# the fast end of the trimmed span, where the slopes are steepest, and its two ends for the rz step
+LIMIT_RC = 0.9
+RZ_STEP_RC = (0.9, 1.1)
 SLEW_SUPPLY = 3.6
 COST_LIMIT = 1.0
 # the rz step must be slewed in the first half of the time from the dac edge to the next sample

@@ -103,12 +103,14 @@ def loop_filter(augmented, alpha, beta, node="v2"):
     return -numerator[0], denominator
 
 
-def dt_model(augmented, alpha, beta, start, periods, node="v2"):
+def dt_model(augmented, alpha, beta, start, periods, node="v2", peaks=None, watched=("v1", "v2")):
     """Run the loop with the DT equivalent; returns the decisions (records by periods)
-    and the comparator input at each sample."""
+    and the comparator input at each sample. Given peaks (records by watched nodes), it
+    takes the largest magnitude of each watched node at the samples."""
     phi, current, previous, seen = pulse_terms(augmented, alpha, beta)
     readout, level = augmented.readout(node)
     direct = level * seen
+    rows = [augmented.readout(name) for name in watched] if peaks is not None else []
     z = np.array(start, dtype=float)
     records = z.shape[0]
     held = np.zeros(records)
@@ -119,6 +121,8 @@ def dt_model(augmented, alpha, beta, start, periods, node="v2"):
         bit = np.where(value >= 0, 1.0, -1.0)
         sampled[:, n] = value
         bits[:, n] = bit
+        for column, (row, row_level) in enumerate(rows):
+            np.maximum(peaks[:, column], np.abs(z @ row + row_level * seen * held), out=peaks[:, column])
         z = z @ phi.T + np.outer(bit, current) + np.outer(held, previous)
         held = bit
     return bits, sampled

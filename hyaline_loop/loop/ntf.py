@@ -2,6 +2,7 @@
 import numpy as np
 from scipy import optimize, signal
 
+from hyaline_loop.loop import circuit, mapping
 from hyaline_loop.loop.circuit import OSR
 
 # the in-band noise is least with the zero pair at this share of the band edge: 1/sqrt(3) for
@@ -57,3 +58,32 @@ def zero_frequency(numerator, period):
     roots = np.roots(numerator)
     upper = roots[np.argmax(roots.imag)]
     return abs(np.angle(upper)) / (2 * np.pi * period)
+
+
+def zero_pair(numerator):
+    """The NTF zero of largest magnitude in the upper half plane, or on the real axis when there is none."""
+    roots = np.roots(numerator)
+    upper = roots[roots.imag >= 0]
+    if upper.size == 0:
+        raise ValueError("the NTF has no zeros")
+    return upper[np.argmax(np.abs(upper))]
+
+
+def as_built(loop, second_scale, rc=1.0, gbw=None, phase_margin=None):
+    """The NTF of a loop as its circuit makes it, from the transfer function whose impulse response is
+    its sampled pulse response: numerator and denominator in powers of z^-1, the frequency in Hz and
+    the radius of its zero pair, and its largest gain on the unit circle.
+
+    Scaling the second integrator by second_scale keeps every decision of a single-bit loop but scales
+    L(z) with it, so the comparator is taken at a gain of 1/second_scale, the gain of the solve.
+    """
+    augmented = mapping.Augmented(circuit.StateSpace(circuit.elements(loop, rc), gbw, phase_margin), 0.0, 1.0)
+    numerator, denominator = mapping.loop_filter(augmented, loop["alpha"], loop["beta"])
+    # NTF = 1/(1 + L) with L = numerator/denominator/second_scale
+    found_numerator, found_denominator = denominator, denominator + numerator / second_scale
+    if not np.all(np.isfinite(found_denominator)) or not np.all(np.abs(np.roots(found_denominator)) < 1):
+        raise ValueError("the loop as built is unstable: its NTF has a pole on or outside the unit circle")
+    zero = zero_pair(found_numerator)
+    return {"numerator": found_numerator, "denominator": found_denominator,
+            "zero_hz": float(abs(np.angle(zero)) / (2 * np.pi * circuit.PERIOD)), "zero_radius": float(abs(zero)),
+            "out_of_band_gain": largest_gain(found_numerator, found_denominator)}

@@ -1,18 +1,22 @@
-"""The loop across the RC span: SQNR, stability and swing, each from seeded records."""
+"""The loop across the trimmed RC span: SQNR, stability and swing, each from seeded records."""
 from dataclasses import dataclass
 
 import numpy as np
 
 from hyaline_loop.loop import circuit, mapping, simulate, spectrum
 
-SPAN = (0.59, 0.75, 1.0, 1.29, 1.55)
-# mean SQNR targets at each rc of the span
-TARGETS = {0.59: 65.0, 0.75: 70.0, 1.0: 72.0, 1.29: 70.0, 1.55: 65.0}
+# the residual rc that the trim leaves, with room for the detector's own error
+SPAN = (0.9, 0.95, 1.0, 1.05, 1.1)
+# mean SQNR target of the loop with its amplifiers at each rc of the span
+TARGET = 72.0
+TARGETS = {rc: TARGET for rc in SPAN}
 SWING_SUPPLY = 2.7
 RAIL_MARGIN = 0.3
 TONE_DBFS = -6.0
 SETTLE = 256
 RECORDS = 32
+# the span's committed figures
+REPORT_RECORDS = 1024
 SEED = 20261222
 
 
@@ -64,6 +68,19 @@ def quick(loop, rc, records=16, seed=SEED, edges=None, gbw=None, phase_margin=No
     alpha, beta = edges or (loop["alpha"], loop["beta"])
     bits, _ = mapping.dt_model(augmented, alpha, beta, starts(augmented, records, seed), SETTLE + spectrum.POINTS)
     return spectrum.sqnr(bits[:, SETTLE:])
+
+
+def quick_peaks(loop, rc, records=16, seed=SEED, gbw=None, phase_margin=None):
+    """SQNR and the largest excursion of v1 and of v2 at the samples over the records, V at the swing
+    supply, with the DT model; the edge-timed simulator's peak also sees the excursions between samples.
+    A loop that runs away gives an infinite peak."""
+    augmented = augmented_at(loop, rc, gbw=gbw, phase_margin=phase_margin)
+    found = np.zeros((records, 2))
+    with np.errstate(all="ignore"):
+        bits, _ = mapping.dt_model(augmented, loop["alpha"], loop["beta"], starts(augmented, records, seed),
+                                   SETTLE + spectrum.POINTS, peaks=found)
+    peak = found.max(axis=0) * SWING_SUPPLY
+    return spectrum.sqnr(bits[:, SETTLE:]), np.where(np.isfinite(peak), peak, np.inf)
 
 
 def stable(point, supply=SWING_SUPPLY):

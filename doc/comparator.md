@@ -54,7 +54,7 @@ The `delay` bench (`benches/delay.sp`, post script `benches/delay.py`) runs the 
 | `fit_misfit_pct` | largest distance of a measured delay from the fitted model |
 | `undecided_common_modes` | common modes at which the trip point search ended at its limit |
 
-The own row `regeneration` holds `delay_10uv_ns` under 124 ns, half the period less the retiming setup of 1 ns that the delay study takes, and `hysteresis` holds `hysteresis_mv` under 1.95 mV. That limit is the hysteresis that costs the loop as built 0.5 dB of mean SQNR on 32 records at 2.7 V (`python3 -m hyaline_loop.loop.hysteresis`: 70.46 dB without hysteresis, 69.90 dB at 2 mV). Both rows run at 2.7 and 3.6 V at every corner.
+The own row `regeneration` holds `delay_10uv_ns` under 124 ns, half the period less the retiming setup of 1 ns that the delay study takes, and `hysteresis` holds `hysteresis_mv` under 1.95 mV. That limit is the hysteresis that cost the loop derived over the untrimmed RC span 0.5 dB of mean SQNR on 32 records at 2.7 V (`python3 -m hyaline_loop.loop.hysteresis`: 70.46 dB without hysteresis, 69.90 dB at 2 mV). The loop derived for the trimmed span tolerates more, 24.1 mV for the same 0.5 dB from the same command, and the row keeps 1.95 mV. Both rows run at 2.7 and 3.6 V at every corner.
 
 ## Delay against input
 

@@ -61,8 +61,8 @@ In ctdsm the comparator samples on the rising clock edge and a retiming latch pa
 
 | d0 (ns) | d1 (s V^x1) | x1 | Input level (mV) | Share of samples below | Samples below in a record of 4096 |
 |---|---|---|---|---|---|
-| 0.2 | 2e-13 | 2 | 1.27 | 0.0134 | 54.8 |
-| 0.2 | 2e-11 | 2 | 12.7 | 0.134 | 548 |
+| 0.2 | 2e-13 | 2 | 1.27 | 0.00869 | 35.6 |
+| 0.2 | 2e-11 | 2 | 12.7 | 0.087 | 356 |
 | 1.52e-27 | 9.22e-10 | 0.0691 | 1.5e-28 | 0 | 0 |
 
 The first two rows are the letter's comparator with its two signal-dependent delays. The third is the ctdsm comparator's own model, fitted to its delay bench at tt and 3.3 V on the extracted cell (sizes/comparator.record.toml), whose delay stays under the budget down to any input the simulator can tell from zero.

@@ -1,6 +1,6 @@
 # Optimiser
 
-The optimiser sizes `ota` and the constant-gm reference of the `bias` cell for the loop file's design GBW G of 12 MHz. It is an optuna study over the inversion level and length of each device group, the branch currents, the Miller capacitors and the reference, judged by the hand equations of the document gm/ID tables (section OTA hand equations) at the seven corners of the specification at 2.7 V and 3.6 V. No simulator runs inside the study. `hyaline-loop size` (`make size`) runs it and writes the sizes file `sizes/ota.toml`, the reference `sizes/bias.reference.toml` and the sizing record `sizes/ota.record.toml`; `python3 -m hyaline_loop.optimise` runs the same study and writes its files to `build/optimise/` instead, for trials that are not to be committed.
+The optimiser sizes `ota` and the constant-gm reference of the `bias` cell for the loop file's design GBW G. The committed sizes and every run below were made for the loop derived over the untrimmed RC span, G = 12 MHz. The loop file now holds the loop derived for the trimmed span, G = 8 MHz (the document Loop model), and the `ota` is not yet sized again for it. It is an optuna study over the inversion level and length of each device group, the branch currents, the Miller capacitors and the reference, judged by the hand equations of the document gm/ID tables (section OTA hand equations) at the seven corners of the specification at 2.7 V and 3.6 V. No simulator runs inside the study. `hyaline-loop size` (`make size`) runs it and writes the sizes file `sizes/ota.toml`, the reference `sizes/bias.reference.toml` and the sizing record `sizes/ota.record.toml`; `python3 -m hyaline_loop.optimise` runs the same study and writes its files to `build/optimise/` instead, for trials that are not to be committed.
 
 ## Reference
 

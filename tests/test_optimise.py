@@ -31,8 +31,8 @@ def edges(loop):
     low, high = loop.window
     return {"gbw_low": ("gbw_rc_ratio", low * (1 + limits.GBW_MARGIN), +1),
             "gbw_high": ("gbw_rc_ratio", high * (1 - limits.GBW_MARGIN), -1),
-            "pm_low": ("pm_least_deg", limits.PM_LOW_DEG + limits.PM_MARGIN_DEG, +1),
-            "pm_high": ("pm_most_deg", limits.PM_HIGH_DEG - limits.PM_HIGH_MARGIN_DEG, -1),
+            "pm_low": ("pm_least_deg", loop.pm_low + limits.PM_MARGIN_DEG, +1),
+            "pm_high": ("pm_most_deg", loop.pm_high - limits.PM_HIGH_MARGIN_DEG, -1),
             "slew": ("slew_v_per_s", 4e6 * (1 + limits.SLEW_MARGIN), +1),
             "gain_low": ("gain_low_db", limits.GAIN_DB + limits.GAIN_MARGIN_DB, +1),
             "gain_high": ("gain_high_db", limits.GAIN_DB + limits.GAIN_MARGIN_DB, +1),
@@ -66,7 +66,7 @@ def test_the_gbw_window_is_held_on_both_sides(loop):
 
 
 def test_the_quiescent_spread_limit_is_three_sigma_inside_the_window(loop):
-    edge = limits.IQ_WINDOW / limits.IQ_SIGMAS
+    edge = limits.IQ_LIMIT / limits.IQ_SIGMAS
     assert study.outcome({}, None, every_point(), edge * (1 - STEP), loop).feasible
     assert not study.outcome({}, None, every_point(), edge * (1 + STEP), loop).feasible
 
@@ -158,6 +158,36 @@ def test_a_missing_or_garbled_input_fails_and_writes_nothing(tmp_path, capsys):
         assert not out.exists() or not any(out.iterdir()), name
 
 
+def loop_with_edge(tmp_path, old, new):
+    text = Path(LOOP).read_text()
+    assert old in text
+    path = tmp_path / "ctdsm.loop.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("edge", [75, 85])
+def test_the_loop_files_upper_edge_is_the_limit_the_study_holds(tmp_path, edge):
+    loop = limits.read_loop(loop_with_edge(tmp_path, "upper_edge_deg = 85", f"upper_edge_deg = {edge}"))
+    assert (loop.pm_low, loop.pm_high) == (55.0, float(edge))
+    high = edge - limits.PM_HIGH_MARGIN_DEG
+    for most, feasible in ((high - 0.01, True), (high + 0.01, False)):
+        found = study.outcome({}, None, every_point({"pm_most_deg": most}), 0.01, loop)
+        assert found.feasible is feasible, (edge, most)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("upper_edge_deg = 85\n", "", "lacks upper_edge_deg"),
+    ("upper_edge_deg = 85", "upper_edge_deg = 80", "not a costed phase margin"),
+    ("upper_edge_deg = 85", "upper_edge_deg = 0", "not a costed phase margin"),
+    ("upper_edge_deg = 85", 'upper_edge_deg = "85"', "not a costed phase margin"),
+    ("phase_margin_deg = [55, 75]", "phase_margin_deg = [60, 75]", "not a costed phase margin"),
+])
+def test_a_loop_file_without_its_edges_fails(tmp_path, old, new, message):
+    with pytest.raises(BuildError, match=message):
+        limits.read_loop(loop_with_edge(tmp_path, old, new))
+
+
 def test_the_inputs_are_read_before_the_study(tmp_path):
     with pytest.raises(BuildError, match="no loop file"):
         limits.read_loop(tmp_path / "none.loop.toml")
@@ -184,3 +214,24 @@ def test_the_reference_current_goes_as_one_over_r():
     products = [current * limits.reference.xhigh_resistance(found.resistor_l_um, 1.41, res)
                 for res, current in currents.items()]
     assert max(products) / min(products) < 1.1
+
+
+def calibration_with(tmp_path, extra):
+    path = tmp_path / "calibration.toml"
+    path.write_text(Path("sizes/ota.calibration.toml").read_text() + extra)
+    return path
+
+
+def test_the_spread_calibration_scales_the_predicted_spread(tmp_path):
+    path = calibration_with(tmp_path, '\n[iq_spread]\ncorner = "ss_cold"\nmeasured = 0.0994\npredicted = 0.0612\n')
+    assert command.read_calibration(path).iq_spread == pytest.approx(0.0994 / 0.0612)
+    assert command.read_calibration(calibration_with(tmp_path, "")).iq_spread == 1.0
+
+
+@pytest.mark.parametrize("extra", ['\n[iq_spread]\ncorner = "ss_cold"\nmeasured = 0.0994\n',
+                                   '\n[iq_spread]\ncorner = "xx"\nmeasured = 0.0994\npredicted = 0.0612\n',
+                                   '\n[iq_spread]\ncorner = "ss_cold"\nmeasured = -0.1\npredicted = 0.0612\n',
+                                   '\n[iq_spread]\ncorner = "ss_cold"\nmeasured = "a"\npredicted = 0.0612\n'])
+def test_a_garbled_spread_calibration_fails(tmp_path, extra):
+    with pytest.raises(BuildError, match="iq_spread"):
+        command.read_calibration(calibration_with(tmp_path, extra))

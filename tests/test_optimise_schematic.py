@@ -13,10 +13,9 @@ from hyaline_loop.optimise import against, command, limits
 
 CALIBRATION = "sizes/ota.calibration.toml"
 WIRING = "sizes/ota.wiring.toml"
-# the committed sizes at tt, 2.7 V: the hand equations put the gain 0.3 V below vdd 4.5 dB above the
-# schematic's (83.7 against 79.2 dB, hyaline-loop size and signoff sim loop swing --schematic --corner tt)
-GAIN_MISSES = {("schematic", "gain_high_db"): "83.7 dB predicted against 79.2 dB on the schematic",
-               ("extracted", "gain_high_db"): "83.7 dB predicted against 79.2 dB on the extracted cell"}
+# the sizes of run 5, for the loop before the trimmed span, missed here by 4.5 dB on the gain 0.3 V below vdd
+# (83.7 against 79.2 dB); the committed sizes meet all four cases
+GAIN_MISSES = {}
 
 
 def run(tmp_path_factory, view):

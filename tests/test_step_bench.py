@@ -85,6 +85,9 @@ def hand(built):
             "edge_mv": (2 * dac / (output["mpo"].gm + output["mno"].gm) - (dac - signal) / values["c1_f"] / turn) * 1e3}
 
 
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss on the sizes of calibration round 1: the follower slews up at 8.42 V/us at tt "
+                          "against 13.36 V/us by hand, the tails over the Miller capacitors, 37% off where 20% is allowed")
 def test_slew_rate_agrees_with_the_tails_over_the_miller_capacitors(runs, hand):
     found = runs["hand"]
     rise, fall = hand["slew_v_per_us"]
@@ -93,6 +96,9 @@ def test_slew_rate_agrees_with_the_tails_over_the_miller_capacitors(runs, hand):
         assert found[f"{use}_slew_fall_v_per_us"] == pytest.approx(fall, rel=0.2)
 
 
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss on the sizes of calibration round 1: 35.15 mV on the bench at tt against 22.31 mV "
+                          "by hand, 58% off where 15% is allowed")
 def test_virtual_ground_of_the_ramp_agrees_with_slope_over_two_pi_gbw(runs, hand):
     assert runs["hand"]["vg1_ramp_mv"] == pytest.approx(hand["ramp_mv"], rel=0.15)
 

@@ -19,6 +19,31 @@ GAIN_AGREEMENT_DB = 3.0
 GBW_AGREEMENT = 0.10
 GBW_AGREEMENT_UNCALIBRATED = 0.25
 LOOP_GAIN_HZ = 31.25e3
+# a calibration round has converged when the predicted phase margin of every use lies this close to the
+# extracted one at every corner and supply
+PM_AGREEMENT_DEG = 3.0
+
+
+SPREAD = re.compile(r"^iq (\w+) .*mismatch: iq_ua=[-+\d.eE]+\.\.[-+\d.eE]+\(sigma ([-+\d.eE]+)\),.* "
+                    r"iq_nominal_ua=([-+\d.eE]+)")
+
+
+def read_spread(paths):
+    """The corner and the largest sigma over the mismatch-free current of the iq Monte Carlo lines of the logs,
+    which must all be of one corner."""
+    found = {}
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise BuildError(f"{path}: no output of signoff sim")
+        for line in path.read_text().splitlines():
+            match = SPREAD.match(line.strip())
+            if match:
+                found.setdefault(match[1], []).append(float(match[2]) / float(match[3]))
+    if len(found) != 1:
+        raise BuildError(f"the iq logs give Monte Carlo lines of {len(found)} corners, not one")
+    corner, spreads = found.popitem()
+    return corner, max(spreads)
 
 
 def read_logs(paths):
@@ -97,9 +122,10 @@ def table(rows):
     return "\n".join(lines)
 
 
-def calibration_text(rows, command):
+def calibration_text(rows, command, spread=None):
     """Simulated over predicted crossover at each corner, and simulated less predicted phase margin at each
-    corner in each use, each the mean over both supplies."""
+    corner in each use, each the mean over both supplies; given (corner, measured, predicted), the quiescent
+    spread too."""
     gbw, margin = {}, {use: {} for use in study.USES}
     for corner, vdd, bias, hand, sim in rows:
         gbw.setdefault(corner, []).append(sim["ugf_hz"] / hand["ugf_hz"])
@@ -111,6 +137,9 @@ def calibration_text(rows, command):
     for use in study.USES:
         lines += ["", f"[pm_deg.{use}]"]
         lines += [f"{corner} = {statistics.fmean(values):.4g}" for corner, values in margin[use].items()]
+    if spread is not None:
+        corner, measured, predicted = spread
+        lines += ["", "[iq_spread]", f'corner = "{corner}"', f"measured = {measured:.4g}", f"predicted = {predicted:.4g}"]
     return "\n".join(lines) + "\n"
 
 
@@ -126,6 +155,22 @@ def verdict(rows, calibrated):
     return lines, met
 
 
+def agreement(rows, limit=PM_AGREEMENT_DEG):
+    """The point and use where the predicted phase margin lies furthest from the simulated one, the first of
+    equal ones, its predicted less simulated margin, and whether every point lies within the limit."""
+    worst, distance = None, -1.0
+    for corner, vdd, bias, hand, sim in rows:
+        for use in study.USES:
+            key = f"pm_{use}_deg"
+            if key not in sim:
+                raise BuildError(f"no {key} at {corner}, {vdd:g} V in the logs")
+            if abs(hand[key] - sim[key]) > distance:
+                worst, distance = (corner, vdd, use, hand[key] - sim[key]), abs(hand[key] - sim[key])
+    if worst is None:
+        raise BuildError("no points to compare")
+    return worst, distance <= limit
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=PROGRAM, description="predicted figures of ota beside signoff sim's")
     parser.add_argument("sizes", help="the sizes that were simulated")
@@ -136,6 +181,11 @@ def main(argv=None):
     parser.add_argument("--calibration", help="calibration to apply to the prediction")
     parser.add_argument("--wiring", help="the layout's wiring to add to the prediction, for extracted runs")
     parser.add_argument("--write-calibration", help="where to write simulated over predicted at each corner")
+    parser.add_argument("--iq-spread", action="append", default=[], help="output of an iq Monte Carlo run at one "
+                        "corner, whose largest sigma over the mismatch-free current calibrates the study's spread")
+    parser.add_argument("--record", help="the sizing record of the simulated sizes, for the predicted spread")
+    parser.add_argument("--round", action="store_true", help="fail unless every predicted phase margin lies within "
+                        f"{PM_AGREEMENT_DEG:g} degrees of the simulated one, as a converged calibration round must")
     args = parser.parse_args(argv)
     try:
         with open(args.sizes, "rb") as handle:
@@ -151,16 +201,29 @@ def main(argv=None):
         iq_free = read_logs(args.iq) if args.iq else {}
         rows = compare(sizes, loop, simulated, iq_free, sizes["bias"]["ibias_ua"] * 1e-6, args.tables, calibration,
                        wiring)
+        spread = None
+        if args.iq_spread:
+            if not args.record:
+                raise BuildError("--iq-spread needs the sizing record of the sizes, --record")
+            corner, measured = read_spread(args.iq_spread)
+            predicted = tomllib.loads(Path(args.record).read_text())["study"]["iq_sigma"]
+            spread = (corner, measured, float(predicted))
     except (BuildError, OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print("Each cell is predicted / simulated.")
     print(table(rows))
     lines, met = verdict(rows, calibration is not None)
+    if spread is not None:
+        lines.append(f"quiescent spread at {spread[0]}: {spread[1]:.2%} measured, {spread[2]:.2%} predicted")
+    (corner, vdd, use, difference), agreed = agreement(rows)
+    lines.append(f"phase margin, predicted less simulated, furthest at {corner}, {vdd:g} V, {use}: "
+                 f"{difference:+.1f} degrees against {PM_AGREEMENT_DEG:g} ({'met' if agreed else 'missed'})")
+    met = met and (agreed or not args.round)
     print("\n".join(lines))
     if args.write_calibration:
         command_line = f"{PROGRAM} {' '.join(argv if argv is not None else sys.argv[1:])}"
-        print(f"wrote {write_whole(args.write_calibration, calibration_text(rows, command_line))}")
+        print(f"wrote {write_whole(args.write_calibration, calibration_text(rows, command_line, spread))}")
     return 0 if met else 2
 
 

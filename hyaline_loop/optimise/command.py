@@ -31,6 +31,16 @@ def read_calibration(path):
             target[corner] = float(value)
     if not all(value > 0 for value in found.gbw.values()):
         raise BuildError(f"{path}: a GBW factor is not positive")
+    if "iq_spread" in table:
+        spread = table["iq_spread"]
+        try:
+            measured, predicted = float(spread["measured"]), float(spread["predicted"])
+            corner = spread["corner"]
+        except (TypeError, KeyError, ValueError):
+            raise BuildError(f"{path}: [iq_spread] needs corner, measured and predicted") from None
+        if corner not in corners or not (measured > 0 and predicted > 0) or not math.isfinite(measured / predicted):
+            raise BuildError(f"{path}: [iq_spread] = {spread!r} is not a corner with two positive spreads")
+        found.iq_spread = measured / predicted
     return found
 
 

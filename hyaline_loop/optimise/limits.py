@@ -14,11 +14,11 @@ OBJECTIVE_SUPPLY = 2.7
 SLOW_CORNER = "ss_cold"
 # at ss and -40 C silicon's reference current is 0.79 to 0.85 of what the simulator gives
 SLOW_SLEW_FACTOR = 1.27
-PM_HIGH_DEG = 75.0
-PM_LOW_DEG = 55.0
 GAIN_DB = 60.0
 IQ_WINDOW = 0.3
 IQ_SIGMAS = 3.0
+# three sigma of the calibrated spread is kept under this, inside the iq bench's window of IQ_WINDOW
+IQ_LIMIT = 0.25
 
 # margins from the hand equations against sign-off on the hand-sized ota (the document gm/ID tables,
 # section Against sign-off): GBW within 3.4%, gain 0.3 V from a rail up to 3.1 dB low, quiescent current 2 to
@@ -54,6 +54,9 @@ class Loop:
     """What the study takes from the loop file."""
     gbw_hz: float
     window: tuple
+    # the phase margins from the loop file, the lowest costed and the upper edge up to which every point meets
+    pm_low: float
+    pm_high: float
     values: dict
     limits_supply: float
     slew_v_per_s: float
@@ -68,13 +71,18 @@ def read_loop(path):
     amplifiers, limits, values = table["amplifiers"], table["limits"], table["values"]
     if not amplifiers["met"]:
         raise BuildError(f"{path}: the loop file's amplifier window is not met, so it gives no G to size for")
-    if list(amplifiers["phase_margin_deg"]) != [PM_LOW_DEG, PM_HIGH_DEG]:
-        raise BuildError(f"{path}: the phase margin window {amplifiers['phase_margin_deg']} is not "
-                         f"[{PM_LOW_DEG:g}, {PM_HIGH_DEG:g}], which the study's margins were set for")
+    low, required = amplifiers["phase_margin_deg"]
+    high = amplifiers["upper_edge_deg"]
+    costed = amplifiers["costed_phase_margin_deg"]
+    if isinstance(high, bool) or not isinstance(high, (int, float)) or high not in costed or high < required \
+            or low not in costed:
+        raise BuildError(f"{path}: amplifiers.upper_edge_deg = {high!r} is not a costed phase margin of "
+                         f"{costed!r} at or above the window's {required!r} degrees")
     design = {"r1_ohm": values["r1"], "c1_f": values["c1"], "r2_ohm": values["r2"], "c2_f": values["c2"],
               "rz_ohm": values["rz"], "divider_ohm": values["divider_ohm"], "fs_ratio": values["fs_ratio"],
               "dac1_ratio": values["dac1_ratio"]}
-    return Loop(float(amplifiers["gbw_hz"]), tuple(amplifiers["window"]), design, float(limits["supply_v"]),
+    return Loop(float(amplifiers["gbw_hz"]), tuple(amplifiers["window"]), float(low), float(high), design,
+                float(limits["supply_v"]),
                 max(float(limits["slew1_v_per_s"]), float(limits["slew2_v_per_s"])),
                 tuple(float(rc) for rc in limits["rc"]), tuple(float(slope) for slope in limits["slope1_v_per_s"]))
 
@@ -177,8 +185,8 @@ def violations(figures, loop):
     ratio = figures["gbw_rc_ratio"]
     return {"gbw_low": low * (1 + GBW_MARGIN) - ratio,
             "gbw_high": ratio - high * (1 - GBW_MARGIN),
-            "pm_low": (PM_LOW_DEG + PM_MARGIN_DEG - figures["pm_least_deg"]) / 10,
-            "pm_high": (figures["pm_most_deg"] - PM_HIGH_DEG + PM_HIGH_MARGIN_DEG) / 10,
+            "pm_low": (loop.pm_low + PM_MARGIN_DEG - figures["pm_least_deg"]) / 10,
+            "pm_high": (figures["pm_most_deg"] - loop.pm_high + PM_HIGH_MARGIN_DEG) / 10,
             "slew": 1 - figures["slew_v_per_s"] / (figures["slew_needed_v_per_s"] * (1 + SLEW_MARGIN)),
             "gain_low": (GAIN_DB + GAIN_MARGIN_DB - figures["gain_low_db"]) / 10,
             "gain_high": (GAIN_DB + GAIN_MARGIN_DB - figures["gain_high_db"]) / 10,
@@ -233,7 +241,7 @@ def area_violation(sizes):
 
 
 def iq_violation(spread):
-    return IQ_SIGMAS * spread / IQ_WINDOW - 1
+    return IQ_SIGMAS * spread / IQ_LIMIT - 1
 
 
 def iq_penalty(worst_current, spread):

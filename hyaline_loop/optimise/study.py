@@ -24,6 +24,8 @@ class Calibration:
     gbw: dict = field(default_factory=dict)
     pm_deg: dict = field(default_factory=dict)
     source: str = ""
+    # the quiescent spread of a Monte Carlo run over the study's prediction, at the corner where it is largest
+    iq_spread: float = 1.0
 
     def scale(self, corner):
         return self.gbw.get(corner, 1.0)
@@ -110,7 +112,7 @@ def judge(variables, evaluator, coefficients, conditions):
     """Sizes, figures, objective and constraints of one set of variables."""
     try:
         design = sizing.realise(variables, conditions)
-        spread = limits.iq_spread(design, coefficients)
+        spread = limits.iq_spread(design, coefficients) * evaluator.calibration.iq_spread
     except sizing.SizingError as error:
         constraints = {kind: 1.0 for kind in limits.KINDS}
         return Outcome(variables, None, [], math.nan, UNREALISED_UA, ("", math.nan), constraints, False,

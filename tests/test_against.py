@@ -1,0 +1,87 @@
+import pytest
+
+from hyaline_loop.files import BuildError
+from hyaline_loop.optimise import against
+
+MARGINS = {"pm_int1_deg": 70.0, "pm_int2_deg": 65.0, "pm_follower_deg": 68.0}
+
+
+def row(corner="tt", vdd=2.7, **shifts):
+    """A point whose prediction is the simulated margins moved by shifts, in degrees."""
+    simulated = dict(MARGINS)
+    predicted = {key: value + shifts.get(key, 0.0) for key, value in MARGINS.items()}
+    return corner, vdd, 3e-6, predicted, simulated
+
+
+@pytest.mark.parametrize("shift, agreed", [(3.0 - 1e-6, True), (3.0 + 1e-6, False), (-3.0 - 1e-6, False)])
+def test_a_round_converges_just_inside_three_degrees_and_not_past_them(shift, agreed):
+    worst, met = against.agreement([row(), row("ss_cold", 3.6, pm_int2_deg=shift)])
+    assert met is agreed
+    assert worst == ("ss_cold", 3.6, "int2", pytest.approx(shift))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_furthest_point_is_found_in_both_orders(order):
+    rows = [row("tt", 2.7, pm_int1_deg=2.0), row("ff_hot", 3.6, pm_follower_deg=-2.5)][::order]
+    worst, met = against.agreement(rows)
+    assert worst[:3] == ("ff_hot", 3.6, "follower") and met
+
+
+def test_a_point_without_a_use_fails():
+    corner, vdd, bias, hand, sim = row()
+    del sim["pm_int2_deg"]
+    with pytest.raises(BuildError, match="no pm_int2_deg at tt"):
+        against.agreement([(corner, vdd, bias, hand, sim)])
+
+
+def test_no_points_fail():
+    with pytest.raises(BuildError, match="no points"):
+        against.agreement([])
+
+
+def test_a_missing_or_garbled_log_fails(tmp_path):
+    with pytest.raises(BuildError, match="no output of signoff sim"):
+        against.read_logs([tmp_path / "absent.log"])
+    garbled = tmp_path / "garbled.log"
+    garbled.write_text("loop tt vdd=2.7 pm_deg=\nswing: nothing here\n")
+    with pytest.raises(BuildError, match="no bench lines"):
+        against.read_logs([garbled])
+
+
+def test_a_log_line_gives_its_figures_by_corner_and_supply(tmp_path):
+    log = tmp_path / "tt.log"
+    log.write_text("loop tt vdd=2.7 ibias_ota=3.1e-06: pm_int1_deg=70.5 ugf_hz=8.1e6\n"
+                   "loop tt mismatch sample 3 vdd=2.7: pm_int1_deg=10\n")
+    found = against.read_logs([log])
+    assert found == {("tt", 2.7): {"ibias_ota": 3.1e-06, "pm_int1_deg": 70.5, "ugf_hz": 8.1e6}}
+
+
+def iq_log(tmp_path, name, corner, sigma, nominal=8.0):
+    path = tmp_path / name
+    path.write_text(f"iq {corner} iq_tolerance=0.3 vdd=2.7 mismatch: iq_ua=6.5..9.5(sigma {sigma}), "
+                    f"iq_tolerance=0.3, iq_nominal_ua={nominal}, iq_within=1\n"
+                    f"row iq_mc, met: 1 (at least 0.95) at {corner} iq_tolerance=0.3 vdd=2.7, mean of 40 samples\n")
+    return path
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_spread_is_the_largest_sigma_over_the_nominal_of_the_runs(tmp_path, order):
+    logs = [iq_log(tmp_path, "a.log", "ss_cold", 0.72), iq_log(tmp_path, "b.log", "ss_cold", 0.80)][::order]
+    assert against.read_spread(logs) == ("ss_cold", pytest.approx(0.1))
+
+
+def test_spread_runs_of_two_corners_or_none_fail(tmp_path):
+    with pytest.raises(BuildError, match="of 2 corners"):
+        against.read_spread([iq_log(tmp_path, "a.log", "ss_cold", 0.7), iq_log(tmp_path, "b.log", "tt", 0.7)])
+    garbled = tmp_path / "garbled.log"
+    garbled.write_text("iq ss_cold vdd=2.7 mismatch: iq_ua=(sigma)\n")
+    with pytest.raises(BuildError, match="of 0 corners"):
+        against.read_spread([garbled])
+    with pytest.raises(BuildError, match="no output"):
+        against.read_spread([tmp_path / "absent.log"])
+
+
+def test_the_spread_line_of_signoff_sim_is_read():
+    # a line of signoff sim iq --samples 40 --seed 8 on the extracted ota of run 5 at ss_cold and 2.7 V
+    corner, spread = against.read_spread(["tests/fixtures/calibration/run5/iq_ss_cold_seed8.out"])
+    assert corner == "ss_cold" and spread == pytest.approx(0.792 / 7.9685)

@@ -1,6 +1,6 @@
 # Optimiser
 
-The optimiser sizes `ota` and the constant-gm reference of the `bias` cell for the loop file's design GBW G. The committed sizes and every run below were made for the loop derived over the untrimmed RC span, G = 12 MHz. The loop file now holds the loop derived for the trimmed span, G = 8 MHz (the document Loop model), and the `ota` is not yet sized again for it. It is an optuna study over the inversion level and length of each device group, the branch currents, the Miller capacitors and the reference, judged by the hand equations of the document gm/ID tables (section OTA hand equations) at the seven corners of the specification at 2.7 V and 3.6 V. No simulator runs inside the study. `hyaline-loop size` (`make size`) runs it and writes the sizes file `sizes/ota.toml`, the reference `sizes/bias.reference.toml` and the sizing record `sizes/ota.record.toml`; `python3 -m hyaline_loop.optimise` runs the same study and writes its files to `build/optimise/` instead, for trials that are not to be committed.
+The optimiser sizes `ota` and the constant-gm reference of the `bias` cell for the loop file's design GBW G. Runs 1 to 5 below were made for the loop derived over the untrimmed RC span, G = 12 MHz. The committed sizes are those of calibration round 1 for the loop derived for the trimmed span, G = 8 MHz with the window up to 85 degrees (the document Loop model, and section Calibration rounds below). It is an optuna study over the inversion level and length of each device group, the branch currents, the Miller capacitors and the reference, judged by the hand equations of the document gm/ID tables (section OTA hand equations) at the seven corners of the specification at 2.7 V and 3.6 V. No simulator runs inside the study. `hyaline-loop size` (`make size`) runs it and writes the sizes file `sizes/ota.toml`, the reference `sizes/bias.reference.toml` and the sizing record `sizes/ota.record.toml`; `python3 -m hyaline_loop.optimise` runs the same study and writes its files to `build/optimise/` instead, for trials that are not to be committed.
 
 ## Reference
 
@@ -42,13 +42,13 @@ The study minimises the supply current of one `ota` (bias branches, the pmos tai
 
 ## Limits and margins
 
-Every limit is held at every corner at 2.7 V and 3.6 V. The phase margins are predicted for the extracted cell (sections Hand equations and Calibration), the other figures for the schematic. The margins are the hand equations' measured error against sign-off on the hand-sized `ota` (the document gm/ID tables, section Against sign-off), except where the table says otherwise.
+Every limit is held at every corner at 2.7 V and 3.6 V. G, the GBW window and both phase-margin edges are read from the loop file: the lower edge is the lowest phase margin at which the loop model costs the window, and the upper edge is `upper_edge_deg`, the highest costed margin up to which every point of the window meets the loop model's criterion (85 degrees for the committed loop, 75 degrees for the loop before). The phase margins are predicted for the extracted cell (sections Hand equations and Calibration), the other figures for the schematic. The margins are the hand equations' measured error against sign-off on the hand-sized `ota` (the document gm/ID tables, section Against sign-off), except where the table says otherwise.
 
 | Limit | Predicted figure | Margin | Source of the margin |
 |---|---|---|---|
 | GBW times rc within 0.8 to 1.2 of G | f times the first integrator's loop gain at a fifth of its crossover, as `gbw_tracking` reads it, times the corner's rc | 3.4% on each side | GBW within 3.4% of sign-off |
-| phase margin of each use at least 55 degrees | first integrator, second integrator and follower with the `loop` bench's loads and the layout's wiring | 3 degrees | what the calibration may not carry from one design to the next |
-| phase margin of each use at most 75 degrees | as above | 1.5 degrees | as above |
+| phase margin of each use at least the window's lower edge, 55 degrees | first integrator, second integrator and follower with the `loop` bench's loads and the layout's wiring | 3 degrees | what the calibration may not carry from one design to the next |
+| phase margin of each use at most the window's upper edge | as above | 1.5 degrees | as above |
 | slew rate at least the loop file's limit over rc, scaled by vdd over 3.6 V, 1.27 times it at ss_cold | (tail_n + tail_p) / (Cmp + Cmn) | 13% | no sign-off figure, so the largest current error, that of the quiescent current |
 | DC gain 0.3 V from each rail at least 60 dB | `swing` bench load, the DAC current from `r1` at the corner's res corner | 3.1 dB | gains 0.3 V from a rail within 3.1 dB |
 | first integrator's virtual-ground ramp inside both pairs' linear range | slope of the loop file at the corner's rc, scaled by vdd over 3.6 V, over 2 pi GBW | 3.4% | GBW error |
@@ -72,6 +72,18 @@ With `--calibration` the predicted GBW and phase margins are corrected at each c
 
 Calibrated against the schematic, the designs passed the schematic's limits but lost 13 to 28 degrees of phase margin on extraction at tt, far more than the hand-sized `ota` (3.7 degrees), because their small devices and Miller capacitors of 0.2 to 0.34 pF left the wiring a large share of each node. The committed calibration, `sizes/ota.calibration.toml`, is therefore taken against the extracted cell of the fourth design, with that design's wiring in the hand figures. It lowers the phase margins by 5.7 to 11.7 degrees and the GBW by 1 to 16%. On that design (cascodes of 3.11 and 10.56 um at 0.5 um) the hand equations with its wiring were 7 to 12 degrees optimistic, and on the committed one (7.8 and 26.3 um at 0.75 um) they are close, for a cause that the five nodes do not show. The calibration therefore over-corrects the committed design, whose extracted phase margins lie 6 to 11 degrees above the calibrated prediction.
 
+## Calibration rounds
+
+Each round calibrates the study from the extracted cell of the sizes before it, with that layout's wiring, sizes again with `make size`, and runs the new cell extracted at the reference's current of each corner (`signoff sim signoff/ctdsm.toml loop swing --corner CORNER --at ibias_ota=CURRENT -j 8`). `python3 -m hyaline_loop.optimise.against SIZES LOGS --calibration ... --wiring ... --round` compares the prediction with the runs and fails unless every use's phase margin agrees within 3 degrees at every corner and supply. From round 2 on, the calibration also scales the study's quiescent spread by the largest sigma over the mismatch-free current of three 40-sample Monte Carlo runs at ss_cold, 2.7 V (seeds 0, 7 and 8, `signoff sim signoff/ctdsm.toml iq --corner ss_cold --samples 40 --seed N --at vdd=2.7 --at iq_tolerance=0.3`), and the study keeps three sigma of the scaled spread under 25%. The logs are committed in `tests/fixtures/calibration/`.
+
+| Round | Calibration from | Worst supply current, study | Extracted phase margin | Predicted less extracted, furthest |
+|---|---|---|---|---|
+| 0 | run 4's extracted cell, applied to run 5 under the loop for the trimmed span | 79.2 uA (run 5) | 57.5 to 79.7 degrees | -11.2 degrees (follower, tt_cold, 2.7 V) |
+| 1, committed | run 5's extracted cell | 157.9 uA (ff_hot, 2.7 V) | 58.6 to 74.8 degrees | +6.6 degrees (follower, ff_hot, 3.6 V) |
+| 2, not committed | round 1's extracted cell, spread 9.96% measured against 5.27% predicted | 195.8 uA (ff_hot, 2.7 V) | 54.5 to 74.1 degrees | +4.4 degrees (second integrator, ff_cold, 2.7 V) |
+
+On run 5's cell the hand equations with its wiring and without calibration came within 3.0 degrees at every point, closer than with the calibration it was sized with. The rounds did not converge within 3 degrees in the two run here. Each calibration is taken at one design and moves the study to another, whose output stage and wiring differ: round 1 chose an output nmos of 238.08 um in 48 fingers, round 2 one of 113.85 um at 1.5 um in 23. Round 2 is not committed, because its second integrator's margin falls to 54.5 degrees at ff_hot and 3.6 V, under the 55 degrees of `ota_pm`, and it draws more current. Its sizes and logs are kept in `tests/fixtures/calibration/round2/`. The committed calibration, `sizes/ota.calibration.toml`, is round 1's, and `sizes/ota.wiring.toml` is run 5's layout. Against the loop before, the study now buys the second integrator's margin with output current, from 79.2 uA to 157.9 uA at its worst point, and a third round has not been run.
+
 ## Study
 
 The study is a TPE sampler (multivariate, seed 20261223, 200 random trials first) with one constraint per limit, each the worst over the fourteen points. A trial whose sizes can't be drawn or whose operating point the hand equations can't solve is infeasible. The fourteen points of a trial are evaluated in worker processes (`-j`), whose count does not change the result, so the same seed, trial count and inputs give the same sizes. The chosen design is the feasible trial of least objective. `hyaline-loop size` writes nothing when no trial is feasible, and `python3 -m hyaline_loop.optimise` then writes the trial of least summed violation and exits with status 2. The sizing record's quiescent currents come from mismatch-free runs of the schematic at the new sizes (`benches/iq.sp` at each corner at 2.7 V, at the sizes file's bias), since the `iq` rows hold the design against them, and the predicted figures of each corner and supply go beside them.
@@ -90,7 +102,7 @@ Runs 1 and 2 were `python3 -m hyaline_loop.optimise`, runs 3 to 5 `hyaline-loop 
 
 ## Design
 
-The study chose input pairs at 0.5 um with two fingers of 0.48 um (nmos) and 2.01 um (pmos), tails of 3.47 um (nmos) and 8.14 um (pmos) at 3 um, cascodes of 7.8 um and 26.3 um at 0.75 um, a summing mirror of 13.71 um at 2 um, output devices of 11.56 um and 39.76 um at 0.75 um, and Miller capacitors of 12.93 um a side. The reference's `m1` is 1.8 um by 0.5 um, `m2` is eight times as wide, and R is 31.3 kOhm (21.17 um long). It gives 2.083 uA at ss_cold, 3.095 uA at tt and 4.957 uA at ff_hot, and the sizes file's `ibias_ua` is the tt current, which every bench takes until `bias` exists.
+This section and the two after it describe run 5, sized for the loop before the trimmed span; the committed sizes of calibration round 1 are in the sizes file and its sizing record. For run 5 the study chose input pairs at 0.5 um with two fingers of 0.48 um (nmos) and 2.01 um (pmos), tails of 3.47 um (nmos) and 8.14 um (pmos) at 3 um, cascodes of 7.8 um and 26.3 um at 0.75 um, a summing mirror of 13.71 um at 2 um, output devices of 11.56 um and 39.76 um at 0.75 um, and Miller capacitors of 12.93 um a side. The reference's `m1` is 1.8 um by 0.5 um, `m2` is eight times as wide, and R is 31.3 kOhm (21.17 um long). It gives 2.083 uA at ss_cold, 3.095 uA at tt and 4.957 uA at ff_hot, and the sizes file's `ibias_ua` is the tt current, which every bench takes until `bias` exists.
 
 ## Against the hand-sized design
 

@@ -53,7 +53,8 @@ delay:
 delay-check:
 	$(PYTHON) -m hyaline_loop.cli delay --against doc/delay-study.md --pending signoff/pending
 
-# the gm/id tables of both devices at every process and temperature, and their mismatch coefficients
+# the gm/id tables and the drain-noise tables of both devices at every process and temperature, and their
+# mismatch coefficients
 tables:
 	$(PYTHON) -m hyaline_loop.cli gmid --tables
 

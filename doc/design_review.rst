@@ -184,6 +184,21 @@ Each row gives the case in which the plan would fail, its severity, the fix, and
      - medium
      - The loop file states the NTF as built, from its pulse response, beside the target.
      - The solve now matches the resonator's angle, and the loop file gives the NTF as built, zeros at 19.61 kHz against the target's 21.49 kHz at a match RC of 0.913 (Loop model, NTF as built); ``tests/test_loop_model.py`` holds the computed NTF of an exactly solved loop to its target within 1e-6 and ``tests/test_loop_file.py`` the file's figures to a fresh computation.
+   * - R35, the ramp term took the GBW for the integrator's crossover
+     - The study's virtual-ground ramp divided the output slope by 2 pi gm over the Miller capacitors, which on the sizes of calibration round 1 is about 1.5 times the first integrator's crossover (15.1 against 10.2 MHz by hand at tt, 3.6 V), so it gave 22.3 mV where the ``step`` bench read 35.2 mV on the schematic, and held the pairs' linear range against too small a figure.
+     - high
+     - The ramp term divides by the first integrator's calibrated crossover, and the spike at a DAC edge is held beside it.
+     - ``ota.excursion`` takes the crossover (the document gm/ID tables, section Virtual-ground excursion), ``tests/test_step_bench.py`` holds the hand ramp within 15% of the bench, where it was a listed miss, and the study holds the edge term from the step bench's edge scale (the document optimiser, section Virtual-ground edge).
+   * - R36, the first ota's flicker noise was unbounded
+     - The study held no noise figure, and on the sizes of calibration round 1 the first ota's input-referred noise from 1.46 to 31.25 kHz is 76.2 uV in a .noise run at tt, 2.7 V, mostly the flicker noise of an nmos pair of 0.84 by 0.75 um, against about 51 uV that the in-band budget leaves it.
+     - high
+     - Noise tables from .noise runs of single devices, a hand figure of the first ota's noise in band from them, and a limit of the study at 50 uV.
+     - ``tests/test_gmid_noise.py`` holds the tables against a direct run, ``tests/test_ota_noise.py`` the hand figure against the .noise run of the first integrator within 30%, and the study holds the limit (the document optimiser, section Limits and margins).
+   * - R37, the hand equations left out the node above the summing mirror
+     - The nmos pair's inverting half reaches the mirror's gate ``x2`` through ``x1``, the drain of ``mp6``, and the floating source ``mp8`` and ``mn8``, but the five-node model carried no capacitance at ``x1``. The calibration then had to carry an error that grew with the class-AB devices and wiring on ``x1``: +0.2 to +3.0 degrees on run 5's extracted cell, +3.1 to +7.4 on round 1's and +5.8 to +11.3 on round 2's (``mp8`` of 7.6, 8.7 and 37.2 um, 93 fF of wiring on round 2's ``x1``), so each round's calibration missed the next design by up to 6.6 degrees.
+     - high
+     - ``x1`` solved in the mirror path: a pole at gm of ``mp8`` over its capacitance for the nmos half, and that capacitance seen at ``x2`` through the floating source.
+     - ``ota.x1_node`` (the document optimiser, section Hand equations); with each cell's own wiring and no calibration the hand phase margins lie -3.8 to +2.7 degrees from the three extracted cells, which ``tests/test_against.py`` holds within 4 degrees, and ``tests/test_gmid_ota.py`` holds the node against a hand figure.
    * - S1, device noise is outside the SNDR row
      - The ``fft`` bench is a noiseless transient, and a DAC source with a gain of 8 to the virtual ground needs only about 20 uV of gate noise to use the whole allowance at 65 dB.
      - high

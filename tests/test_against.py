@@ -85,3 +85,69 @@ def test_the_spread_line_of_signoff_sim_is_read():
     # a line of signoff sim iq --samples 40 --seed 8 on the extracted ota of run 5 at ss_cold and 2.7 V
     corner, spread = against.read_spread(["tests/fixtures/calibration/run5/iq_ss_cold_seed8.out"])
     assert corner == "ss_cold" and spread == pytest.approx(0.792 / 7.9685)
+
+
+STEP_LINE = ("step tt ibias_ota=5.70174e-06 vdd=3.6: low=1.3..1.3, high=2.2222..2.3, up_peak=8.0262e+06, "
+             "vg1_edge_mv=48.116, vg1_ramp_mv=37.13, vg1_edge_term_mv=10.986\n")
+
+
+def test_a_step_line_gives_its_virtual_ground_readings_and_leaves_the_ranges(tmp_path):
+    log = tmp_path / "step.log"
+    log.write_text(STEP_LINE)
+    assert against.read_logs([log]) == {("tt", 3.6): {"ibias_ota": 5.70174e-06, "vg1_edge_mv": 48.116,
+                                                      "vg1_ramp_mv": 37.13}}
+
+
+def test_a_step_line_without_its_ramp_reading_fails(tmp_path):
+    log = tmp_path / "step.log"
+    log.write_text(STEP_LINE.replace("vg1_ramp_mv=37.13, ", ""))
+    with pytest.raises(BuildError, match="without a single vg1_ramp_mv"):
+        against.read_logs([log])
+
+
+@pytest.mark.parametrize("edge, ramp, expected", [
+    # the spike shows: the reading is the spike less the ramp before it, a third of the ramp after
+    (48.0, 36.0, (48.0 + 12.0) / 10.0),
+    # the ramp is the larger, so the spike is hidden and the scale is the largest that the reading allows
+    (30.0, 30.3, (30.3 + 10.1) / 10.0)])
+def test_the_edge_scale_takes_the_larger_reading_in_both_orders(edge, ramp, expected):
+    assert against.edge_scale(edge, ramp, 10.0) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("values", [(0.0, 30.0, 10.0), (40.0, -1.0, 10.0), (40.0, 30.0, 0.0)])
+def test_an_edge_reading_that_is_not_positive_fails(values):
+    with pytest.raises(BuildError, match="not all positive"):
+        against.edge_scale(*values)
+
+
+def test_step_readings_at_some_points_but_not_all_fail():
+    hand = {"ugf_hz": 8e6, "spike_mv": 10.0, **MARGINS}
+    simulated = {"ugf_hz": 8e6, **MARGINS}
+    rows = [("tt", 2.7, 3e-6, hand, {**simulated, "vg1_edge_mv": 40.0, "vg1_ramp_mv": 30.0}),
+            ("tt", 3.6, 3e-6, hand, simulated)]
+    with pytest.raises(BuildError, match="1 of the 2 points"):
+        against.calibration_text(rows, "test")
+    rows[1] = ("tt", 3.6, 3e-6, hand, {**simulated, "vg1_edge_mv": 50.0, "vg1_ramp_mv": 30.0})
+    assert "[edge]\ntt = 5.5\n" in against.calibration_text(rows, "test")
+
+
+# the hand equations with a design's own wiring and no calibration against its extracted cell, on three designs
+# whose output pmos is 39.8, 450 and 299 um wide: run 5 (sized for the loop before) and calibration rounds 1 and 2
+DESIGNS = ("run5", "round1", "round2")
+CORNERS = ("tt", "tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+HAND_AGREEMENT_DEG = 4.0
+
+
+@pytest.mark.parametrize("name", DESIGNS)
+def test_the_hand_phase_margins_lie_within_four_degrees_of_three_extracted_cells(name):
+    import tomllib
+    from hyaline_loop.gmid import wiring
+    from hyaline_loop.optimise import limits
+    folder = f"tests/fixtures/calibration/{name}"
+    with open(f"{folder}/ota.toml", "rb") as handle:
+        sizes = tomllib.load(handle)
+    rows = against.compare(sizes, limits.read_loop("sizes/ctdsm.loop.toml"),
+                           against.read_logs([f"{folder}/{corner}.out" for corner in CORNERS]), {},
+                           sizes["bias"]["ibias_ua"] * 1e-6, wiring=wiring.read(f"{folder}/ota.wiring.toml"))
+    worst, met = against.agreement(rows, HAND_AGREEMENT_DEG)
+    assert met, worst

@@ -181,10 +181,23 @@ def test_a_pair_further_into_strong_inversion_has_the_wider_range(sizes, conditi
     assert found["linear_p_v"] < figures(sizes, conditions, mp1=4)["linear_p_v"]
 
 
-def test_excursion_is_the_slope_over_two_pi_gbw(sizes, conditions):
+def test_excursion_is_the_slope_over_two_pi_times_the_crossover(sizes, conditions):
     assert ota.excursion(2.09e6, 6.8e6) == pytest.approx(0.04892, rel=1e-3)
     found = ota.evaluate(sizes, conditions, (integrator(),), ota.Rail(100e3, 8e-6), slopes={"int1": 1e6})
-    assert found["uses"]["int1"]["excursion_v"] == pytest.approx(1e6 / (2 * math.pi * found["gbw_hz"]))
+    crossover = found["uses"]["int1"]["crossover_hz"]
+    assert found["uses"]["int1"]["excursion_v"] == pytest.approx(1e6 / (2 * math.pi * crossover))
+    # on these sizes the crossover lies 2% above gm over the Miller capacitors, enough to tell them apart
+    assert found["uses"]["int1"]["excursion_v"] != pytest.approx(1e6 / (2 * math.pi * found["gbw_hz"]), rel=5e-3)
+
+
+def test_the_spike_is_the_dac_step_over_the_output_pair(sizes, conditions):
+    found = ota.evaluate(sizes, conditions, (integrator(),), ota.Rail(100e3, 8e-6))
+    doubled = ota.evaluate(sizes, conditions, (integrator(),), ota.Rail(100e3, 16e-6))
+    assert doubled["spike_v"] == pytest.approx(2 * found["spike_v"])
+    parts = ota.devices(sizes, conditions)
+    point = ota.operating_point(parts, conditions.vdd, ota.bias_current(sizes))
+    output = ota.output_stage(parts, point, point["gates"])
+    assert found["spike_v"] == pytest.approx(16e-6 / (output["mpo"].gm + output["mno"].gm))
 
 
 def ideal_buffer(gate_f=0.3e-12):
@@ -523,6 +536,26 @@ def test_the_mirror_halves_the_current_above_its_pole():
     s = 1j * pole
     loop = 1 + s / pole + s * s / (4 * pole * pole)
     assert nodes.mirrored(s) == pytest.approx((20e-6 * (1 + s / (4 * pole)) + 15e-6) / loop)
+
+
+def test_the_node_above_the_mirror_delays_the_nmos_half_alone():
+    pole = 2 * math.pi * 40e6
+    nodes = bare_nodes(x1_pole=pole)
+    # the pmos half enters below x1 and passes it at every frequency
+    assert nodes.mirrored(1j * pole) == pytest.approx(20e-6 / (1 + 1j) + 15e-6)
+
+
+def test_the_node_above_the_mirror_by_hand():
+    class Small:
+        def __init__(self, gm=0.0, gmb=0.0, cgg=0.0, cdd=0.0):
+            self.gm, self.gmb, self.cgg, self.cdd = gm, gmb, cgg, cdd
+
+    first = {"mp7": Small(cdd=30e-15)}
+    output = {"mp9": Small(gm=40e-6, cgg=50e-15), "mn9": Small(gm=20e-6, gmb=4e-6, cdd=20e-15)}
+    pole, follows = ota.x1_node(first, output, wiring_f=100e-15)
+    # gm of mp8 over 200 fF, and the 200 fF times (gm + gmb of mn8) over gm of mp8 onto x2
+    assert pole == pytest.approx(40e-6 / 200e-15)
+    assert follows == pytest.approx(200e-15 * 24e-6 / 40e-6)
 
 
 def test_a_mirror_pole_below_the_crossover_costs_phase_margin():

@@ -1,5 +1,6 @@
 import math
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -9,6 +10,7 @@ from hyaline_loop.gmid import lookup, ota
 from hyaline_loop.optimise import command, limits, study
 
 LOOP = "sizes/ctdsm.loop.toml"
+SIZES = "sizes/ota.toml"
 STEP = 1e-3
 
 
@@ -22,8 +24,8 @@ def inside(corner="tt", vdd=2.7, supply=50e-6):
     return {"corner": corner, "vdd": vdd, "rc": 1.0, "ibias_a": 2e-6, "gbw_read_hz": 12e6, "gbw_rc_ratio": 1.0,
             "crossover_hz": 11e6, "pm_int1_deg": 66.0, "pm_int2_deg": 64.0, "pm_follower_deg": 65.0,
             "pm_least_deg": 64.0, "pm_most_deg": 66.0, "slew_v_per_s": 8e6, "slew_needed_v_per_s": 4e6,
-            "gain_db": 90.0, "gain_low_db": 80.0, "gain_high_db": 80.0, "excursion_v": 0.01, "linear_v": 0.04,
-            "headroom_v": 0.2, "iq_a": 20e-6, "supply_a": supply, "idac_a": 8e-6}
+            "gain_db": 90.0, "gain_low_db": 80.0, "gain_high_db": 80.0, "excursion_v": 0.01, "edge_v": 0.015,
+            "linear_v": 0.04, "noise_v": 20e-6, "headroom_v": 0.2, "iq_a": 20e-6, "supply_a": supply, "idac_a": 8e-6}
 
 
 def edges(loop):
@@ -37,6 +39,8 @@ def edges(loop):
             "gain_low": ("gain_low_db", limits.GAIN_DB + limits.GAIN_MARGIN_DB, +1),
             "gain_high": ("gain_high_db", limits.GAIN_DB + limits.GAIN_MARGIN_DB, +1),
             "excursion": ("excursion_v", 0.04 / (1 + limits.EXCURSION_MARGIN), -1),
+            "edge": ("edge_v", 0.04 / (1 + limits.EDGE_MARGIN), -1),
+            "noise": ("noise_v", limits.NOISE_SHARE_V / (1 + limits.NOISE_MARGIN), -1),
             "headroom": ("headroom_v", limits.HEADROOM_V, +1)}
 
 
@@ -48,7 +52,7 @@ def every_point(changed=None):
 
 
 @pytest.mark.parametrize("kind", ["gbw_low", "gbw_high", "pm_low", "pm_high", "slew", "gain_low", "gain_high",
-                                  "excursion", "headroom"])
+                                  "excursion", "edge", "noise", "headroom"])
 def test_a_point_just_past_a_limit_is_infeasible_and_just_inside_feasible(loop, kind):
     figure, edge, sense = edges(loop)[kind]
     # a met side is at least the edge for a lower limit (sense +1) and at most it for an upper one
@@ -217,9 +221,39 @@ def test_the_reference_current_goes_as_one_over_r():
 
 
 def calibration_with(tmp_path, extra):
+    """The committed calibration's GBW and phase-margin tables, and the extra text."""
+    table = tomllib.loads(Path("sizes/ota.calibration.toml").read_text())
+    lines = ["[gbw]"] + [f"{corner} = {value}" for corner, value in table["gbw"].items()]
+    for use, entries in table["pm_deg"].items():
+        lines += [f"[pm_deg.{use}]"] + [f"{corner} = {value}" for corner, value in entries.items()]
     path = tmp_path / "calibration.toml"
-    path.write_text(Path("sizes/ota.calibration.toml").read_text() + extra)
+    path.write_text("\n".join(lines) + "\n" + extra)
     return path
+
+
+EDGE = "\n[edge]\n" + "".join(f"{corner} = {5 + index / 10}\n" for index, corner in
+                               enumerate(("tt", "tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot")))
+
+
+def test_the_edge_calibration_gives_each_corner_its_scale(tmp_path):
+    found = command.read_calibration(calibration_with(tmp_path, EDGE))
+    assert found.edge_scale("tt") == 5.0 and found.edge_scale("ff_hot") == pytest.approx(5.6)
+    assert command.read_calibration(calibration_with(tmp_path, "")).edge_scale("tt") == 1.0
+
+
+@pytest.mark.parametrize("extra", [EDGE.replace("ff_hot = 5.6\n", ""), EDGE.replace("= 5.0", "= -5.0"),
+                                   EDGE.replace("= 5.0", '= "a"'), EDGE.replace("= 5.0", "= 0")])
+def test_a_garbled_edge_calibration_fails(tmp_path, extra):
+    with pytest.raises(BuildError, match="edge"):
+        command.read_calibration(calibration_with(tmp_path, extra))
+
+
+def test_the_edge_scale_moves_the_edge_figure_by_the_spike(loop):
+    sizes = tomllib.loads(Path(SIZES).read_text())
+    one, two = (limits.evaluate_point(sizes, None, "tt", 3.6, loop, bias=4e-6, edge_scale=scale) for scale in (1, 2))
+    spike = one["edge_v"] + limits.BEFORE_EDGE * one["excursion_v"]
+    assert spike > 0 and two["edge_v"] - one["edge_v"] == pytest.approx(spike)
+    assert one["excursion_v"] == two["excursion_v"] and one["noise_v"] == two["noise_v"]
 
 
 def test_the_spread_calibration_scales_the_predicted_spread(tmp_path):

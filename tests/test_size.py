@@ -61,7 +61,7 @@ def test_the_record_says_where_its_currents_come_from():
     points = [{"corner": "tt", "vdd": 2.7, "ibias_a": 2e-6, "supply_a": 5e-5, "iq_a": 8e-6, "gain_low_db": 80.0,
                "gain_high_db": 81.0, "gbw_rc_ratio": 1.0, "gbw_read_hz": 1.2e7, "rc": 1.0, "pm_int1_deg": 70.0,
                "pm_int2_deg": 68.0, "pm_follower_deg": 62.0, "slew_v_per_s": 5e6, "slew_needed_v_per_s": 3e6,
-               "excursion_v": 0.01, "linear_v": 0.04, "headroom_v": 0.1}]
+               "excursion_v": 0.01, "edge_v": 0.015, "linear_v": 0.04, "noise_v": 20e-6, "headroom_v": 0.1}]
     simulated = output.record_text(points, "abc", "sizes/ota.toml", "size", {"seed": 1}, {"tt": 7.0})
     predicted = output.record_text(points, "abc", "sizes/ota.toml", "size", {"seed": 1}, {"tt": 8.0}, False)
     assert "of the schematic" in simulated.splitlines()[0] and "not simulated" in predicted.splitlines()[0]

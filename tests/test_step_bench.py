@@ -5,10 +5,10 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import built_design
 
 from hyaline_loop import spice
 from hyaline_loop.benches import step
-from hyaline_loop.blocks import design, netlist
 from hyaline_loop.files import BuildError
 from hyaline_loop.gmid import ota
 
@@ -26,10 +26,7 @@ RISE, FALL, END, FLIP, BACK, EDGES, WINDOW = 0.2e-6, 0.9e-6, 1.6e-6, 0.3e-6, 1.0
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("built")
-    parameters = design.build(SIZES, "sizes/ota.record.toml", "sizes/ctdsm.loop.toml", LIMITS, folder / "design.spice")
-    cell = netlist.build("ota", "xschem/ota.sch", SIZES, folder / "ota.spice")
-    return parameters, cell, design.read(parameters)
+    return built_design(tmp_path_factory.mktemp("built"), SIZES)
 
 
 def deck(point, parameters, cell, transient=TRANSIENT):
@@ -77,7 +74,8 @@ def hand(built):
     full = values["fs_ratio"] * vdd
     dac = full * values["dac1_ratio"] / values["r1_ohm"]
     signal = full / 2 / values["r1_ohm"]
-    turn = 2 * math.pi * figures["gbw_hz"]
+    # the first integrator's loop gain crosses unity well under gm over the Miller capacitance
+    turn = 2 * math.pi * figures["uses"]["int1"]["crossover_hz"]
     return {"slew_v_per_us": (figures["slew_rise_v_per_s"] / 1e6, figures["slew_fall_v_per_s"] / 1e6),
             "ramp_mv": (dac + signal) / values["c1_f"] / turn * 1e3,
             # the dac's reversal reaches the output through c1 before the first stage answers, and the virtual ground
@@ -86,8 +84,9 @@ def hand(built):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss on the sizes of calibration round 1: the follower slews up at 8.42 V/us at tt "
-                          "against 13.36 V/us by hand, the tails over the Miller capacitors, 37% off where 20% is allowed")
+                   reason="listed miss on the sizes of calibration round 3: the follower slews up at 8.26 V/us at tt "
+                          "and 3.6 V against 12.41 V/us by hand, the tails over the Miller capacitors, 33% off where 20% "
+                          "is allowed")
 def test_slew_rate_agrees_with_the_tails_over_the_miller_capacitors(runs, hand):
     found = runs["hand"]
     rise, fall = hand["slew_v_per_us"]
@@ -96,17 +95,16 @@ def test_slew_rate_agrees_with_the_tails_over_the_miller_capacitors(runs, hand):
         assert found[f"{use}_slew_fall_v_per_us"] == pytest.approx(fall, rel=0.2)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss on the sizes of calibration round 1: 35.15 mV on the bench at tt against 22.31 mV "
-                          "by hand, 58% off where 15% is allowed")
-def test_virtual_ground_of_the_ramp_agrees_with_slope_over_two_pi_gbw(runs, hand):
+def test_virtual_ground_of_the_ramp_agrees_with_slope_over_two_pi_times_the_crossover(runs, hand):
     assert runs["hand"]["vg1_ramp_mv"] == pytest.approx(hand["ramp_mv"], rel=0.15)
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="vg1_edge_mv is more than 35% over the hand figure of 2 I1 over gm of mpo and mno, less the "
                           "ramp before the edge: 67.2 mV against 49.6 mV at tt and 3.6 V on the hand-sized design, and "
-                          "a miss again on the optimiser's sizes")
+                          "36.0 against -6.1 mV on the sizes of calibration round 3, whose output pair of 840 and 212 um "
+                          "leaves the raw spike under the ramp; the study scales the spike by the step bench's edge "
+                          "scale instead")
 def test_virtual_ground_after_the_edge_agrees_with_the_dac_step_over_the_output_pair(runs, hand):
     assert runs["hand"]["vg1_edge_mv"] == pytest.approx(hand["edge_mv"], rel=0.35)
 

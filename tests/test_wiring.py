@@ -71,8 +71,8 @@ def test_a_garbled_wiring_file_fails(tmp_path, change, message):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss on the sizes of calibration round 1: with the fixture's wiring the follower's "
-                          "hand phase margin rises from 76.28 to 76.41 degrees, where the case expects it to fall")
+                   reason="listed miss on the sizes of calibration round 3: with the fixture's wiring the follower's "
+                          "hand phase margin rises from 83.63 to 83.70 degrees, where the case expects it to fall")
 def test_the_wiring_adds_to_the_nodes_of_the_hand_equations(tmp_path):
     with open("sizes/ota.toml", "rb") as handle:
         sizes = tomllib.load(handle)

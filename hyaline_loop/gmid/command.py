@@ -1,11 +1,11 @@
-"""The gmid command: the tables built from source, a device table printed, and its plots."""
+"""The gmid command: the tables and the noise tables built from source, a device table printed, and its plots."""
 from pathlib import Path
 
 import numpy as np
 
 from hyaline_loop import spice
 from hyaline_loop.files import BuildError
-from hyaline_loop.gmid import lookup, mismatch, sweep
+from hyaline_loop.gmid import lookup, mismatch, noise, sweep
 
 PLOTS = Path("build/plots")
 # rows of the printed table, in 1/V
@@ -17,6 +17,7 @@ COMPARED = (("tt", 27), ("ss", -40))
 
 def build(kit, report):
     tables = sweep.build(kit, report=report)
+    tables += noise.build(kit, report=report)
     found = {device: mismatch.run(device, kit) for device in sweep.DEVICES}
     return tables + [mismatch.write(found, sweep.FOLDER / "mismatch.toml")]
 

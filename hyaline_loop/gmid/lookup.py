@@ -159,18 +159,23 @@ def path(device, process, temp, folder=None):
     return Path(folder or FOLDER) / f"{device}_{process}_{temp}.pkl"
 
 
-def load(device, process, temp, folder=None):
-    source = path(device, process, temp, folder)
+def read_pickle(source, kind="gm/id table"):
+    """The dict of a pickled table; a missing, unreadable or garbled file raises ValueError."""
     try:
         with open(source, "rb") as handle:
             data = pickle.load(handle)
     except OSError as error:
-        raise ValueError(f"cannot read the gm/id table {source}: {error.strerror}; run make tables") from None
+        raise ValueError(f"cannot read the {kind} {source}: {error.strerror}; run make tables") from None
     except (pickle.UnpicklingError, EOFError, ValueError, AttributeError) as error:
-        raise ValueError(f"{source}: not a gm/id table ({error})") from None
+        raise ValueError(f"{source}: not a {kind} ({error})") from None
     if not isinstance(data, dict):
-        raise ValueError(f"{source}: not a gm/id table")
-    return Table(data, str(source))
+        raise ValueError(f"{source}: not a {kind}")
+    return data
+
+
+def load(device, process, temp, folder=None):
+    source = path(device, process, temp, folder)
+    return Table(read_pickle(source), str(source))
 
 
 def corner(device, name, folder=None):

@@ -15,7 +15,7 @@ import numpy as np
 from hyaline_loop import spice
 from hyaline_loop.blocks import design
 from hyaline_loop.files import BuildError
-from hyaline_loop.gmid import lookup
+from hyaline_loop.gmid import lookup, noise
 from hyaline_loop.loop import loopfile
 
 LIMITS = "signoff/ctdsm.limits.toml"
@@ -24,6 +24,10 @@ BENCH_CAPACITORS = ("cload1", "cvg2", "cload2", "cvcm")
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 RAIL_MARGIN = 0.3
+# the devices whose drain noise reaches the input: the pairs, the summing sources and the mirror, two of each
+NOISY = ("mn1", "mp1", "mp5", "mn5")
+# the modulator's signal band, from the lowest tone that the fft bench reads to the band edge
+NOISE_BAND_HZ = (1.46e3, 31.25e3)
 # a pair's linear range ends where its transconductance has fallen to this share of the small-signal value
 LINEAR_SHARE = 0.9
 
@@ -172,6 +176,15 @@ class Rail:
 @lru_cache(maxsize=None)
 def table(device, process, temp, folder=lookup.FOLDER):
     return lookup.load(device, process, temp, folder)
+
+
+@lru_cache(maxsize=None)
+def noise_tables(corner, folder=noise.FOLDER):
+    """The nfet and pfet noise tables of a corner of the specification."""
+    if corner not in lookup.CORNERS:
+        raise BuildError(f"no corner {corner!r}; the corners are {', '.join(lookup.CORNERS)}")
+    process, temp = lookup.CORNERS[corner]
+    return noise.load("nfet", process, temp, folder), noise.load("pfet", process, temp, folder)
 
 
 @lru_cache(maxsize=None)
@@ -525,8 +538,8 @@ class Nodes:
     The summing mirror's input is a cascoded diode: x2 (the gates of mn4 and mn5, pole x2_pole = gm of mn4
     over its capacitance) and fn1 (the source of mn6, pole fn1_pole = gm of mn6 over its capacitance) close a
     loop of second order, 1 + s / x2_pole + s^2 / (x2_pole fn1_pole). The pmos half enters at fn1; the nmos
-    half enters at x2 through fp1 (pole fp1_pole, gm of mp6 over its capacitance), and the loop gives it a
-    zero at fn1_pole."""
+    half enters at x2 through fp1 (pole fp1_pole, gm of mp6 over its capacitance) and x1 (pole x1_pole, see
+    x1_node), and the loop gives it a zero at fn1_pole."""
     gm_n: float
     gm_p: float
     p_g: float
@@ -554,13 +567,14 @@ class Nodes:
     x2_pole: float = math.inf
     fn1_pole: float = math.inf
     fp1_pole: float = math.inf
+    x1_pole: float = math.inf
     # wiring between two of the five nodes, as (node, node, F)
     coupled: tuple = ()
 
     def mirrored(self, s):
         """The current that mn5 draws out of N for a unit differential input."""
         loop = 1 + s / self.x2_pole + s * s / (self.x2_pole * self.fn1_pole)
-        nmos = self.gm_n / 2 * (1 + s / self.fn1_pole) / (1 + s / self.fp1_pole)
+        nmos = self.gm_n / 2 * (1 + s / self.fn1_pole) / (1 + s / self.fp1_pole) / (1 + s / self.x1_pole)
         return (nmos + self.gm_p / 2) / loop
 
     def gain(self, s, load):
@@ -598,12 +612,25 @@ class Nodes:
         return complex(np.linalg.solve(matrix, drive)[out])
 
 
-def mirror_pole(first, output, wiring_f=0.0):
+def mirror_pole(first, output, wiring_f=0.0, x1_wiring_f=0.0):
     """gm of mn4 over the capacitance of x2, in rad/s. x2 carries the gates of mn4 and mn5, the drains of
-    mn6 and mp8 and the source of mn8, which are the twins of mn7, mp9 and mn9, and its wiring."""
+    mn6 and mp8 and the source of mn8, which are the twins of mn7, mp9 and mn9, and its wiring. x1 follows it
+    through the floating source, which adds x1's capacitance times gm of mn8 over gm of mp8 (see x1_node)."""
     mn4, mn5, mn7 = first["mn4"], first["mn5"], first["mn7"]
     mp9, mn9 = output["mp9"], output["mn9"]
-    return mn4.gm / (mn4.cgg + mn5.cgg + mn7.cdd + mp9.cdd + mn9.cgg - mn9.cgd + wiring_f)
+    _, follows_f = x1_node(first, output, x1_wiring_f)
+    return mn4.gm / (mn4.cgg + mn5.cgg + mn7.cdd + mp9.cdd + mn9.cgg - mn9.cgd + wiring_f + follows_f)
+
+
+def x1_node(first, output, wiring_f=0.0):
+    """The node x1 above the summing mirror: the drains of mp6 and mn8 and the source of mp8, the twins of
+    mp7, mn9 and mp9, and its wiring. mp6 feeds it the nmos pair's inverting half, and the floating source
+    mp8 and mn8 passes gm(mp8) v(x1) - gm(mn8) v(x2) on to x2. Solved at x1, the current reaching x2 is the
+    fed one over 1 + s C / gm(mp8), less s C gm(mn8) / gm(mp8) v(x2) below that pole. Returns the pole in rad/s
+    and the capacitance that x2 sees through it."""
+    mp7, mp9, mn9 = first["mp7"], output["mp9"], output["mn9"]
+    capacitance = mp7.cdd + mn9.cdd + mp9.cgg + wiring_f
+    return mp9.gm / capacitance, capacitance * (mn9.gm + mn9.gmb) / mp9.gm
 
 
 def nodes(first, output, cmp, cmn, wiring=None):
@@ -621,7 +648,8 @@ def nodes(first, output, cmp, cmn, wiring=None):
     coupled = tuple((first_node, second_node, between(first_node, second_node))
                     for first_node, second_node in (("fp2", "fn2"), ("fp2", "gp"), ("fp2", "gn"), ("fn2", "gp"),
                                                     ("fn2", "gn"), ("gp", "gn")))
-    return Nodes(x2_pole=mirror_pole(first, output, at("x2")), fn1_pole=(mn7.gm + mn7.gmb) / fn1_f,
+    return Nodes(x2_pole=mirror_pole(first, output, at("x2"), at("x1")), x1_pole=x1_node(first, output, at("x1"))[0],
+                 fn1_pole=(mn7.gm + mn7.gmb) / fn1_f,
                  fp1_pole=(mp7.gm + mp7.gmb) / fp1_f, gm_n=mn1.gm, gm_p=mp1.gm,
                  p_g=mp5.gds + mn1.gds, p_f=mp5.cdd + mn1.cdd + mp7.cgg + at("fp2"),
                  n_g=mn5.gds + mp1.gds, n_f=mn5.cdd + mp1.cdd + mn7.cgg + at("fn2"),
@@ -772,9 +800,33 @@ def linear_range(gm_id, peak, share=LINEAR_SHARE):
     return (2 * (q1 - q2) + math.log(q1 / q2)) / peak
 
 
-def excursion(slope, gbw):
-    """Virtual-ground swing of an integrator whose output ramps at `slope`, with a one-pole amplifier."""
-    return slope / (2 * math.pi * gbw)
+def band_noise(parts, ops, first, gm, tables, low=NOISE_BAND_HZ[0], high=NOISE_BAND_HZ[1]):
+    """Input-referred rms noise in volts from low to high: the drain noise of both halves of each pair, of the
+    summing sources and of the mirror, thermal and flicker from the noise tables at each device's gm/ID and
+    length, over the transconductance of both pairs squared."""
+    nfet, pfet = tables
+
+    def density(frequencies):
+        total = 0.0
+        for name in NOISY:
+            op, table = ops[name], nfet if name in NFET else pfet
+            total = total + 2 * table.density(parts[name].length, first[name].gm / op.current, op.current,
+                                              frequencies)
+        return total / gm ** 2
+
+    return math.sqrt(noise.band(density, low, high))
+
+
+def excursion(slope, crossover):
+    """Virtual-ground swing of an integrator whose output ramps at `slope`, with a one-pole amplifier whose loop
+    gain crosses unity at `crossover`."""
+    return slope / (2 * math.pi * crossover)
+
+
+def spike(step, output):
+    """The first virtual ground's jump at a DAC edge before the first stage answers: the current step through
+    c1 into the output pair's transconductance."""
+    return step / (output["mpo"].gm + output["mno"].gm)
 
 
 def least(figures):
@@ -782,8 +834,9 @@ def least(figures):
     return min(figures, key=lambda name: figures[name]["phase_margin_deg"])
 
 
-def evaluate(sizes, conditions, uses, rail, ibias=None, slopes=None, wiring=None):
-    """The ota's hand figures at one corner and supply, in SI units."""
+def evaluate(sizes, conditions, uses, rail, ibias=None, slopes=None, wiring=None, noise_tables=None):
+    """The ota's hand figures at one corner and supply, in SI units; given the noise tables of the corner's
+    nfet and pfet, the input-referred noise in band too."""
     parts = devices(sizes, conditions)
     vdd, temp = conditions.vdd, conditions.temp
     ibias = bias_current(sizes) if ibias is None else ibias
@@ -811,24 +864,26 @@ def evaluate(sizes, conditions, uses, rail, ibias=None, slopes=None, wiring=None
         each[use.name] = {"crossover_hz": frequency, "phase_margin_deg": margin,
                           "second_pole_hz": second_pole(amplified, use)}
         if slopes and use.name in slopes:
-            each[use.name]["excursion_v"] = excursion(slopes[use.name], gbw)
+            each[use.name]["excursion_v"] = excursion(slopes[use.name], frequency)
 
     rise, fall = slew_rates(point["tail_n"], point["tail_p"], point["fold_top"], point["fold_mirror"],
                             point["mirror_gain"], cp, cn)
 
     # thermal noise of the pairs, of the folding sources mp4 and mp5 and of the mirror mn4 and mn5
     peaks, density = {}, 0.0
-    for name in ("mn1", "mp1", "mp5", "mn5"):
+    for name in NOISY:
         op = ops[name]
         peaks[name] = parts[name].peak(op.vds, op.vsb)
         density += 2 * noise_factor(first[name].gm / op.current, peaks[name], temp) * first[name].gm
     noise = math.sqrt(4 * BOLTZMANN * (temp + 273.15) * density) / amplified.gm
+    band = None if noise_tables is None else band_noise(parts, ops, first, amplified.gm, noise_tables)
 
     tail_n, tail_p = ops["mn3"], ops["mp3"]
     return {"gm_n_a_per_v": first["mn1"].gm, "gm_p_a_per_v": first["mp1"].gm, "gm_a_per_v": amplified.gm,
             "gbw_hz": gbw, "gain_db": decibels(gain), "gain_low_db": decibels(rails["low"]),
             "gain_high_db": decibels(rails["high"]), "slew_rise_v_per_s": rise, "slew_fall_v_per_s": fall,
-            "iq_a": gates.output_p, "noise_v_per_rthz": noise,
+            "iq_a": gates.output_p, "noise_v_per_rthz": noise, "noise_band_v": band,
+            "spike_v": spike(2 * rail.current, output),
             "linear_n_v": linear_range(first["mn1"].gm / ops["mn1"].current, peaks["mn1"]),
             "linear_p_v": linear_range(first["mp1"].gm / ops["mp1"].current, peaks["mp1"]),
             "headroom_n_v": tail_n.vds - parts["mn3"].look("VDSAT", tail_n.vgs, tail_n.vds),

@@ -127,7 +127,11 @@ def run(device, process, temp, kit=KIT, root=FOLDER):
     table = {**data, "L": np.array(LENGTHS), "W": WIDTH, "NFING": 1, "VGS": vgs, "VDS": np.array(VDS),
              "VSB": np.array(VSB), "TEMP": temp + 273.15, "CORNER": process, "DEVICE": DEVICES[device],
              "INFO": f"{DEVICES[device]}, {process}, {temp} C, W {WIDTH:g} um, voltages as magnitudes"}
-    target = Path(root) / f"{name(device, process, temp)}.pkl"
+    return write_table(table, Path(root) / f"{name(device, process, temp)}.pkl")
+
+
+def write_table(table, target):
+    """A table pickled whole or not at all; returns its path."""
     partial = target.with_suffix(".pkl.part")
     with open(partial, "wb") as handle:
         pickle.dump(table, handle)
@@ -135,16 +139,22 @@ def run(device, process, temp, kit=KIT, root=FOLDER):
     return target
 
 
-def build(kit=KIT, root=FOLDER, workers=None, report=None):
-    """Every device, process and temperature, the runs sharing the cores."""
+def every_corner(runner, kit, root, workers=None, report=None):
+    """runner(device, process, temp, kit, root) for every device, process and temperature, the runs sharing
+    the cores; returns what each run returns."""
     library(kit)
     jobs = [(device, process, temp) for device in DEVICES for process in PROCESSES for temp in TEMPS]
-    root.mkdir(parents=True, exist_ok=True)
+    Path(root).mkdir(parents=True, exist_ok=True)
     found = []
     with ProcessPoolExecutor(workers or os.cpu_count()) as pool:
-        running = [pool.submit(run, *job, kit, root) for job in jobs]
+        running = [pool.submit(runner, *job, kit, root) for job in jobs]
         for count, future in enumerate(running):
             found.append(future.result())
             if report:
                 report(count + 1, len(jobs))
     return found
+
+
+def build(kit=KIT, root=FOLDER, workers=None, report=None):
+    """Every device, process and temperature."""
+    return every_corner(run, kit, root, workers, report)

@@ -12,7 +12,10 @@ from hyaline_loop.gmid import wiring as ota_wiring
 from hyaline_loop.optimise import limits, reference, study
 
 PROGRAM = "python3 -m hyaline_loop.optimise.against"
-LINE = re.compile(r"^(loop|swing|iq) (\w+) (.*?): (.*)$")
+LINE = re.compile(r"^(loop|swing|iq|step) (\w+) (.*?): (.*)$")
+# the step bench's figures that the edge calibration reads; its other readings repeat over its uses and are
+# printed as ranges
+STEP_FIGURES = ("vg1_edge_mv", "vg1_ramp_mv")
 FIGURE = re.compile(r"(\w+)=([-+\d.eE]+)")
 # what the document asks of the prediction at tt, 27 C and 2.7 V
 GAIN_AGREEMENT_DB = 3.0
@@ -28,18 +31,24 @@ SPREAD = re.compile(r"^iq (\w+) .*mismatch: iq_ua=[-+\d.eE]+\.\.[-+\d.eE]+\(sigm
                     r"iq_nominal_ua=([-+\d.eE]+)")
 
 
-def read_spread(paths):
-    """The corner and the largest sigma over the mismatch-free current of the iq Monte Carlo lines of the logs,
-    which must all be of one corner."""
-    found = {}
+def log_lines(paths):
+    """(path, line) of every line of signoff sim's saved output, stripped; a missing file fails."""
     for path in paths:
         path = Path(path)
         if not path.is_file():
             raise BuildError(f"{path}: no output of signoff sim")
         for line in path.read_text().splitlines():
-            match = SPREAD.match(line.strip())
-            if match:
-                found.setdefault(match[1], []).append(float(match[2]) / float(match[3]))
+            yield path, line.strip()
+
+
+def read_spread(paths):
+    """The corner and the largest sigma over the mismatch-free current of the iq Monte Carlo lines of the logs,
+    which must all be of one corner."""
+    found = {}
+    for _, line in log_lines(paths):
+        match = SPREAD.match(line)
+        if match:
+            found.setdefault(match[1], []).append(float(match[2]) / float(match[3]))
     if len(found) != 1:
         raise BuildError(f"the iq logs give Monte Carlo lines of {len(found)} corners, not one")
     corner, spreads = found.popitem()
@@ -49,22 +58,25 @@ def read_spread(paths):
 def read_logs(paths):
     """Figures of each bench line of signoff sim's output, by corner and supply; mismatch lines are left out."""
     found = {}
-    for path in paths:
-        path = Path(path)
-        if not path.is_file():
-            raise BuildError(f"{path}: no output of signoff sim")
-        for line in path.read_text().splitlines():
-            match = LINE.match(line.strip())
-            if match is None or "mismatch" in match[3] or "sample" in match[3]:
-                continue
-            settings = dict(FIGURE.findall(match[3]))
-            if "vdd" not in settings:
-                continue
-            key = (match[2], float(settings["vdd"]))
-            entry = found.setdefault(key, {})
-            if "ibias_ota" in settings:
-                entry["ibias_ota"] = float(settings["ibias_ota"])
-            entry.update({name: float(value) for name, value in FIGURE.findall(match[4])})
+    for path, line in log_lines(paths):
+        match = LINE.match(line)
+        if match is None or "mismatch" in match[3] or "sample" in match[3]:
+            continue
+        settings = dict(FIGURE.findall(match[3]))
+        if "vdd" not in settings:
+            continue
+        key = (match[2], float(settings["vdd"]))
+        entry = found.setdefault(key, {})
+        if "ibias_ota" in settings:
+            entry["ibias_ota"] = float(settings["ibias_ota"])
+        if match[1] == "step":
+            for name in STEP_FIGURES:
+                value = re.search(rf"\b{name}=([-+\d.eE]+)(?:,|$)", match[4])
+                if value is None:
+                    raise BuildError(f"{path}: a step line without a single {name}: '{line}'")
+                entry[name] = float(value[1])
+            continue
+        entry.update({name: float(value) for name, value in FIGURE.findall(match[4])})
     if not found:
         raise BuildError("the logs hold no bench lines of signoff sim")
     return found
@@ -90,7 +102,7 @@ def predicted(sizes, loop, corner, vdd, bias, idac, folder=lookup.FOLDER, calibr
             "pm_follower_deg": hand["uses"]["follower"]["phase_margin_deg"] + shift["follower"],
             "gain_low_db": hand["gain_low_db"], "gain_high_db": hand["gain_high_db"],
             "loop_gain_db": 20 * math.log10(abs(ota.return_ratio(folded, uses[0], LOOP_GAIN_HZ))),
-            "iq_ua": hand["iq_a"] * 1e6}
+            "iq_ua": hand["iq_a"] * 1e6, "spike_mv": hand["spike_v"] * 1e3}
 
 
 def compare(sizes, loop, simulated, iq_free, bias_default, folder=lookup.FOLDER, calibration=None, wiring=None):
@@ -122,21 +134,40 @@ def table(rows):
     return "\n".join(lines)
 
 
+def edge_scale(edge_mv, ramp_mv, spike_mv):
+    """The spike at a DAC edge on the step bench over the hand figure. The virtual ground starts from the ramp
+    before the edge, a third of the ramp after it, so the bench's reading is the larger of the ramp after and
+    the spike less the ramp before. Where the ramp is the larger the spike is hidden, and the scale is the
+    largest that the reading allows."""
+    if not (ramp_mv > 0 and spike_mv > 0 and edge_mv > 0):
+        raise BuildError(f"an edge reading of {edge_mv:g} mV, a ramp of {ramp_mv:g} mV and a hand spike of "
+                         f"{spike_mv:g} mV are not all positive")
+    return (max(edge_mv, ramp_mv) + limits.BEFORE_EDGE * ramp_mv) / spike_mv
+
+
 def calibration_text(rows, command, spread=None):
     """Simulated over predicted crossover at each corner, and simulated less predicted phase margin at each
-    corner in each use, each the mean over both supplies; given (corner, measured, predicted), the quiescent
-    spread too."""
-    gbw, margin = {}, {use: {} for use in study.USES}
+    corner in each use, each the mean over both supplies; given step bench readings at every point, the edge
+    scale in the same way, and given (corner, measured, predicted), the quiescent spread too."""
+    gbw, margin, edge = {}, {use: {} for use in study.USES}, {}
     for corner, vdd, bias, hand, sim in rows:
         gbw.setdefault(corner, []).append(sim["ugf_hz"] / hand["ugf_hz"])
         for use in study.USES:
             key = f"pm_{use}_deg"
             margin[use].setdefault(corner, []).append(sim[key] - hand[key])
+        if set(STEP_FIGURES) <= set(sim):
+            edge.setdefault(corner, []).append(edge_scale(sim["vg1_edge_mv"], sim["vg1_ramp_mv"], hand["spike_mv"]))
+    if edge and sum(len(values) for values in edge.values()) != len(rows):
+        raise BuildError(f"the step bench gives {sum(len(values) for values in edge.values())} of the "
+                         f"{len(rows)} points, where the edge calibration needs all or none")
     lines = [f"# written by {command}", "[gbw]"]
     lines += [f"{corner} = {statistics.fmean(values):.5g}" for corner, values in gbw.items()]
     for use in study.USES:
         lines += ["", f"[pm_deg.{use}]"]
         lines += [f"{corner} = {statistics.fmean(values):.4g}" for corner, values in margin[use].items()]
+    if edge:
+        lines += ["", "# the step bench's spike at a DAC edge over the hand figure, 2 I1 over gm of mpo and mno", "[edge]"]
+        lines += [f"{corner} = {statistics.fmean(values):.4g}" for corner, values in edge.items()]
     if spread is not None:
         corner, measured, predicted = spread
         lines += ["", "[iq_spread]", f'corner = "{corner}"', f"measured = {measured:.4g}", f"predicted = {predicted:.4g}"]

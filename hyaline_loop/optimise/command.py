@@ -41,14 +41,23 @@ def read_calibration(path):
         if corner not in corners or not (measured > 0 and predicted > 0) or not math.isfinite(measured / predicted):
             raise BuildError(f"{path}: [iq_spread] = {spread!r} is not a corner with two positive spreads")
         found.iq_spread = measured / predicted
+    if "edge" in table:
+        entries = table["edge"]
+        if not isinstance(entries, dict) or set(entries) != corners:
+            raise BuildError(f"{path}: [edge] must give every corner, {', '.join(sorted(corners))}")
+        for corner, value in entries.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0 \
+                    or not math.isfinite(value):
+                raise BuildError(f"{path}: edge.{corner} = {value!r} is not a positive number")
+            found.edge[corner] = float(value)
     return found
 
 
 def table(points):
     lines = ["| Corner | vdd (V) | ibias (uA) | Supply (uA) | Iq (uA) | GBW x rc / G | PM int1, int2, follower (deg) | "
-             "Gain 0.3 V above vss, below vdd (dB) | Slew, needed (V/us) | Excursion, linear range (mV) | "
-             "Tail headroom (mV) |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "Gain 0.3 V above vss, below vdd (dB) | Slew, needed (V/us) | Ramp, edge, linear range (mV) | "
+             "Noise (uV) | Tail headroom (mV) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for figures in points:
         if isinstance(figures, str):
             lines.append(f"| {figures} |")
@@ -60,7 +69,8 @@ def table(points):
                      f"{values['pm_int2_deg']:.1f}, {values['pm_follower_deg']:.1f} | {values['gain_low_db']:.1f}, "
                      f"{values['gain_high_db']:.1f} | {values['slew_v_per_us']:.2f}, "
                      f"{values['slew_needed_v_per_us']:.2f} | {values['excursion_mv']:.1f}, "
-                     f"{values['linear_mv']:.1f} | {values['headroom_mv']:.0f} |")
+                     f"{values['edge_mv']:.1f}, {values['linear_mv']:.1f} | {values['noise_uv']:.1f} | "
+                     f"{values['headroom_mv']:.0f} |")
     return "\n".join(lines)
 
 

@@ -37,6 +37,20 @@ GAIN_MARGIN_DB = 3.1
 SLEW_MARGIN = 0.13
 EXCURSION_MARGIN = 0.034
 HEADROOM_V = 0.05
+# the first virtual ground after a DAC edge: the step bench's ramp before the edge is a third of the one after,
+# at the -6 dBFS tone's peak of half full scale, and the spike starts from it. On the extracted cell of
+# calibration round 2 the edge scale lay within 5.38 to 5.60 over the seven corners; on round 1's the spike hid
+# under the ramp, and the largest scale that its reading allowed lay 5% under round 2's at ss_hot and 2.7 V
+# (the document optimiser, section Virtual-ground edge), so 10%
+BEFORE_EDGE = 1 / 3
+EDGE_MARGIN = 0.10
+# the first ota's share of the in-band noise of the Modulator section: about 90 uV for quantisation and device
+# noise together at 70 dB and -6 dBFS at 2.7 V, shares added in power. The loop's least SQNR with its
+# amplifiers, 73.3 dB, leaves 62 uV of quantisation noise, bias and dac take up to 40 uV, and r1 gives 7 uV,
+# so 51 uV remain; the ota takes 50 uV at every supply. The hand figure was 20% under a .noise run of the
+# loop bench's first integrator at tt and 2.7 V (the document gm/ID tables, section Noise), hence the margin
+NOISE_SHARE_V = 50e-6
+NOISE_MARGIN = 0.20
 
 # three ota take at most a third of the modulator's 0.2 mm2, at the hand-sized layout's 12189 um2 for its
 # 956 um2 of gates and 800 um2 of Miller capacitors
@@ -45,8 +59,8 @@ OTA_SHARE = 1 / 3
 LAYOUT_RATIO = 12189.0 / (956.0 + 800.0)
 AREA_UM2 = MODULATOR_AREA_UM2 * OTA_SHARE / 3 / LAYOUT_RATIO
 
-KINDS = ("gbw_low", "gbw_high", "pm_low", "pm_high", "slew", "gain_low", "gain_high", "excursion", "headroom",
-         "iq_spread", "area", "solved")
+KINDS = ("gbw_low", "gbw_high", "pm_low", "pm_high", "slew", "gain_low", "gain_high", "excursion", "edge",
+         "noise", "headroom", "iq_spread", "area", "solved")
 
 
 @dataclass(frozen=True)
@@ -95,6 +109,8 @@ def check_tables(folder=lookup.FOLDER, mismatch=None):
                 ota.table(device, process, temp, folder)
             except ValueError as error:
                 raise BuildError(str(error)) from None
+    for corner in lookup.CORNERS:
+        ota.noise_tables(corner, Path(folder) / "noise")
     return read_mismatch(Path(folder) / "mismatch.toml" if mismatch is None else mismatch)
 
 
@@ -138,9 +154,9 @@ def supply_current(parts, point):
 
 
 def evaluate_point(sizes, reference_design, corner, vdd, loop, folder=lookup.FOLDER, bias=None, gbw_scale=1.0,
-                   wiring=None):
+                   wiring=None, edge_scale=1.0):
     """Hand figures of ota at one corner and supply, biased from the reference, or from `bias` in A, with the
-    layout's wiring when given."""
+    layout's wiring when given; the crossover and the spike at a DAC edge are scaled by the calibration's."""
     conditions = ota.conditions(corner, vdd, folder=folder)
     res, cap = reference.corner_passives(corner)
     rc = reference.rc(corner, r1_ohm=loop.values["r1_ohm"])
@@ -151,7 +167,8 @@ def evaluate_point(sizes, reference_design, corner, vdd, loop, folder=lookup.FOL
     rail = ota.Rail(loop.values["r2_ohm"], idac)
     uses = ota.uses(loop.values)
     slope = slope_at(loop, rc, vdd)
-    hand = ota.evaluate(sizes, conditions, uses, rail, ibias=bias, slopes={"int1": slope}, wiring=wiring)
+    hand = ota.evaluate(sizes, conditions, uses, rail, ibias=bias, slopes={"int1": slope}, wiring=wiring,
+                        noise_tables=ota.noise_tables(corner, Path(folder) / "noise"))
 
     # the folded amplifier again, from lookups that are now cached, for the GBW as gbw_tracking reads it
     parts = ota.devices(sizes, conditions)
@@ -173,7 +190,10 @@ def evaluate_point(sizes, reference_design, corner, vdd, loop, folder=lookup.FOL
             "slew_v_per_s": min(hand["slew_rise_v_per_s"], hand["slew_fall_v_per_s"]),
             "slew_needed_v_per_s": slew_needed(loop, corner, rc, vdd),
             "gain_db": hand["gain_db"], "gain_low_db": hand["gain_low_db"], "gain_high_db": hand["gain_high_db"],
-            "excursion_v": hand["uses"]["int1"]["excursion_v"],
+            # the calibrated crossover, and the spike at a DAC edge less the ramp before it
+            "excursion_v": hand["uses"]["int1"]["excursion_v"] / gbw_scale,
+            "edge_v": hand["spike_v"] * edge_scale - BEFORE_EDGE * hand["uses"]["int1"]["excursion_v"] / gbw_scale,
+            "noise_v": hand["noise_band_v"],
             "linear_v": min(hand["linear_n_v"], hand["linear_p_v"]),
             "headroom_v": min(hand["headroom_n_v"], hand["headroom_p_v"]),
             "iq_a": hand["iq_a"], "supply_a": supply_current(parts, point), "idac_a": rail.current}
@@ -191,6 +211,8 @@ def violations(figures, loop):
             "gain_low": (GAIN_DB + GAIN_MARGIN_DB - figures["gain_low_db"]) / 10,
             "gain_high": (GAIN_DB + GAIN_MARGIN_DB - figures["gain_high_db"]) / 10,
             "excursion": figures["excursion_v"] * (1 + EXCURSION_MARGIN) / figures["linear_v"] - 1,
+            "edge": figures["edge_v"] * (1 + EDGE_MARGIN) / figures["linear_v"] - 1,
+            "noise": figures["noise_v"] * (1 + NOISE_MARGIN) / NOISE_SHARE_V - 1,
             "headroom": (HEADROOM_V - figures["headroom_v"]) / HEADROOM_V}
 
 

@@ -70,7 +70,7 @@ def record_text(points, sizes_digest, sizes_path, command, summary, currents, si
                                 for key, value in summary.items()]
     keys = ("ibias_ua", "supply_ua", "iq_ua", "gain_low_db", "gain_high_db", "gbw_rc_ratio", "gbw_read_mhz", "rc",
             "pm_int1_deg", "pm_int2_deg", "pm_follower_deg", "slew_v_per_us", "slew_needed_v_per_us", "excursion_mv",
-            "linear_mv", "headroom_mv")
+            "edge_mv", "linear_mv", "noise_uv", "headroom_mv")
     lines += ["", "# predicted at the reference's current of each corner; iq_ua is the mismatch-free class-ab current"]
     for figures in points:
         values = row(figures)
@@ -88,7 +88,8 @@ def row(figures):
             "pm_int1_deg": figures["pm_int1_deg"], "pm_int2_deg": figures["pm_int2_deg"],
             "pm_follower_deg": figures["pm_follower_deg"], "slew_v_per_us": figures["slew_v_per_s"] / 1e6,
             "slew_needed_v_per_us": figures["slew_needed_v_per_s"] / 1e6, "excursion_mv": figures["excursion_v"] * 1e3,
-            "linear_mv": figures["linear_v"] * 1e3, "headroom_mv": figures["headroom_v"] * 1e3}
+            "edge_mv": figures["edge_v"] * 1e3, "linear_mv": figures["linear_v"] * 1e3,
+            "noise_uv": figures["noise_v"] * 1e6, "headroom_mv": figures["headroom_v"] * 1e3}
 
 
 def texts(best, command, summary, sizes_path="sizes/ota.toml", schematic=None):

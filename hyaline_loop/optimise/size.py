@@ -19,7 +19,7 @@ LIMITS = "signoff/ctdsm.limits.toml"
 def add_arguments(parser):
     # the study's defaults are filled in by `size`, so that building the parser does not import optuna
     parser.add_argument("--seed", type=int, help="the sampler's seed (default the study's, 20261223)")
-    parser.add_argument("--trials", type=int, help="trials of the study (default the study's, 5000)")
+    parser.add_argument("--trials", type=int, help="trials of the study (default the study's, 12000)")
     parser.add_argument("-j", "--jobs", type=int, help="worker processes for the corners (default 4)")
     parser.add_argument("--loop", default="sizes/ctdsm.loop.toml", help="the loop file")
     parser.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables")

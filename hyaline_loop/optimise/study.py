@@ -9,7 +9,9 @@ from hyaline_loop.gmid import lookup, ota
 from hyaline_loop.optimise import limits, sizing
 
 SEED = 20261223
-TRIALS = 5000
+# 5000 trials found no design that meets the limits of the noise, the edge term and the ramp on the crossover
+# with calibration round 3's inputs; 12000 found one at trial 7871
+TRIALS = 12000
 STARTUP_TRIALS = 200
 WORKERS = 4
 # objective of a trial that no sizes or no operating point realise
@@ -26,9 +28,14 @@ class Calibration:
     source: str = ""
     # the quiescent spread of a Monte Carlo run over the study's prediction, at the corner where it is largest
     iq_spread: float = 1.0
+    # the first virtual ground's spike at a DAC edge on the step bench over the hand figure, at each corner
+    edge: dict = field(default_factory=dict)
 
     def scale(self, corner):
         return self.gbw.get(corner, 1.0)
+
+    def edge_scale(self, corner):
+        return self.edge.get(corner, 1.0)
 
     def shift(self, corner):
         return {use: self.pm_deg.get(use, {}).get(corner, 0.0) for use in USES}
@@ -52,9 +59,9 @@ def points():
 
 
 def task(arguments):
-    sizes, reference_design, corner, vdd, loop, folder, bias, scale, shift, wiring = arguments
+    sizes, reference_design, corner, vdd, loop, folder, bias, scale, shift, wiring, edge = arguments
     try:
-        found = limits.evaluate_point(sizes, reference_design, corner, vdd, loop, folder, bias, scale, wiring)
+        found = limits.evaluate_point(sizes, reference_design, corner, vdd, loop, folder, bias, scale, wiring, edge)
     except ValueError as error:
         return f"{corner}, {vdd:g} V: {error}"
     for use in USES:
@@ -81,7 +88,8 @@ class Evaluator:
 
     def figures(self, design, bias=None):
         jobs = [(design.sizes, design.reference, corner, vdd, self.loop, self.folder, bias,
-                 self.calibration.scale(corner), self.calibration.shift(corner), self.wiring)
+                 self.calibration.scale(corner), self.calibration.shift(corner), self.wiring,
+                 self.calibration.edge_scale(corner))
                 for corner, vdd in points()]
         return self.pool.map(task, jobs) if self.pool is not None else [task(job) for job in jobs]
 

@@ -61,6 +61,14 @@ The mismatch coefficients come from a Monte Carlo of single devices in the kit's
 
 With 40 samples the standard error of each area's Avt is about 11%, and `tests/test_gmid.py` holds the means within 35% of the kit's figures.
 
+## Noise
+
+The noise tables hold the drain-current noise of the same two devices at every process and temperature, for the hand noise figures. `make tables` builds them into `build/gmid/noise/` with `hyaline_loop.gmid.noise`, one ngspice run a device, process and temperature, the 18 runs sharing the cores. Every length of the grid above is an instance of its own at VDS 0.9 V and VSB 0, its drain held by a controlled source of 1 S, which adds no noise, so that the noise voltage of the drain in V/rtHz is the noise current of the drain in A/rtHz. VGS steps from 0.3 to 2.7 V in 50 mV steps, and at each step the run prints ID and gm of the operating point and the noise spectrum of each length at four points a decade from 10 Hz to 1 GHz. Flicker and thermal noise are not split, so a figure is integrated over the spectrum.
+
+Devices in parallel add their noise powers as they add their currents, so a table keeps Sid/ID against gm/ID, length and frequency, which holds for any width at the same gm/ID and length. A lookup reads gm/ID on the branch that falls from its peak, interpolates the logarithm of Sid/ID linearly in gm/ID and in the logarithm of frequency, and multiplies by the device's current. A length off the grid, a gm/ID that the curve does not reach, or a frequency outside the spectrum raises an error. The 18 runs took 24 s on six cores.
+
+`tests/test_gmid_noise.py` holds the table against a direct .noise run of a device twice as wide in two fingers (W 10 um, L 1.5 um, tt, 27 C) at VGS 1.023 V, between the grid's points, at 10 kHz, where flicker and thermal noise are both in the figure: the lookup gave 0.997 of the direct run's 2.54e-22 A2/Hz, and the test allows 10%.
+
 ## OTA hand equations
 
 `hyaline_loop.gmid.ota` gives the figures of `ota` at one corner and supply from the tables, for the sizes of `sizes/ota.toml`, a bias current, the loads of the `loop` and `swing` benches and the corner's MiM capacitance. It runs no simulator. The circuit is the one of the document ota, section Circuit.
@@ -83,8 +91,10 @@ The class-AB control holds VGS(md3) + VGS(md4) = VGS(mn9) + VGS(mno) and VSG(md1
 | Phase margin | 180 degrees plus the phase of the return ratio at its last unity crossing |
 | Slew rate | (I_tail,n + I_tail,p) / (Cmp + Cmn) in both directions, while the fold current exceeds the nmos tail |
 | Thermal noise | sqrt(4 k T sum(2 n gamma gm)) / (gm_n + gm_p) over the pairs, `mp4` and `mp5`, and `mn4` and `mn5` |
+| Noise in band | sqrt of the integral from 1.46 to 31.25 kHz of sum(2 Sid) / (gm_n + gm_p)^2 over the same devices, Sid from the noise tables at each device's gm/ID, length and current |
 | Linear range | the differential input at which a pair's transconductance has fallen to 90% |
-| Excursion | an integrator's output slope / (2 pi GBW) |
+| Excursion | an integrator's output slope / (2 pi f_c), f_c the crossover of its loop gain |
+| Spike at a DAC edge | the first DAC's step 2 I1 / (gm of `mpo` + gm of `mno`) |
 | Tail headroom | VDS of each tail less its VDSAT |
 
 For the DC gain, the nmos pair drives half of its current into `gp` and the other half, through the mirror, out of `gn`, and the pmos pair drives all of its current out of `gn`. Each gate node is loaded by its cascode, gds (gds_fold + gds_pair) / (gm + gmb + gds + gds_fold + gds_pair), and the two are joined by `mp9` and `mn9`. The output stage turns the two gate voltages into gm_po v(gp) + gm_no v(gn) into gds_po + gds_no and the load resistor. At 0.3 V from a rail the class-AB loop is solved again with the output carrying the DAC current and the load resistor's current, and the output pair and the cascodes are read at their new bias. The load is that of the `swing` bench, `r2_ohm` to `vcm` and the first DAC's full scale toward the nearer rail.
@@ -110,7 +120,7 @@ The planted fault `output_nmos_quartered` gives 85.2 dB 0.3 V above vss at ff_ho
 
 ### Virtual-ground excursion
 
-At 3.6 V the first integrator's largest output slope in the loop file, 2.09 V/us at RC 0.59, moves its virtual ground by more than the nmos pair's linear range at every corner. The table gives the hand figures at four corners.
+The excursion once took the GBW, gm over the Miller capacitors, where the crossover of the first integrator's loop gain now stands. On the sizes of calibration round 1 the GBW is about 1.5 times that crossover (15.1 MHz against 10.2 MHz by hand at tt, 3.6 V), and with it the hand ramp was 58% under the `step` bench's (22.3 against 35.2 mV at tt, 3.6 V), where with the crossover it agrees within the 15% of `tests/test_step_bench.py`. The table below is from the hand-sized design, the loop derived over the untrimmed span and the GBW: at 3.6 V that loop's largest output slope, 2.09 V/us at RC 0.59, moved the virtual ground by more than the nmos pair's linear range at every corner.
 
 | Corner | Excursion at 3.6 V (mV) | Linear range, nmos pair (mV) | Linear range, pmos pair (mV) |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # Optimiser
 
-The optimiser sizes `ota` and the constant-gm reference of the `bias` cell for the loop file's design GBW G. Runs 1 to 5 below were made for the loop derived over the untrimmed RC span, G = 12 MHz. The committed sizes are those of calibration round 1 for the loop derived for the trimmed span, G = 8 MHz with the window up to 85 degrees (the document Loop model, and section Calibration rounds below). It is an optuna study over the inversion level and length of each device group, the branch currents, the Miller capacitors and the reference, judged by the hand equations of the document gm/ID tables (section OTA hand equations) at the seven corners of the specification at 2.7 V and 3.6 V. No simulator runs inside the study. `hyaline-loop size` (`make size`) runs it and writes the sizes file `sizes/ota.toml`, the reference `sizes/bias.reference.toml` and the sizing record `sizes/ota.record.toml`; `python3 -m hyaline_loop.optimise` runs the same study and writes its files to `build/optimise/` instead, for trials that are not to be committed.
+The optimiser sizes `ota` and the constant-gm reference of the `bias` cell for the loop file's design GBW G. Runs 1 to 5 below were made for the loop derived over the untrimmed RC span, G = 12 MHz. The committed sizes are those of calibration round 3 for the loop derived for the trimmed span, G = 8 MHz with the window up to 85 degrees (the document Loop model, and section Calibration rounds below). It is an optuna study over the inversion level and length of each device group, the branch currents, the Miller capacitors and the reference, judged by the hand equations of the document gm/ID tables (section OTA hand equations) at the seven corners of the specification at 2.7 V and 3.6 V. No simulator runs inside the study. `hyaline-loop size` (`make size`) runs it and writes the sizes file `sizes/ota.toml`, the reference `sizes/bias.reference.toml` and the sizing record `sizes/ota.record.toml`; `python3 -m hyaline_loop.optimise` runs the same study and writes its files to `build/optimise/` instead, for trials that are not to be committed.
 
 ## Reference
 
@@ -51,16 +51,20 @@ Every limit is held at every corner at 2.7 V and 3.6 V. G, the GBW window and bo
 | phase margin of each use at most the window's upper edge | as above | 1.5 degrees | as above |
 | slew rate at least the loop file's limit over rc, scaled by vdd over 3.6 V, 1.27 times it at ss_cold | (tail_n + tail_p) / (Cmp + Cmn) | 13% | no sign-off figure, so the largest current error, that of the quiescent current |
 | DC gain 0.3 V from each rail at least 60 dB | `swing` bench load, the DAC current from `r1` at the corner's res corner | 3.1 dB | gains 0.3 V from a rail within 3.1 dB |
-| first integrator's virtual-ground ramp inside both pairs' linear range | slope of the loop file at the corner's rc, scaled by vdd over 3.6 V, over 2 pi GBW | 3.4% | GBW error |
+| first integrator's virtual-ground ramp inside both pairs' linear range | slope of the loop file at the corner's rc, scaled by vdd over 3.6 V, over 2 pi times the first integrator's calibrated crossover | 3.4% | GBW error |
+| first virtual ground after a DAC edge inside both pairs' linear range | the spike, the step 2 I1 over gm of `mpo` and `mno` times the calibration's edge scale, less the ramp before the edge, a third of the ramp above | 10% | the edge scale over the corners of one design and its bound on another (section Virtual-ground edge) |
+| first ota's input-referred noise from 1.46 to 31.25 kHz at most 50 uV | drain noise of both pairs, the summing sources and the mirror from the noise tables, over the pairs' gm | 20% | the hand figure against a .noise run of the first integrator at tt, 2.7 V (the document gm/ID tables, section Noise) |
 | tails' headroom | VDS less VDSAT of `mn3` and `mp3` | 50 mV | none measured |
 | quiescent spread | 3 sigma at most 30% | none | |
 | area | gate area and both Miller capacitors at most 3201 um2 | none | three `ota` in a third of the modulator's 0.2 mm2 at the hand-sized layout's 6.94 um2 of layout for each um2 of gate and MiM |
 
-The virtual-ground edge term is not in the study, so the excursion limit holds the ramp term only (section Open items). The input common-mode range is held through the operating point at mid-rail, which the hand equations solve or reject. No limit holds the input pairs' offset or noise.
+The noise limit is the first ota's share of the in-band budget of the Modulator section: about 90 uV for quantisation and device noise together at 70 dB and -6 dBFS at 2.7 V, with the shares added in power. The loop's least SQNR with its amplifiers, 73.3 dB at RC 1.1 (the loop file), leaves 62 uV of quantisation noise, `bias` and `dac` take up to 40 uV (`noise_bias_dac`), and `r1` gives 7 uV, so 51 uV remain, of which the first ota takes 50 uV. The limit is held at both supplies, though the budget grows with full scale at 3.6 V. The second integrator's noise reaches the input divided by the first integrator's gain, and the study leaves it out.
+
+The input common-mode range is held through the operating point at mid-rail, which the hand equations solve or reject. No limit holds the input pairs' offset.
 
 ## Hand equations
 
-The loop gain of each use is solved on five nodes: the cascode sources `fp2` and `fn2`, the output gates `gp` and `gn`, and the output, with the Miller capacitors from the output to the cascode sources and the output devices' gate-drain capacitances from their gates to the output. The nmos pair's direct half enters at `fp2`, the pmos pair's at `fn2`, and the inverting halves of both pairs reach `fn2` through the summing mirror. The mirror's input is a cascoded diode, so the gate node `x2` of `mn4` and `mn5` and the source `fn1` of `mn6` form a loop of second order, and the nmos half passes `fp1` on its way to `x2`. An earlier form lumped the cascode sources and the gates into one node each and left the mirror out. On a design whose mirror pole lay below the crossover (5.1 MHz against 7.8 MHz) it was 8 to 10 degrees optimistic in every use.
+The loop gain of each use is solved on five nodes: the cascode sources `fp2` and `fn2`, the output gates `gp` and `gn`, and the output, with the Miller capacitors from the output to the cascode sources and the output devices' gate-drain capacitances from their gates to the output. The nmos pair's direct half enters at `fp2`, the pmos pair's at `fn2`, and the inverting halves of both pairs reach `fn2` through the summing mirror. The mirror's input is a cascoded diode, so the gate node `x2` of `mn4` and `mn5` and the source `fn1` of `mn6` form a loop of second order, and the nmos half passes `fp1` and `x1` on its way to `x2`. `x1`, the drain of `mp6` above the mirror, is the twin of `gp` and joins `x2` through the floating source `mp8` and `mn8`. Solved at `x1`, the nmos half takes a pole at gm of `mp8` over the capacitance of `x1`, and `x2` sees that capacitance times gm plus gmb of `mn8` over gm of `mp8`. Before `x1` came in, the hand equations with each cell's own wiring and no calibration were +0.2 to +3.0 degrees optimistic on run 5's extracted cell, +3.1 to +7.4 on round 1's and +5.8 to +11.3 on round 2's, growing with the class-AB devices on `x1` (`mp8` of 7.6, 8.7 and 37.2 um) and its wiring (93 fF on round 2's layout). With it they lie -3.1 to -2.1, -3.8 to -1.9 and -3.1 to +2.7 degrees from the same runs, which `tests/test_against.py` holds within 4 degrees. An earlier form lumped the cascode sources and the gates into one node each and left the mirror out. On a design whose mirror pole lay below the crossover (5.1 MHz against 7.8 MHz) it was 8 to 10 degrees optimistic in every use.
 
 On the committed sizes the hand equations without calibration agree with the schematic's phase margins within 1 degree at every corner and supply, with the first integrator's crossover 4.6 to 7.1% high (section Predicted against simulated).
 
@@ -70,7 +74,25 @@ With `--wiring` the study adds the capacitance of an extracted layout at each no
 
 With `--calibration` the predicted GBW and phase margins are corrected at each corner from simulated figures of an earlier design. The GBW is scaled by the ratio of the first integrator's simulated crossover to the predicted one, and each use's phase margin is shifted by its simulated less predicted value, both the mean of the two supplies. `python3 -m hyaline_loop.optimise.against` writes the file, from `signoff sim` logs of the `loop` and `swing` benches with the ideal bias source set to the reference's current at each corner.
 
-Calibrated against the schematic, the designs passed the schematic's limits but lost 13 to 28 degrees of phase margin on extraction at tt, far more than the hand-sized `ota` (3.7 degrees), because their small devices and Miller capacitors of 0.2 to 0.34 pF left the wiring a large share of each node. The committed calibration, `sizes/ota.calibration.toml`, is therefore taken against the extracted cell of the fourth design, with that design's wiring in the hand figures. It lowers the phase margins by 5.7 to 11.7 degrees and the GBW by 1 to 16%. On that design (cascodes of 3.11 and 10.56 um at 0.5 um) the hand equations with its wiring were 7 to 12 degrees optimistic, and on the committed one (7.8 and 26.3 um at 0.75 um) they are close, for a cause that the five nodes do not show. The calibration therefore over-corrects the committed design, whose extracted phase margins lie 6 to 11 degrees above the calibrated prediction.
+Calibrated against the schematic, the designs passed the schematic's limits but lost 13 to 28 degrees of phase margin on extraction at tt, far more than the hand-sized `ota` (3.7 degrees), because their small devices and Miller capacitors of 0.2 to 0.34 pF left the wiring a large share of each node. The committed calibration, `sizes/ota.calibration.toml`, is therefore taken against the extracted cell of the fourth design, with that design's wiring in the hand figures. It lowers the phase margins by 5.7 to 11.7 degrees and the GBW by 1 to 16%. On that design (cascodes of 3.11 and 10.56 um at 0.5 um) the hand equations with its wiring were 7 to 12 degrees optimistic, and on run 5 (7.8 and 26.3 um at 0.75 um) they were close, so that calibration over-corrected run 5 by 6 to 11 degrees. The node `x1` above the mirror, which the hand equations then left out, is the cause that section Hand equations gives for most of that difference.
+
+## Virtual-ground edge
+
+At a DAC edge the first DAC's current reverses, and the step of 2 I1 reaches the output through `c1` before the first stage answers, so the first virtual ground jumps. The hand figure of that spike is the step over the output pair's transconductance, 2 I1 / (gm of `mpo` + gm of `mno`). Before the edge the virtual ground sits on the ramp of the slope before it, on the other side of `vcm`, and after it heads for the ramp of the slope after. In the `step` bench, and in the loop at the -6 dBFS tone's peak of half full scale, the slope before is a third of the slope after, so the bench's reading `vg1_edge_mv` is the larger of the ramp after (`vg1_ramp_mv`) and the spike less a third of that ramp.
+
+`python3 -m hyaline_loop.optimise.against` reads both from the `step` bench's lines at each corner and supply and writes the edge scale, the spike that the reading gives over the hand figure, the mean of both supplies, to the calibration's `[edge]` table. Where the ramp is the larger, the spike is hidden, and the scale is the largest that the reading allows. The study holds the spike times that scale, less a third of the ramp, inside both pairs' linear range, beside the ramp.
+
+| Corner | Edge scale, round 2's cell | Largest scale that round 1's cell allows, 2.7 V and 3.6 V |
+|---|---|---|
+| tt | 5.394 | 6.54, 8.28 |
+| tt_cold | 5.454 | 8.31, 10.90 |
+| tt_hot | 5.376 | 5.36, 6.53 |
+| ss_cold | 5.457 | 7.14, 9.56 |
+| ss_hot | 5.407 | 5.09, 6.21 |
+| ff_cold | 5.597 | 9.52, 12.32 |
+| ff_hot | 5.409 | 5.58, 6.78 |
+
+The runs were `signoff sim signoff/ctdsm.toml step --corner CORNER --at vdd=2.7,3.6 --at ibias_ota=CURRENT -j 4` on each extracted cell at the reference's current of each corner, and the logs are in `tests/fixtures/calibration/`. On round 1's cell the edge reading lay 0.07 to 0.49 mV under the ramp's at every point, so its spike hid, and on round 2's it lay 4.2 to 11.2 mV over it. At ss_hot and 2.7 V the two cells have nearly the same hand spike (8.86 and 8.63 mV), and round 1's reading allows a scale of at most 5.09 where round 2's gives 5.34, so the scale moves by 5% or more from one design to the next.
 
 ## Calibration rounds
 
@@ -79,10 +101,15 @@ Each round calibrates the study from the extracted cell of the sizes before it, 
 | Round | Calibration from | Worst supply current, study | Extracted phase margin | Predicted less extracted, furthest |
 |---|---|---|---|---|
 | 0 | run 4's extracted cell, applied to run 5 under the loop for the trimmed span | 79.2 uA (run 5) | 57.5 to 79.7 degrees | -11.2 degrees (follower, tt_cold, 2.7 V) |
-| 1, committed | run 5's extracted cell | 157.9 uA (ff_hot, 2.7 V) | 58.6 to 74.8 degrees | +6.6 degrees (follower, ff_hot, 3.6 V) |
+| 1 | run 5's extracted cell | 157.9 uA (ff_hot, 2.7 V) | 58.6 to 74.8 degrees | +6.6 degrees (follower, ff_hot, 3.6 V) |
 | 2, not committed | round 1's extracted cell, spread 9.96% measured against 5.27% predicted | 195.8 uA (ff_hot, 2.7 V) | 54.5 to 74.1 degrees | +4.4 degrees (second integrator, ff_cold, 2.7 V) |
+| 3, committed | round 2's extracted cell with the node `x1` in the hand equations, its spread (5.23% measured against 6.25% predicted) and its step bench's edge scale; the limits of noise, edge term and ramp on the crossover added | 248.7 uA (ff_hot, 2.7 V) | 66.8 to 85.5 degrees | -6.0 degrees (first integrator, ff_hot, 2.7 V) |
 
-On run 5's cell the hand equations with its wiring and without calibration came within 3.0 degrees at every point, closer than with the calibration it was sized with. The rounds did not converge within 3 degrees in the two run here. Each calibration is taken at one design and moves the study to another, whose output stage and wiring differ: round 1 chose an output nmos of 238.08 um in 48 fingers, round 2 one of 113.85 um at 1.5 um in 23. Round 2 is not committed, because its second integrator's margin falls to 54.5 degrees at ff_hot and 3.6 V, under the 55 degrees of `ota_pm`, and it draws more current. Its sizes and logs are kept in `tests/fixtures/calibration/round2/`. The committed calibration, `sizes/ota.calibration.toml`, is round 1's, and `sizes/ota.wiring.toml` is run 5's layout. Against the loop before, the study now buys the second integrator's margin with output current, from 79.2 uA to 157.9 uA at its worst point, and a third round has not been run.
+Rounds 1 and 2 did not converge, because the hand equations left out the node `x1` above the summing mirror, whose capacitance grew with each design's class-AB devices and wiring, so that the error the calibration carried grew too (section Hand equations). Round 2 was not committed: its second integrator's margin fell to 54.5 degrees at ff_hot and 3.6 V, under the 55 degrees of `ota_pm`. Round 3 was calibrated from round 2's cell with `x1` in the hand equations, whose shifts came to -2.4 to +2.4 degrees where round 2's had been -7.2 to -3.2, and sized with the three new limits of the study. 5000 trials met no limit set; 12,000 met it at trial 7871 (section Design).
+
+On round 3's extracted cell every `ota` row is met at every corner: phase margins 66.8 to 85.5 degrees against at least 55, gains 0.3 V from a rail 86.4 dB and more against 60 dB, and the quiescent current within 30% in 40, 39 and 40 of 40 samples at ss_cold, 2.7 V (seeds 0, 7 and 8). The prediction is pessimistic by 1.1 to 6.0 degrees, the third round's miss of the 3 degrees asked; calibrated from its own cell the study would move by those degrees. The first integrator's crossover lies -1.3% to +17.1% from the prediction, the most at ff_cold. Two figures are out of the study's hand: the largest phase margin, 85.5 degrees (first integrator, ss_hot, 2.7 V), lies above the window's upper edge of 85 degrees, and the quiescent spread is 11.95% (seed 7), three sigma 35.9%, against 6.15% predicted, so the spread calibration of round 2's cell, which was 0.84, did not carry to round 3's, whose output pair is 840 and 212.1 um where round 2's was 299.4 and 113.85 um.
+
+The committed calibration, `sizes/ota.calibration.toml`, is round 3's input, taken from round 2's cell, and `sizes/ota.wiring.toml` is round 2's layout. The logs of every round are in `tests/fixtures/calibration/`, with the sizes, wiring and record of rounds 1 and 2.
 
 ## Study
 
@@ -102,7 +129,9 @@ Runs 1 and 2 were `python3 -m hyaline_loop.optimise`, runs 3 to 5 `hyaline-loop 
 
 ## Design
 
-This section and the two after it describe run 5, sized for the loop before the trimmed span; the committed sizes of calibration round 1 are in the sizes file and its sizing record. For run 5 the study chose input pairs at 0.5 um with two fingers of 0.48 um (nmos) and 2.01 um (pmos), tails of 3.47 um (nmos) and 8.14 um (pmos) at 3 um, cascodes of 7.8 um and 26.3 um at 0.75 um, a summing mirror of 13.71 um at 2 um, output devices of 11.56 um and 39.76 um at 0.75 um, and Miller capacitors of 12.93 um a side. The reference's `m1` is 1.8 um by 0.5 um, `m2` is eight times as wide, and R is 31.3 kOhm (21.17 um long). It gives 2.083 uA at ss_cold, 3.095 uA at tt and 4.957 uA at ff_hot, and the sizes file's `ibias_ua` is the tt current, which every bench takes until `bias` exists.
+The committed sizes, calibration round 3's (12,000 trials, best trial 7871, 4892 s on 7 cores), have input pairs at 2 um with two fingers, 4.34 um wide in all (nmos) and 14.54 um (pmos), tails of 13.23 um (nmos) and 69.86 um (pmos) at 4 um, cascodes of 21.36 um and 6.54 um at 0.75 um, a summing mirror of 6.97 um at 2 um, output devices of 840 um (pmos, 168 fingers) and 212.1 um (nmos, 42 fingers) at 0.75 um, and Miller capacitors of 12.69 um a side. The reference's `m1` is 8.8 um by 2 um, `m2` four times as wide, and R is 18.2 kOhm (12.3 um long); it gives 2.248 uA at ss_cold, 3.523 uA at tt and 6.114 uA at ff_hot. The feasible region is narrow. On these sizes, with the calibration and wiring that sized them, the GBW window lies within 0.1% of its lower edge at ff_cold and 0.6% of its upper edge at ss_cold, the largest phase margin within 0.3 degrees of the upper edge less its 1.5-degree margin at ss_cold, the slew rate within 5% of its limit and the tails' headroom within 2.6 mV of 50 mV, while the edge figure (10.4 to 18.1 mV against a linear range of 46.8 to 85.0 mV), the ramp and the noise (at most 37.5 uV against 41.7 uV) have room. Trial 7871 was the first of the 12,000 to meet every limit and none after it did better, so the study has not shown that these sizes are the least current for the limits: the output pair of 840 and 212.1 um, for one, is wider than any limit asks. The study's worst supply current is 248.7 uA at ff_hot and 2.7 V, and 293.4 uA at 3.6 V, so three of these `ota` would take 880 uA against the 600 uA of the modulator's `current` row.
+
+The rest of this section and the two after it describe run 5, sized for the loop before the trimmed span. For run 5 the study chose input pairs at 0.5 um with two fingers of 0.48 um (nmos) and 2.01 um (pmos), tails of 3.47 um (nmos) and 8.14 um (pmos) at 3 um, cascodes of 7.8 um and 26.3 um at 0.75 um, a summing mirror of 13.71 um at 2 um, output devices of 11.56 um and 39.76 um at 0.75 um, and Miller capacitors of 12.93 um a side. The reference's `m1` is 1.8 um by 0.5 um, `m2` is eight times as wide, and R is 31.3 kOhm (21.17 um long). It gives 2.083 uA at ss_cold, 3.095 uA at tt and 4.957 uA at ff_hot, and the sizes file's `ibias_ua` is the tt current, which every bench takes until `bias` exists.
 
 ## Against the hand-sized design
 
@@ -189,4 +218,4 @@ The upper phase-margin limit is missed because the calibration came from a desig
 
 ## Open items
 
-A study calibrated from the committed design's own extracted runs is the next step toward the upper phase-margin limit. The virtual-ground edge term from an integrator transient is not in the study, a slew bench does not judge the slew rate, and a bias cell does not yet replace the ideal source. The study holds no limit on the input pairs' offset or noise, whose pairs are small (0.48 by 0.5 um fingers in the nmos pair), so the noise bench of the first integrator must judge the sizes when it is built.
+The study's supply current has grown round by round, from 79.2 uA (run 5, the loop before) to 248.7 uA at its worst point on round 3, most of it class-AB output current, and three `ota` at that current do not fit the modulator's 600 uA. The limits that bind are the GBW window over the corners, the upper phase-margin edge, the slew rate at ss_cold and the tails' headroom; a study that finds its first feasible trial at 7871 of 12,000 leaves the current far from its least, and a sampler seeded from the last round's design, or a wider window from the loop model, is the next step. The `step` bench's slew rates lie at 0.48 to 0.60 of the hand figure on round 2's extracted cell at every corner and supply, and the study holds the hand figure, so the slew limit is predicted only. A bias cell does not yet replace the ideal source. No limit holds the input pairs' offset.

@@ -483,6 +483,11 @@ def test_hand_figures_against_signoff(compared, corner, vdd, name, signoff, with
     assert distance <= within, f"{name} {value:.4g} by hand against {signoff} {measured:.4g} from signoff"
 
 
+def test_the_command_fails_without_the_reference(tmp_path, capsys):
+    assert ota.main(["--reference", str(tmp_path / "absent.toml")]) == 1
+    assert "absent.toml" in capsys.readouterr().err
+
+
 def test_the_command_prints_every_corner_and_supply(capsys):
     assert ota.main([]) == 0
     printed = capsys.readouterr().out.splitlines()

@@ -892,10 +892,11 @@ def evaluate(sizes, conditions, uses, rail, ibias=None, slopes=None, wiring=None
             "uses": each, "phase_margin_deg": each[least(each)]["phase_margin_deg"], "least_use": least(each)}
 
 
-def rows(sizes, values, slope, against=None):
+def rows(sizes, values, slope, against=None, biases=None):
     """Hand figures at every corner and supply of the specification, or at each point of the sign-off figures
     with their DAC current, and the time that each evaluation took the first time and again. `slope` is the
-    first integrator's largest output slope at 3.6 V, and the loop's voltages scale with the supply."""
+    first integrator's largest output slope at 3.6 V, and the loop's voltages scale with the supply. `biases`
+    gives the bias current of each corner in A, where the sizes file's one current is not to be used."""
     points = against or [{"corner": corner, "vdd": vdd} for corner in specification_corners(LIMITS)
                          for vdd in (2.7, 3.6)]
     found, times = [], {"first": [], "again": []}
@@ -903,15 +904,16 @@ def rows(sizes, values, slope, against=None):
         vdd = point["vdd"]
         load = rail(values, vdd) if "idac_ua" not in point else Rail(values["r2_ohm"], point["idac_ua"] * 1e-6)
         conditions_at = conditions(point["corner"], vdd)
+        bias = biases[point["corner"]] if biases else None
         for kind in times:
             start = time.perf_counter()
-            hand = evaluate(sizes, conditions_at, uses(values), load, slopes={"int1": slope * vdd / 3.6})
+            hand = evaluate(sizes, conditions_at, uses(values), load, ibias=bias, slopes={"int1": slope * vdd / 3.6})
             times[kind].append(time.perf_counter() - start)
         middle = vdd - 1.3
         hand["gain_low_1v3_db"] = gain_at(sizes, conditions_at, load.load_ohm, 1.3,
-                                          load.current + (vdd / 2 - 1.3) / load.load_ohm)
+                                          load.current + (vdd / 2 - 1.3) / load.load_ohm, bias)
         hand["gain_high_1v3_db"] = gain_at(sizes, conditions_at, load.load_ohm, middle,
-                                           -load.current - (middle - vdd / 2) / load.load_ohm)
+                                           -load.current - (middle - vdd / 2) / load.load_ohm, bias)
         found.append((point, hand))
     return found, times
 
@@ -923,6 +925,8 @@ def main(argv=None):
     parser.add_argument("--design", default="build/netlist/design.spice", help="the design parameter file")
     parser.add_argument("--loop", default="sizes/ctdsm.loop.toml", help="the loop file, for the integrator's slope")
     parser.add_argument("--against", help="a file of sign-off figures to print beside the hand ones")
+    parser.add_argument("--reference", default="sizes/bias.reference.toml",
+                        help="the reference whose current at each corner biases the ota, without --against")
     args = parser.parse_args(argv)
     try:
         with open(args.sizes, "rb") as handle:
@@ -935,7 +939,12 @@ def main(argv=None):
         if args.against:
             with open(args.against, "rb") as handle:
                 against = tomllib.load(handle)["point"]
-        found, times = rows(sizes, values, max(limits["slope1_v_per_s"]), against)
+        biases = None
+        if not against:
+            with open(args.reference, "rb") as handle:
+                currents = tomllib.load(handle)["current_ua"]
+            biases = {corner: float(currents[corner]) * 1e-6 for corner in specification_corners(LIMITS)}
+        found, times = rows(sizes, values, max(limits["slope1_v_per_s"]), against, biases)
     except (OSError, KeyError, tomllib.TOMLDecodeError, BuildError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -953,6 +962,7 @@ def main(argv=None):
                                ("gain_low_1v3_db", "gain_high_1v3_db", "gain_low_db", "gain_high_db"))
                   + f" | {hand['iq_a'] * 1e6:.2f} / {point['iq_ua']:.2f} | " + " | ".join(margins) + " |")
     else:
+        print(f"each corner biased at the current of {args.reference}")
         print("| Corner | vdd (V) | gm n, p (uA/V) | GBW (MHz) | Gain (dB) | 0.3 V above vss | 0.3 V below vdd | "
               "Iq (uA) | PM (deg) | Second pole (MHz) | Slew up, down (V/us) | Noise (nV/rtHz) | "
               "Linear range n, p (mV) | Excursion (mV) | Tail headroom n, p (mV) |")

@@ -129,7 +129,7 @@ The excursion once took the GBW, gm over the Miller capacitors, where the crosso
 | ff_cold | 33.7 | 29.2 | 35.9 |
 | ff_hot | 52.8 | 47.4 | 52.5 |
 
-These figures are from `python3 -m hyaline_loop.gmid.ota`, which prints every figure at every corner and supply, with the slope scaled to the supply. The slope of RC 0.59 belongs to ff and 125 C in silicon, and taking it at every corner follows the optimiser's slew limits.
+These figures are from `python3 -m hyaline_loop.gmid.ota`, which prints every figure at every corner and supply, with the slope scaled to the supply; it now biases each corner at the reference's current of `sizes/bias.reference.toml`, where it then took the sizes file's one current. The slope of RC 0.59 belongs to ff and 125 C in silicon, and taking it at every corner follows the optimiser's slew limits.
 
 ### Time
 

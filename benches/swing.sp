@@ -30,6 +30,9 @@ vsense sense 0 dc 0
 fdac 0 dac vsense 1
 vdac dac out dc 0
 
+* the ac analysis keeps its operating point, which the stray check reads
+.options keepopinfo
+
 .control
 echo "gain_floor_db = $&floor"
 
@@ -37,55 +40,80 @@ echo "gain_floor_db = $&floor"
 let level = margin
 alter vset dc = $&level
 alter fdac gain = 1
-op
+ac lin 1 1 1
+let gain = db(v(out))
+echo "gain_low_db = $&gain"
+setplot previous
 let idac_ua = 1e6 * i(vdac)
 echo "idac_ua = $&idac_ua"
 let stray = abs(v(inm) - vddv/2)
 if stray > vddv/2 + 0.5
   echo "error: no operating point at $&margin V, inm at $&v(inm) V"
 end
-ac lin 1 1 1
-let gain = db(v(out))
-echo "gain_low_db = $&gain"
+destroy all
 let level = vddv - margin
 alter vset dc = $&level
 alter fdac gain = -1
-op
+ac lin 1 1 1
+let gain = db(v(out))
+echo "gain_high_db = $&gain"
+setplot previous
 let stray = abs(v(inm) - vddv/2)
 if stray > vddv/2 + 0.5
   echo "error: no operating point at $&level V, inm at $&v(inm) V"
 end
-ac lin 1 1 1
-let gain = db(v(out))
-echo "gain_high_db = $&gain"
+destroy all
 
-* gain across the range, each point printed for the swing figures
+* gain from the middle of the range toward each rail, each point printed for the swing figures. the walk
+* stops at the first point under the floor past the first, the last point that the swing figure reads
 alter fdac gain = 1
-foreach distance 0.05 0.06 0.07 0.08 0.09 0.1 0.11 0.12 0.13 0.14 0.15 0.16 0.17 0.18 0.19 0.2 0.21 0.22 0.23 0.24 0.25 0.26 0.27 0.28 0.29 0.3 0.31 0.32 0.33 0.34 0.35 0.36 0.37 0.38 0.39 0.4 0.41 0.42 0.43 0.44 0.45 0.46 0.47 0.48 0.49 0.5 0.51 0.52 0.53 0.54 0.55 0.56 0.57 0.58 0.59 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1 1.05 1.1 1.15 1.2 1.25 1.3
+set first = 1
+foreach distance 1.3 1.25 1.2 1.15 1.1 1.05 1 0.95 0.9 0.85 0.8 0.75 0.7 0.65 0.6 0.59 0.58 0.57 0.56 0.55 0.54 0.53 0.52 0.51 0.5 0.49 0.48 0.47 0.46 0.45 0.44 0.43 0.42 0.41 0.4 0.39 0.38 0.37 0.36 0.35 0.34 0.33 0.32 0.31 0.3 0.29 0.28 0.27 0.26 0.25 0.24 0.23 0.22 0.21 0.2 0.19 0.18 0.17 0.16 0.15 0.14 0.13 0.12 0.11 0.1 0.09 0.08 0.07 0.06 0.05
   alter vset dc = $distance
-  op
+  ac lin 1 1 1
+  let gain = db(v(out))
+  echo "swing_point low $distance $&gain"
+  set below = 0
+  if gain < floor
+    set below = 1
+  end
+  setplot previous
   let stray = abs(v(inm) - vddv/2)
   if stray > vddv/2 + 0.5
     echo "error: no operating point at $distance V, inm at $&v(inm) V"
   end
-  ac lin 1 1 1
-  let gain = db(v(out))
-  echo "swing_point low $distance $&gain"
   destroy all
+  if $first = 0
+    if $below = 1
+      break
+    end
+  end
+  set first = 0
 end
 alter fdac gain = -1
-foreach distance 0.05 0.06 0.07 0.08 0.09 0.1 0.11 0.12 0.13 0.14 0.15 0.16 0.17 0.18 0.19 0.2 0.21 0.22 0.23 0.24 0.25 0.26 0.27 0.28 0.29 0.3 0.31 0.32 0.33 0.34 0.35 0.36 0.37 0.38 0.39 0.4 0.41 0.42 0.43 0.44 0.45 0.46 0.47 0.48 0.49 0.5 0.51 0.52 0.53 0.54 0.55 0.56 0.57 0.58 0.59 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1 1.05 1.1 1.15 1.2 1.25 1.3
+set first = 1
+foreach distance 1.3 1.25 1.2 1.15 1.1 1.05 1 0.95 0.9 0.85 0.8 0.75 0.7 0.65 0.6 0.59 0.58 0.57 0.56 0.55 0.54 0.53 0.52 0.51 0.5 0.49 0.48 0.47 0.46 0.45 0.44 0.43 0.42 0.41 0.4 0.39 0.38 0.37 0.36 0.35 0.34 0.33 0.32 0.31 0.3 0.29 0.28 0.27 0.26 0.25 0.24 0.23 0.22 0.21 0.2 0.19 0.18 0.17 0.16 0.15 0.14 0.13 0.12 0.11 0.1 0.09 0.08 0.07 0.06 0.05
   let level = vddv - $distance
   alter vset dc = $&level
-  op
+  ac lin 1 1 1
+  let gain = db(v(out))
+  echo "swing_point high $distance $&gain"
+  set below = 0
+  if gain < floor
+    set below = 1
+  end
+  setplot previous
   let stray = abs(v(inm) - vddv/2)
   if stray > vddv/2 + 0.5
     echo "error: no operating point at $&level V, inm at $&v(inm) V"
   end
-  ac lin 1 1 1
-  let gain = db(v(out))
-  echo "swing_point high $distance $&gain"
   destroy all
+  if $first = 0
+    if $below = 1
+      break
+    end
+  end
+  set first = 0
 end
 .endc
 .end

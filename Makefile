@@ -1,10 +1,13 @@
 PYTHON ?= python3
 CONFIG := signoff/ctdsm.toml
-CELLS := ota comparator
+CELLS := ota comparator bias
+# the cells with a sizing record so far
+DRAWN := ota comparator bias
+RECORDED := ota comparator
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS := $(CELLS:%=build/gds/%.gds)
-EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
 SOURCES := $(wildcard hyaline_loop/*.py hyaline_loop/*/*.py)
 
 .PHONY: all netlist design layout extract record size loop jitter jitter-check delay delay-check tables ring-check test signoff clean
@@ -20,12 +23,15 @@ extract: $(EXTRACTED)
 build/netlist/%.spice: xschem/%.sch xschem/%.sym sizes/%.toml $(SOURCES)
 	$(PYTHON) -m hyaline_loop.cli netlist $*
 
+# the reference's replica and resistor come from the optimiser, the units like r1 from the loop file
+build/netlist/bias.spice: sizes/bias.reference.toml sizes/ctdsm.loop.toml
+
 build/netlist/design.spice: sizes/ota.toml sizes/ota.record.toml sizes/comparator.record.toml sizes/ctdsm.loop.toml signoff/ctdsm.limits.toml $(SOURCES)
 	$(PYTHON) -m hyaline_loop.cli design
 
 # the sizing record is committed; rewrite it only when the sizes are changed on purpose
 record:
-	for cell in $(CELLS); do $(PYTHON) -m hyaline_loop.cli record $$cell || exit 1; done
+	for cell in $(RECORDED); do $(PYTHON) -m hyaline_loop.cli record $$cell || exit 1; done
 
 # the optimiser's study of ota and its reference, written into sizes/ with the sizing record from the
 # schematic; about 15 minutes on 7 cores, and committed, so run it only to size again on purpose
@@ -66,7 +72,7 @@ build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
 	signoff extract $(CONFIG) $*
 
 ring-check: $(LAYOUTS)
-	for cell in $(CELLS); do $(PYTHON) -m hyaline_loop.layout.guard_ring_check build/gds/$$cell.gds $$cell || exit 1; done
+	for cell in $(DRAWN); do $(PYTHON) -m hyaline_loop.layout.guard_ring_check build/gds/$$cell.gds $$cell || exit 1; done
 
 test: all extract tables
 	$(PYTHON) -m pytest -q

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of hyaline-loop found the faults below in the plan of ``ctdsm``. Findings R1 to R12 came from the first reading of the plan, R13 to R20 from the reading after the first cell, R21 to R26 from the reading after the loop model and the jitter study, and R27 to R34 from the reading after the optimised ``ota`` and the comparator, when the integrating capacitors came to be trimmed. S1 to S5 are the cases of a second reading of the plan against the specification.
+The design review of hyaline-loop found the faults below in the plan of ``ctdsm``. Findings R1 to R12 came from the first reading of the plan, R13 to R20 from the reading after the first cell, R21 to R26 from the reading after the loop model and the jitter study, R27 to R34 from the reading after the optimised ``ota`` and the comparator, when the integrating capacitors came to be trimmed, R35 to R37 from the calibration rounds of the optimiser, and R38 and R39 from the bias cell. S1 to S5 are the cases of a second reading of the plan against the specification.
 
 Each row gives the case in which the plan would fail, its severity, the fix, and what covers the fix today. Severity is high where a binding row or a planted fault would be missed or the block would not work, medium where a margin or a study figure is at stake, and low otherwise. Where the part that answers a finding is not built yet, the row of ``signoff/pending`` that stands for it is named.
 
@@ -199,6 +199,16 @@ Each row gives the case in which the plan would fail, its severity, the fix, and
      - high
      - ``x1`` solved in the mirror path: a pole at gm of ``mp8`` over its capacitance for the nmos half, and that capacitance seen at ``x2`` through the floating source.
      - ``ota.x1_node`` (the document optimiser, section Hand equations); with each cell's own wiring and no calibration the hand phase margins lie -3.8 to +2.7 degrees from the three extracted cells, which ``tests/test_against.py`` holds within 4 degrees, and ``tests/test_gmid_ota.py`` holds the node against a hand figure.
+   * - R38, the body model of res_xhigh_po has a second solution
+     - The kit's body resistance falls with the voltage across it, through a square root of the voltage squared, and reaches zero near 390 V across a unit of ``r1``'s size. Started from zero, Newton can land there: a transient of ``bias`` with 100 ns steps on a 1 us ramp settled with 1.9 kV across the DAC divider and no full-scale current, and the direct operating-point iteration overflowed the model in 4 of 60 mismatch samples.
+     - medium
+     - The start-up bench steps at most a hundredth of its ramp, and the ``bias`` bench skips the direct iteration for gmin stepping.
+     - ``benches/startup.sp`` and ``benches/bias.sp`` (the document bias, section Benches); a run on the second solution reads as a current that never started, which fails ``bias_startup``.
+   * - R39, the reference current spreads in mismatch
+     - Over 30 mismatch samples at tt on the extracted ``bias`` the sink currents spread with a sigma of 7.6 to 8.0%, of which 7.5% is common to the three sinks and about 2.5% lies between them. The constant-gm reference sets its current by a drop of 62 mV across ``r``, against which the threshold mismatch of the replica ``m1`` (17.6 um2) and ``m2`` and the mismatch of ``r`` (17 um2) weigh, so the spread adds to the quiescent spread of ``iq_mc`` and moves the GBW once the benches take their bias from the cell.
+     - medium
+     - None yet. ``r`` can be made wider, and the core can run several replicas in parallel at the same density, with each sink a single replica, at the cost of the core's current.
+     - Pending ``hyaline:build:bias``.
    * - S1, device noise is outside the SNDR row
      - The ``fft`` bench is a noiseless transient, and a DAC source with a gain of 8 to the virtual ground needs only about 20 uV of gate noise to use the whole allowance at 65 dB.
      - high

@@ -14,11 +14,15 @@ ROOT = Path(__file__).resolve().parents[1]
 PORTS = ["inp", "inm", "out", "ibias", "vdd", "vddo", "vss"]
 
 
+def drawn(tmp_path_factory, cell):
+    folder = tmp_path_factory.mktemp(cell)
+    spice = netlist.build(cell, ROOT / f"xschem/{cell}.sch", ROOT / f"sizes/{cell}.toml", folder / f"{cell}.spice")
+    return cells.build(cell, spice, folder / "gds" / f"{cell}.gds")
+
+
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("ota")
-    spice = netlist.build("ota", ROOT / "xschem/ota.sch", ROOT / "sizes/ota.toml", folder / "ota.spice")
-    return cells.build("ota", spice, folder / "gds" / "ota.gds")
+    return drawn(tmp_path_factory, "ota")
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -102,10 +106,7 @@ def test_netlist_sizes_are_drawn(built):
 
 @pytest.fixture(scope="module")
 def comparator(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("comparator")
-    spice = netlist.build("comparator", ROOT / "xschem/comparator.sch", ROOT / "sizes/comparator.toml",
-                          folder / "comparator.spice")
-    return cells.build("comparator", spice, folder / "gds" / "comparator.gds")
+    return drawn(tmp_path_factory, "comparator")
 
 
 def metal_labels(path, cell):
@@ -154,3 +155,38 @@ def test_comparator_without_its_labelled_net_fails(tmp_path):
     spice.write_text(spice.read_text().replace(" decision ", " decided "))
     with pytest.raises(BuildError, match="decision connects to no device"):
         cells.build("comparator", spice, tmp_path / "gds" / "comparator.gds")
+
+
+@pytest.fixture(scope="module")
+def bias(tmp_path_factory):
+    return drawn(tmp_path_factory, "bias")
+
+
+def test_bias_labels_its_ports_and_rings_itself(bias):
+    assert metal_labels(bias, "bias") >= {"ib1", "ib2", "ib3", "ifs", "vmid", "vdd", "vss"}
+    passed, message = check(str(bias), "bias")
+    assert passed, message
+
+
+def test_bias_draws_its_resistors_in_arrays_with_dummies(bias):
+    layout = db.Layout()
+    layout.read(str(bias))
+    names = {cell.name for cell in layout.each_cell()}
+    assert {"bias_reference", "bias_divider", "bias_vcm", "bias_m1_m2"} <= names
+    strips = {name: db.Region(layout.cell(f"bias_{name}").begin_shapes_rec(layout.layer(66, 13))).count()
+              for name in ("reference", "divider", "vcm")}
+    # each array's units and a dummy at both ends
+    assert strips == {"reference": 3, "divider": 16, "vcm": 10}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".ends", "XRX vdd vmid vss sky130_fd_pr__res_xhigh_po W=1.41 L=10\n.ends", "in no array"),
+    ("XRD5 d5 d4 vss", "XRD5 d5 d3 vss", "not one chain"),
+])
+def test_a_resistor_the_plan_cannot_draw_fails(tmp_path, old, new, message):
+    text = netlist.build("bias", ROOT / "xschem/bias.sch", ROOT / "sizes/bias.toml", tmp_path / "built.spice").read_text()
+    path = tmp_path / "bias.spice"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(BuildError, match=message):
+        cells.build("bias", path, tmp_path / "gds" / "bias.gds")
+    assert not (tmp_path / "gds" / "bias.gds").exists()

@@ -116,3 +116,61 @@ def test_comparator_ports_in_another_order_fail(tmp_path):
     with pytest.raises(BuildError, match="ports"):
         netlist.build("comparator", schematic, "sizes/comparator.toml", tmp_path / "comparator.spice")
     assert not (tmp_path / "comparator.spice").exists()
+
+
+def bias_built(tmp_path, sizes="sizes/bias.toml", reference="sizes/bias.reference.toml"):
+    return netlist.build("bias", "xschem/bias.sch", sizes, tmp_path / "bias.spice",
+                         reference_path=reference).read_text()
+
+
+def bias_cards(text):
+    return {card[0]: card for card in (line.split() for line in text.splitlines() if line.startswith("X"))}
+
+
+def fields(card):
+    return dict(word.split("=") for word in card if "=" in word)
+
+
+def test_bias_takes_the_replica_and_its_resistor_from_the_reference(tmp_path):
+    text = bias_built(tmp_path)
+    assert text.splitlines()[1] == ".subckt bias ib1 ib2 ib3 ifs vmid vdd vss"
+    assert " m=" not in text.lower()
+    cards = bias_cards(text)
+    m1, m2, r = fields(cards["XM1"]), fields(cards["XM2"]), fields(cards["XR"])
+    assert (m1["W"], m1["L"], m1["nf"]) == ("8.8", "2", "2")
+    # m2 is four of m1 in fingers of m1's width, not the optimiser's seven of its own
+    assert (m2["W"], m2["L"], m2["nf"]) == ("35.2", "2", "8")
+    assert (r["W"], r["L"]) == ("1.41", "12.295")
+    assert cards["XM2"][1:5] == ["nd2", "g", "rs", "vss"]
+
+
+def test_bias_units_like_r1_take_r1_from_the_loop_file(tmp_path):
+    cards = bias_cards(bias_built(tmp_path))
+    units = [name for name in cards if name.startswith(("XRD", "XRV", "XRF"))]
+    assert len(units) == 22
+    assert {(fields(cards[name])["W"], fields(cards[name])["L"]) for name in units} == {("1.41", "67.665")}
+
+
+def test_bias_refuses_a_reference_device_in_its_own_sizes(tmp_path):
+    sizes = tmp_path / "bias.toml"
+    sizes.write_text(open("sizes/bias.toml").read() + "\n[m1]\nw = 8.8\nl = 2\nnf = 2\n")
+    with pytest.raises(BuildError, match="belong in"):
+        bias_built(tmp_path, sizes)
+    assert not (tmp_path / "bias.spice").exists()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("ratio = 4", "ratio = 2.5", "not a whole number"),
+    ("ratio = 4", "ratio = 0", "not a whole number"),
+    ("[r]", "[resistor]", r"no \[r\]"),
+])
+def test_bias_refuses_a_garbled_reference(tmp_path, old, new, message):
+    reference = tmp_path / "reference.toml"
+    reference.write_text(open("sizes/bias.reference.toml").read().replace(old, new))
+    with pytest.raises(BuildError, match=message):
+        bias_built(tmp_path, reference=reference)
+
+
+def test_bias_fails_without_its_reference(tmp_path):
+    with pytest.raises(BuildError, match="no reference sizes file"):
+        bias_built(tmp_path, reference=tmp_path / "none.toml")

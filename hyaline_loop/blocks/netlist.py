@@ -8,9 +8,16 @@ from pathlib import Path
 from hyaline_loop.files import BuildError, read_toml, write_whole
 
 PORTS = {"ota": ["inp", "inm", "out", "ibias", "vdd", "vddo", "vss"],
-         "comparator": ["inp", "inm", "clk", "dout", "doutb", "vdd", "vss"]}
+         "comparator": ["inp", "inm", "clk", "dout", "doutb", "vdd", "vss"],
+         "bias": ["ib1", "ib2", "ib3", "ifs", "vmid", "vdd", "vss"]}
 MOS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+RES = "sky130_fd_pr__res_xhigh_po"
+# a resistor's third node is its body
+PASSIVES = {MIM: ("MiM capacitor", 2), RES: ("res_xhigh_po", 3)}
+# the devices of the constant-gm reference that the optimiser sizes, and the file it writes them to
+REFERENCE = {"bias": ("sizes/bias.reference.toml", ("m1", "m2", "r"))}
+LOOP = "sizes/ctdsm.loop.toml"
 MIN_W = 0.42
 MIN_L = 0.5
 # diffusion length beside a gate, as the kit's xschem symbols take it
@@ -25,6 +32,8 @@ def read_sizes(path):
         if not isinstance(entry, dict):
             raise BuildError(f"{path}: {device} is not a table")
         for key, value in entry.items():
+            if key == "like" and value == "r1":
+                continue
             if key not in ("w", "l", "nf") or isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
                 raise BuildError(f"{path}: {device}.{key} = {value!r} is not a positive size")
         if "nf" in entry and entry["nf"] != int(entry["nf"]):
@@ -95,17 +104,57 @@ def numeric(card, sizes, used):
         geometry = (f"ad={drains * finger * DIFFUSION:.6g} as={sources * finger * DIFFUSION:.6g} "
                     f"pd={2 * drains * (finger + DIFFUSION):.6g} ps={2 * sources * (finger + DIFFUSION):.6g}")
         return f"{instance} {' '.join(nodes)} {model} L={l:g} W={w:g} nf={nf} {geometry}"
-    if model == MIM:
-        if len(nodes) != 2:
-            raise BuildError(f"{instance}: a MiM capacitor needs two nodes, not {len(nodes)}")
+    if model in PASSIVES:
+        kind, count = PASSIVES[model]
+        if len(nodes) != count:
+            raise BuildError(f"{instance}: a {kind} needs {count} nodes, not {len(nodes)}")
         w = size(sizes, device, "w", instance)
         l = size(sizes, device, "l", instance)
         return f"{instance} {' '.join(nodes)} {model} W={w:g} L={l:g}"
     raise BuildError(f"{instance}: {model} is not a device of this design")
 
 
-def build(cell, schematic, sizes_path, output):
-    sizes = read_sizes(sizes_path)
+def reference_sizes(path, names):
+    table = read_toml(path, "no reference sizes file")
+    found = {}
+    for name in names:
+        entry = table.get(name)
+        if not isinstance(entry, dict):
+            raise BuildError(f"{path}: no [{name}]")
+        found[name] = {key: entry[key] for key in ("w", "l", "nf") if key in entry}
+    # m2 is ratio times m1 in fingers of m1's width, so that the two can be drawn in common centroid
+    ratio = table["m2"].get("ratio")
+    if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 1:
+        raise BuildError(f"{path}: m2.ratio = {ratio!r} is not a whole number of m1's")
+    found["m2"] = {"w": found["m1"]["w"] * ratio, "l": found["m1"]["l"], "nf": found["m1"]["nf"] * ratio}
+    return found
+
+
+def r1_geometry(loop_path):
+    # imported here so that the netlist commands of the other cells start without numpy
+    from hyaline_loop.blocks import design
+    from hyaline_loop.loop import loopfile
+    r1 = loopfile.read(loop_path)["values"]["r1"]
+    return {"w": design.R1_WIDTH_UM, "l": design.xhigh_length(r1, design.R1_WIDTH_UM)}
+
+
+def resolved(sizes, cell, loop_path, reference_path=None):
+    if cell in REFERENCE:
+        path, names = REFERENCE[cell]
+        path = reference_path or path
+        clash = sorted(set(names) & set(sizes))
+        if clash:
+            raise BuildError(f"{', '.join(clash)} belong in {path}, which the optimiser writes")
+        sizes = {**sizes, **reference_sizes(path, names)}
+    if any(entry.get("like") == "r1" for entry in sizes.values() if isinstance(entry, dict)):
+        geometry = r1_geometry(loop_path)
+        sizes = {name: geometry if isinstance(entry, dict) and entry.get("like") == "r1" else entry
+                 for name, entry in sizes.items()}
+    return sizes
+
+
+def build(cell, schematic, sizes_path, output, loop_path=LOOP, reference_path=None):
+    sizes = resolved(read_sizes(sizes_path), cell, loop_path, reference_path)
     with tempfile.TemporaryDirectory() as folder:
         text = xschem_netlist(schematic, folder)
     header = re.search(r"^\*\*\.subckt (\S+) (.*)$", text, re.M)

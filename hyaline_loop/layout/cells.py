@@ -9,13 +9,15 @@ from hyaline_loop.blocks.netlist import cards
 from hyaline_loop.files import BuildError
 
 from . import tech
-from .primitives import device, guard_ring, label, matched_pair, mim, wire
+from .primitives import device, guard_ring, label, matched_pair, mim, ratioed_pair, resistor_array, wire
 from .shapes import nm
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+RES = "sky130_fd_pr__res_xhigh_po"
 KINDS = {NFET: "nfet", PFET: "pfet"}
+DIVIDER = [f"rd{index}" for index in range(1, 11)]
 
 # placement by instance name, while sizes and nodes come from the netlist
 PLANS = {
@@ -35,11 +37,29 @@ PLANS = {
                   "mr3", "mr1", "m5", "mr2", "mr4", "mbp1", "mbp2", "mlp1", "mlp2", "mlp3", "mlp4", "mcp",
                   "mtp1", "mtp2", "mfp1", "mfp2", "mop1", "mop2"],
     },
+    "bias": {
+        "pairs": [],
+        "ratioed": [("m1", "m2")],
+        # each array's letters and the resistors in series that each letter draws, in the array's order
+        "arrays": [
+            ("reference", {"A": ["r"]}, "A"),
+            ("divider", {"A": DIVIDER[:7], "B": DIVIDER[7:], "C": ["rf1", "rf2"], "D": ["rf3", "rf4"]},
+             "CDAABAABAABADC"),
+            ("vcm", {"A": [f"rv{index}" for index in range(1, 5)], "B": [f"rv{index}" for index in range(5, 9)]},
+             "ABBAABBA"),
+        ],
+        "order": ["m1", "mc1", "mc2", "mb1", "mb2", "mo1", "mt1", "mo2", "mt2", "mo3", "mt3", "ms5", "ms6", "ms7",
+                  "ma3", "ma4", "ma5", "mf",
+                  "mp1", "mq1", "mp2", "mq2", "mb3", "ma0", "ma1", "ma2", "ma6", "ms1", "ms2", "ms3", "ms4",
+                  "reference", "divider", "vcm"],
+    },
 }
 
 # spacing in um
 UNIT_GAP = 0.3
 WELL_GAP = 2.5
+# urpm.2 keeps the marker of two resistor arrays 0.84 um apart
+ARRAY_GAP = 1.0
 ROW_GAP = 1.5
 ROW_SPACE_MIN = 3.0
 TRACK_WIDTH = 0.4
@@ -79,6 +99,9 @@ class Unit:
     block: object = None
     x: float = 0.0
     y: float = 0.0
+    shape: str = "device"
+    order: str = ""
+    size: tuple = ()
 
 
 @dataclass
@@ -131,7 +154,7 @@ def read_netlist(path, cell):
 def _element(path, words):
     name = words[0][1:].lower()
     model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
-    if model not in (NFET, PFET, MIM):
+    if model not in (NFET, PFET, MIM, RES):
         raise BuildError(f"{path}: {words[0]} has no model this layout can draw")
     at = words.index(model)
     nodes = words[1:at]
@@ -161,6 +184,10 @@ def _element(path, words):
         if len(nodes) != 2:
             raise BuildError(f"{path}: {words[0]}: a MiM capacitor needs two nodes, not {len(nodes)}")
         return Element(name, model, nodes, w, l)
+    if model == RES:
+        if len(nodes) != 3:
+            raise BuildError(f"{path}: {words[0]}: a res_xhigh_po needs three nodes, not {len(nodes)}")
+        return Element(name, model, nodes, w, l)
     if len(nodes) != 4:
         raise BuildError(f"{path}: {words[0]}: a MOSFET needs four nodes, not {len(nodes)}")
     nf = number("nf", 1.0)
@@ -183,14 +210,70 @@ def _units(cell, elements):
             raise BuildError(f"{cell}: {first} and {second} do not share source and body")
         nets = {"da": a.nodes[0], "ga": a.nodes[1], "db": b.nodes[0], "gb": b.nodes[1],
                 "s": a.nodes[2], "b": a.nodes[3]}
-        units[first] = Unit([first, second], KINDS[a.model], a.nodes[3], nets)
+        units[first] = Unit([first, second], KINDS[a.model], a.nodes[3], nets, shape="pair")
         taken |= {first, second}
+    for first, second in plan.get("ratioed", []):
+        units[first] = _ratioed(cell, mos, first, second)
+        taken |= {first, second}
+    units.update(_arrays(cell, plan, elements))
     for name, element in mos.items():
         if name not in taken:
             d, g, s, b = element.nodes
             units[name] = Unit([name], KINDS[element.model], b, {"d": d, "g": g, "s": s, "b": b})
     ranked = {name: index for index, name in enumerate(plan["order"])}
     return sorted(units.values(), key=lambda unit: (ranked.get(unit.names[0], len(ranked)), unit.names[0]))
+
+
+def _ratioed(cell, mos, first, second):
+    if first not in mos or second not in mos:
+        raise BuildError(f"{cell}: the ratioed pair {first}/{second} is not in the netlist")
+    a, b = mos[first], mos[second]
+    if (a.model, a.l, a.w / a.nf) != (b.model, b.l, b.w / b.nf):
+        raise BuildError(f"{cell}: {first} and {second} differ in model, length or finger, so cannot be ratioed")
+    if a.nodes[1] != b.nodes[1] or a.nodes[3] != b.nodes[3]:
+        raise BuildError(f"{cell}: {first} and {second} do not share gate and body")
+    nets = {"g": a.nodes[1], "da": a.nodes[0], "sa": a.nodes[2], "db": b.nodes[0], "sb": b.nodes[2],
+            "b": a.nodes[3]}
+    return Unit([first, second], KINDS[a.model], a.nodes[3], nets, shape="ratioed")
+
+
+def _chain_ends(cell, group, resistors):
+    missing = [name for name in group if name not in resistors]
+    if missing:
+        raise BuildError(f"{cell}: resistors {', '.join(missing)} of an array are not in the netlist")
+    ends = Counter(node for name in group for node in resistors[name].nodes[:2])
+    outer = sorted(node for node, count in ends.items() if count == 1)
+    inner = [node for node, count in ends.items() if count > 2]
+    if len(outer) != 2 or inner:
+        raise BuildError(f"{cell}: resistors {', '.join(group)} are not one chain in series")
+    return outer
+
+
+def _arrays(cell, plan, elements):
+    resistors = {element.name: element for element in elements if element.model == RES}
+    units, drawn = {}, set()
+    for name, letters, order in plan.get("arrays", []):
+        members = [resistors.get(member) for group in letters.values() for member in group]
+        sizes = {(member.w, member.l) for member in members if member is not None}
+        bodies = {member.nodes[2] for member in members if member is not None}
+        if len(sizes) > 1 or len(bodies) > 1:
+            raise BuildError(f"{cell}: the units of array {name} differ in size or body")
+        nets = {"dummy": next(iter(bodies), "")}
+        for letter, group in letters.items():
+            first, last = _chain_ends(cell, group, resistors)
+            nets[f"{letter}1"], nets[f"{letter}2"] = first, last
+            if order.count(letter) != len(group):
+                raise BuildError(f"{cell}: array {name} draws {order.count(letter)} units of {letter}, "
+                                 f"where {len(group)} resistors are in series")
+        if not sizes:
+            raise BuildError(f"{cell}: array {name} has no resistor in the netlist")
+        unit = Unit([name], "res", nets["dummy"], nets, shape="array", order=order, size=sizes.pop())
+        units[name] = unit
+        drawn |= {member for group in letters.values() for member in group}
+    stray = sorted(set(resistors) - drawn)
+    if stray:
+        raise BuildError(f"{cell}: resistors {', '.join(stray)} are in no array of the layout plan")
+    return units
 
 
 def _rows(cell, units):
@@ -203,18 +286,26 @@ def _rows(cell, units):
                          f"that this layout does not draw ({', '.join(stray)})")
     main = Counter(unit.body for unit in pmos).most_common(1)
     main = main[0][0] if main else None
-    rows = [nmos, [unit for unit in pmos if unit.body == main],
+    # resistors lowest, so that the capacitors beside the top row find every net's track below them
+    rows = [[unit for unit in units if unit.kind == "res"], nmos, [unit for unit in pmos if unit.body == main],
             [unit for unit in pmos if unit.body != main]]
     return [row for row in rows if row], substrate[0][0] if substrate else None
 
 
-def _draw_units(layout, cell, mos, units):
+def _draw_units(layout, cell, elements, units):
     for unit in units:
-        element = mos[unit.names[0]]
         name = f"{cell}_{'_'.join(unit.names)}"
         try:
-            if len(unit.names) == 2:
+            if unit.shape == "array":
+                unit.block = resistor_array(layout, name, *unit.size, unit.order)
+                continue
+            element = elements[unit.names[0]]
+            if unit.shape == "pair":
                 unit.block = matched_pair(layout, name, unit.kind, element.w, element.l, element.nf)
+            elif unit.shape == "ratioed":
+                other = elements[unit.names[1]]
+                unit.block = ratioed_pair(layout, name, unit.kind, element.w / element.nf, element.l, element.nf,
+                                          other.nf)
             else:
                 unit.block = device(layout, name, unit.kind, element.w, element.l, element.nf)
         except ValueError as error:
@@ -226,7 +317,10 @@ def _place_row(row):
     groups = []
     for index, unit in enumerate(row):
         if index:
-            x += UNIT_GAP if unit.body == row[index - 1].body else WELL_GAP
+            if unit.kind == "res":
+                x += ARRAY_GAP
+            else:
+                x += UNIT_GAP if unit.body == row[index - 1].body else WELL_GAP
         unit.x = x - unit.block.bbox.left
         x = unit.x + unit.block.bbox.right
         if not groups or groups[-1][0] != unit.body:
@@ -289,7 +383,7 @@ def _layout(cell, ports, elements):
 
     units = _units(cell, elements)
     rows, substrate = _rows(cell, units)
-    _draw_units(layout, cell, mos, units)
+    _draw_units(layout, cell, {element.name: element for element in elements}, units)
 
     # rows along x, each with a routing channel below and above
     bands = []

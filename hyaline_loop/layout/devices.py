@@ -1,3 +1,4 @@
+import itertools
 from dataclasses import dataclass
 
 from . import tech
@@ -60,16 +61,39 @@ def matched_pair(layout, name, kind, w, l, fingers):
                 ("left", "right"), ["da", "db"], ["s", "ga", "gb"])
 
 
+def ratioed_pair(layout, name, kind, finger_w, l, fingers_a, fingers_b):
+    if min(fingers_a, fingers_b) < 1:
+        raise ValueError("a ratioed pair needs at least one finger per device")
+    if fingers_a % 2 and fingers_b % 2:
+        raise ValueError(f"{fingers_a} and {fingers_b} fingers cannot share a centroid, as both counts are odd")
+    order = _centred_order(fingers_a, fingers_b)
+
+    # one island per run of a device; runs right of the centre are mirrored, so that
+    # each device has as many fingers with the source left as right
+    islands = []
+    start = 0
+    for letter, run in itertools.groupby(order):
+        fingers = len(list(run))
+        columns = [("s" if index % 2 == 0 else "d") + letter.lower() for index in range(fingers + 1)]
+        if 2 * start + fingers > len(order):
+            columns.reverse()
+        islands += _split(columns, ["g"] * fingers, l, 0)
+        start += fingers
+
+    dummy = Island(["b", "b"], ["b"])
+    ends = 2 * SD + nm(l) + nm(tech.MV_DIFF_SPACE)
+    _tap_breaks(islands, l, ends)
+    return _row(layout, name, kind, finger_w, l, [dummy, *islands, dummy],
+                ("left", "right"), ["da", "db"], ["sa", "sb", "g"])
+
+
 def _split(columns, gates, length, ends):
     # taps between islands keep all diffusion within latch-up reach of a tap. The cuts
     # are mirrored about the centre, so a matched pair stays common centroid.
     gate = nm(length)
     count = len(gates)
     for pieces in range(1, count + 1):
-        cuts = {count * index // pieces for index in range(1, pieces // 2 + 1)}
-        cuts |= {count - cut for cut in cuts}
-        cuts = sorted(cut for cut in cuts if 0 < cut < count)
-        bounds = [0, *cuts, count]
+        bounds = [0, *_mirrored_cuts(count, pieces), count]
         spans = [(high - low + 1) * SD + (high - low) * gate for low, high in zip(bounds, bounds[1:])]
         spans[0] += ends
         spans[-1] += ends
@@ -77,6 +101,49 @@ def _split(columns, gates, length, ends):
             break
     return [Island(columns[low:high + 1], gates[low:high], index > 0)
             for index, (low, high) in enumerate(zip(bounds, bounds[1:]))]
+
+
+def _centred_order(fingers_a, fingers_b):
+    # the scarcer device spread evenly over one half and mirrored into the other;
+    # an odd count takes the middle
+    half = (fingers_a + fingers_b) // 2
+    middle = "A" if fingers_a % 2 else "B" if fingers_b % 2 else ""
+    few, many = ("A", "B") if fingers_a <= fingers_b else ("B", "A")
+    count = min(fingers_a, fingers_b) // 2
+    left = [many] * half
+    for index in range(count):
+        left[(2 * index + 1) * half // (2 * count)] = few
+    return "".join(left) + middle + "".join(reversed(left))
+
+
+def _mirrored_cuts(count, pieces):
+    cuts = {count * index // pieces for index in range(1, pieces // 2 + 1)}
+    cuts |= {count - cut for cut in cuts}
+    return sorted(cut for cut in cuts if 0 < cut < count)
+
+
+def _tap_breaks(islands, length, ends):
+    # taps in the diffusion breaks, mirrored like _split's, until every stretch between taps is in
+    # latch-up reach; islands that _split already tapped keep their tap
+    gate = nm(length)
+    widths = [len(island.columns) * SD + len(island.gates) * gate for island in islands]
+    kept = [island.tapped for island in islands]
+    count = len(islands)
+    for pieces in range(1, count + 1):
+        cuts = set(_mirrored_cuts(count, pieces))
+        for index, island in enumerate(islands):
+            island.tapped = kept[index] or index in cuts
+        spans = [0]
+        for index, (island, width) in enumerate(zip(islands, widths)):
+            if index and island.tapped:
+                spans.append(0)
+            elif index:
+                spans[-1] += nm(tech.MV_DIFF_SPACE)
+            spans[-1] += width
+        spans[0] += ends
+        spans[-1] += ends
+        if max(spans) <= nm(tech.LATCHUP_SPAN):
+            return
 
 
 def _row(layout, name, kind, finger_width, length, islands, taps, top_nets, bottom_nets):

@@ -1,6 +1,6 @@
 # hyaline-loop
 
-hyaline-loop is a Python sizing tool for the loop and amplifiers of a continuous-time delta-sigma modulator. It is proved on one real block, `ctdsm`, a single-bit second-order active-RC modulator on the SKY130 thick-oxide devices (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`), which is sized, laid out and signed off cell by cell. The first cell is `ota`, the class-AB two-stage amplifier of both integrators and of the `vcm` follower (see the document ota).
+hyaline-loop is a Python sizing tool for the loop and amplifiers of a continuous-time delta-sigma modulator. It is proved on one real block, `ctdsm`, a single-bit second-order active-RC modulator on the SKY130 thick-oxide devices (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`), which is sized, laid out and signed off cell by cell. The cells built so far are `ota`, the class-AB two-stage amplifier of both integrators and of the `vcm` follower (see the document ota), `comparator` (the document comparator) and `bias`, the constant-gm reference, the DAC's full-scale reference and the `vcm` divider (the document bias).
 
 ## Running it
 
@@ -37,7 +37,7 @@ Every Python package that the project names (numpy, scipy, optuna, spicelib, kla
 | `tests/` | tests, with project-written inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design notes, study reports and the table of the design review |
 
-`make` writes the netlists `build/netlist/ota.spice` and `build/netlist/comparator.spice`, `build/netlist/design.spice` and the layouts `build/gds/ota.gds` and `build/gds/comparator.gds`. `make extract` writes the extracted netlists that signoff simulates in `build/extracted/`. The design parameter file copies its nominal quiescent currents from the committed sizing record `sizes/ota.record.toml` and the loop at nominal RC from the committed loop file `sizes/ctdsm.loop.toml`, adds the nominal full scale at each supply, the tone frequency and the geometry of `r1`, and simulates nothing. The `loop` and `swing` benches take their loads from it. `make size` (`hyaline-loop size`) runs the optimiser's study (82 minutes on 7 cores) and rewrites `sizes/ota.toml`, the reference `sizes/bias.reference.toml` and the sizing record, whose quiescent currents it takes from mismatch-free runs of the schematic; it reads the calibration `sizes/ota.calibration.toml` and the layout's wiring `sizes/ota.wiring.toml`, and writes nothing when an input is missing or garbled or no trial meets every limit. `make record` rewrites the record's currents from the schematic after the sizes are changed by hand, keeping the study's predicted figures when the sizes are those it wrote. Both are run only when the sizes are changed on purpose. `make loop` (`hyaline-loop loop`) rewrites the loop file, which takes about 17 minutes on 8 cores, and is run only when the loop model changes. `hyaline-loop loop --table sizes/ctdsm.loop.toml` prints the committed loop without simulating.
+`make` writes the netlists `build/netlist/ota.spice`, `build/netlist/comparator.spice` and `build/netlist/bias.spice`, `build/netlist/design.spice` and the layouts of the three cells in `build/gds/`. `make extract` writes the extracted netlists that signoff simulates in `build/extracted/`. The design parameter file copies its nominal quiescent currents from the committed sizing record `sizes/ota.record.toml` and the loop at nominal RC from the committed loop file `sizes/ctdsm.loop.toml`, adds the nominal full scale at each supply, the tone frequency and the geometry of `r1`, and simulates nothing. The `loop` and `swing` benches take their loads from it. `make size` (`hyaline-loop size`) runs the optimiser's study (82 minutes on 7 cores) and rewrites `sizes/ota.toml`, the reference `sizes/bias.reference.toml` and the sizing record, whose quiescent currents it takes from mismatch-free runs of the schematic; it reads the calibration `sizes/ota.calibration.toml` and the layout's wiring `sizes/ota.wiring.toml`, and writes nothing when an input is missing or garbled or no trial meets every limit. `make record` rewrites the record's currents from the schematic after the sizes are changed by hand, keeping the study's predicted figures when the sizes are those it wrote. Both are run only when the sizes are changed on purpose. `make loop` (`hyaline-loop loop`) rewrites the loop file, which takes about 17 minutes on 8 cores, and is run only when the loop model changes. `hyaline-loop loop --table sizes/ctdsm.loop.toml` prints the committed loop without simulating.
 
 `make jitter` runs the whole jitter study and writes its report `doc/jitter-study.md`: four loops (`ctdsm`, `ctdsm` with both NTF zeros at DC, and Architectures A and B of the reference's Table III), four DAC pulse shapes, independent and accumulated jitter, seven jitter levels (158 s on 8 cores). `make jitter-check` runs three levels of each shape and kind on `ctdsm` and the largest on each other loop (39 s), and fails where a figure differs from the committed report by more than 0.05 dB or where a miss of the DT model against the simulator is not listed in `signoff/pending`.
 

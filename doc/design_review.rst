@@ -133,7 +133,7 @@ Each row gives the case in which the plan would fail, its severity, the fix, and
      - The crossover is 0.82 of the GBW at 55 degrees and 0.97 at 75, so a correct ``ota`` at 55 degrees fails an 11% window.
      - high
      - The row reads the GBW as f times the loop gain's magnitude at a fifth of the crossover.
-     - The two-pole model's crossover at 0.82 and 0.97 of the GBW is held by ``tests/test_amplifiers.py``. The row is pending ``hyaline:build:row_gbw_tracking``.
+     - The two-pole model's crossover at 0.82 and 0.97 of the GBW is held by ``tests/test_amplifiers.py``, and the ``loop`` bench's reading by ``tests/test_loop_probe.py`` against a two-pole stand-in of 55 degrees, within 3% of its GBW where the crossover reads 0.82. The row ``gbw_tracking`` is met on the extracted cells at the seven corners, 0.893 to 1.115 (the document bias, section GBW tracking).
    * - R25, gm goes as 1/R only at the reference's inversion level
      - A reference at gm/ID 9 with pairs at 22 gives gm as R^-1.4, so GBW times rc reads 0.88 and 1.24 in silicon at the corners of the span.
      - high

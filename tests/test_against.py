@@ -56,6 +56,26 @@ def test_a_log_line_gives_its_figures_by_corner_and_supply(tmp_path):
     assert found == {("tt", 2.7): {"ibias_ota": 3.1e-06, "pm_int1_deg": 70.5, "ugf_hz": 8.1e6}}
 
 
+def test_the_prediction_takes_the_bias_current_that_the_loop_bench_printed(tmp_path):
+    import tomllib
+    from hyaline_loop.optimise import limits
+    with open("sizes/ota.toml", "rb") as handle:
+        sizes = tomllib.load(handle)
+    loop = limits.read_loop("sizes/ctdsm.loop.toml")
+    lines = []
+    for corner in CORNERS:
+        for vdd in limits.SUPPLIES:
+            printed = " ibias1_ua=3.0" if corner == "tt" else ""
+            lines.append(f"loop {corner} vdd={vdd:g} ibias_ota=3.3e-06: ugf_hz=8e6{printed}\n"
+                         f"swing {corner} vdd={vdd:g}: gain_low_db=90, idac_ua=8\n")
+    log = tmp_path / "all.log"
+    log.write_text("".join(lines))
+    rows = against.compare(sizes, loop, against.read_logs([log]), {}, 3.5e-6)
+    biases = {(corner, vdd): bias for corner, vdd, bias, _, _ in rows}
+    assert biases[("tt", 2.7)] == pytest.approx(3.0e-6)
+    assert biases[("ss_cold", 3.6)] == pytest.approx(3.3e-6)
+
+
 def iq_log(tmp_path, name, corner, sigma, nominal=8.0):
     path = tmp_path / name
     path.write_text(f"iq {corner} iq_tolerance=0.3 vdd=2.7 mismatch: iq_ua=6.5..9.5(sigma {sigma}), "

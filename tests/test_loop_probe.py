@@ -9,7 +9,10 @@ from hyaline_loop import spice
 GM1, RA, CA, GM2, ROUT, COUT = 100e-6, 10e6, 3e-12, 1e-3, 1e3, 20e-12
 INDUCTOR = 1e9
 DESIGN = {"ibias_ota": 2e-6, "r1_ohm": 100e3, "c1_f": 15e-12, "r2_ohm": 100e3, "c2_f": 12e-12, "rz_ohm": 10e3,
-          "divider_ohm": 1e6}
+          "divider_ohm": 1e6, "r1_w_um": 1.41, "r1_l_um": 67.665, "c1_unit_um": 20, "c1_unit_f": 8.12045e-13,
+          "gbw_design_hz": 8e6}
+# the gbw of tests/cases/ota_gbw_55.spice, gm over the integrating capacitance of its first stage
+STAND_IN_GBW_HZ = 100e-6 / (2 * np.pi * 1.98944e-12)
 
 
 def parallel(*impedances):
@@ -39,7 +42,7 @@ def margin(frequency, ratio):
     return ugf, 180 + np.interp(np.log(ugf), np.log(frequency), phase)
 
 
-def deck(tmp_path, changes):
+def deck(tmp_path, changes, stand_in="tests/cases/ota_two_pole.spice"):
     text = open("benches/loop.sp").read()
     values = dict(DESIGN)
     for line in re.findall(r"^\.param (.*)$", text, re.M):
@@ -54,8 +57,8 @@ def deck(tmp_path, changes):
     parameters = "".join(f".param {name} = {values[name]:g}\n" for name in DESIGN)
     (tmp_path / "build/netlist/design.spice").write_text(parameters)
     body = text.split("\n", 1)[1].replace("$ROOT", str(tmp_path))
-    stand_in = open("tests/cases/ota_two_pole.spice").read()
-    return f"* loop probe against a two-pole ota\n.param vdd=2.7\n{stand_in}{body}", values
+    cells = open(stand_in).read() + open("tests/cases/bias_ideal.spice").read()
+    return f"* loop probe against a two-pole ota\n{spice.header('tt', 27, 2.7)}{cells}{body}", values
 
 
 @pytest.mark.parametrize("changes, least", [
@@ -84,3 +87,15 @@ def test_probe_matches_the_hand_return_ratio(tmp_path, changes, least):
     assert 20 < hand[least] < 85
     assert min(hand[name] for name in ("pm_int1_deg", "pm_int2_deg", "pm_follower_deg")) == hand[least]
     assert printed["pm_deg"] == pytest.approx(printed[least])
+
+
+def test_gbw_reading_of_a_two_pole_loop_at_55_degrees(tmp_path):
+    text, _ = deck(tmp_path, {}, "tests/cases/ota_gbw_55.spice")
+    printed = spice.figures(spice.run(text, tmp_path / "run"))
+    assert printed["pm_int1_deg"] == pytest.approx(55, abs=1.5)
+    # the crossover of such a loop lies at 0.82 of its gbw, the reading a fifth of the way down at the gbw
+    assert printed["ugf_hz"] / STAND_IN_GBW_HZ == pytest.approx(0.82, abs=0.02)
+    assert printed["gbw_hz"] == pytest.approx(STAND_IN_GBW_HZ, rel=0.03)
+    # kit copies of r1 and of c1's unit at tt, within the kit's rounding of their nominal
+    assert printed["rc"] == pytest.approx(1, abs=0.002)
+    assert printed["gbw_rc_ratio"] == pytest.approx(printed["gbw_hz"] * printed["rc"] / 8e6, rel=1e-4)

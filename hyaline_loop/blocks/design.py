@@ -17,6 +17,8 @@ LENGTH_LOSS_UM = 0.0592
 GRID_UM = 0.005
 # one of the kit's five widths; the resistor array will set r1's geometry once it is drawn
 R1_WIDTH_UM = 1.41
+# the side of c1's square mim unit, until the mim array sets it
+C1_UNIT_UM = 20.0
 
 LOOP_VALUES = {"r1_ohm": "r1", "c1_f": "c1", "r2_ohm": "r2", "c2_f": "c2", "rz_ohm": "rz", "divider": "divider",
                "divider_ohm": "divider_ohm", "fs_ratio": "fs_ratio", "dac1_ratio": "dac1_ratio",
@@ -35,6 +37,7 @@ def supply_name(vdd):
 
 def loop_lines(loop_path, limits):
     # imported here so that the netlist commands start without numpy
+    from hyaline_loop.gmid import ota
     from hyaline_loop.loop import loopfile, spectrum
     table = loopfile.read(loop_path)
     values = table["values"]
@@ -47,6 +50,16 @@ def loop_lines(loop_path, limits):
     lines.append("* res_xhigh_po geometry of r1 and its dac copy, until the resistor array sets it")
     lines.append(f".param r1_w_um = {R1_WIDTH_UM:g}")
     lines.append(f".param r1_l_um = {xhigh_length(values['r1'], R1_WIDTH_UM):.6g}")
+    amplifiers = table["amplifiers"]
+    low, high = amplifiers["window"]
+    lines.append("* design gbw of the amplifiers at nominal rc and the window of gbw times rc over it")
+    lines.append(f".param gbw_design_hz = {amplifiers['gbw_hz']:.9g}")
+    lines.append(f".param gbw_window_low = {low:g}")
+    lines.append(f".param gbw_window_high = {high:g}")
+    lines.append("* a square unit of c1 and its capacitance at typical, from the kit's capacitance per area and growth")
+    lines.append(f".param c1_unit_um = {C1_UNIT_UM:g}")
+    area, growth = ota.MIM["typical"]
+    lines.append(f".param c1_unit_f = {area * (C1_UNIT_UM + growth) ** 2:.6g}")
     return lines
 
 

@@ -114,7 +114,8 @@ def compare(sizes, loop, simulated, iq_free, bias_default, folder=lookup.FOLDER,
                 raise BuildError(f"no loop and swing figures at {corner}, {vdd:g} V in the logs")
             if (corner, vdd) in iq_free:
                 sim["iq_ua"] = iq_free[(corner, vdd)]["iq_ua"]
-            bias = sim.get("ibias_ota", bias_default)
+            # the loop bench biases ota from the bias cell and prints that current; earlier logs ran at ibias_ota
+            bias = sim["ibias1_ua"] * 1e-6 if "ibias1_ua" in sim else sim.get("ibias_ota", bias_default)
             hand = predicted(sizes, loop, corner, vdd, bias, sim["idac_ua"] * 1e-6, folder, calibration, wiring)
             rows.append((corner, vdd, bias, hand, sim))
     return rows

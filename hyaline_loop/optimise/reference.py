@@ -11,7 +11,7 @@ from hyaline_loop.gmid import ota
 # corner's resistance is taken from its res corner alone, as the sign-off simulates it
 SHEET = {"typical": (2000.0, 1.0), "high": (2300.0, 1.125), "low": (1700.0, 0.875)}
 # the integrating capacitor's MiM unit is not drawn yet; a square of this side is taken for c1 and its copy
-C1_UNIT_UM = 20.0
+C1_UNIT_UM = design.C1_UNIT_UM
 LEAST_VDS = 0.1
 
 

@@ -72,6 +72,26 @@ From `signoff sim signoff/ctdsm.toml bias startup -j 3` on the extracted cell at
 
 The sinks run 1.6 to 2.7% below the currents that the optimiser took for the `ota` at each corner. In the 30 mismatch samples at tt the sink currents spread with a sigma of 7.6 to 8.0%, of which 7.5% is common to the three sinks and about 2.5% lies between them, so most of it is the reference's own, from the mismatch of `m1`, `m2` and `r` against the 62 mV drop across `r` (the document Design review, finding R39). The `loop` and `iq` benches still bias `ota` from an ideal source, so that spread is in no row yet.
 
+## GBW tracking
+
+`loop` biases each `ota` from a `bias` cell and prints `gbw_rc_ratio`: the first integrator's GBW, read as f times the magnitude of its return ratio at a fifth of its crossover, times the RC of kit copies of `r1` and of a 20 um square unit of `c1` at the same corner over their nominal, over the loop file's design GBW G (8 MHz). The design parameter file copies G, the window and the unit's typical capacitance, 812.0 fF from the kit's capacitance per area and growth, and an AC run of the kit's unit at tt gives the same to four digits. `tests/test_loop_probe.py` runs the bench on a two-pole stand-in of 8 MHz and 55 degrees, whose crossover lies at 0.82 of its GBW, and holds the reading within 3% of 8 MHz.
+
+From `signoff sim signoff/ctdsm.toml loop -j 4` on the extracted cells at the seven corners, 2.7 and 3.6 V:
+
+| Corner | rc | GBW at 2.7 V (MHz) | `gbw_rc_ratio` at 2.7 V | at 3.6 V |
+|---|---|---|---|---|
+| tt | 0.9999 | 7.81 | 0.977 | 1.027 |
+| tt_cold | 0.9999 | 7.59 | 0.949 | 1.010 |
+| tt_hot | 0.9997 | 8.06 | 1.007 | 1.050 |
+| ss_cold | 1.2942 | 6.19 | 1.001 | 1.078 |
+| ss_hot | 1.2939 | 6.59 | 1.065 | 1.115 |
+| ff_cold | 0.7493 | 9.54 | 0.893 | 0.946 |
+| ff_hot | 0.7492 | 10.08 | 0.944 | 0.984 |
+
+The row `gbw_tracking` holds 0.8 to 1.2 and is met, from 0.893 (ff_cold, 2.7 V) to 1.115 (ss_hot, 3.6 V). The phase margins of the same runs are 67.0 to 76.1 degrees (`ota_pm`, the least of the three uses), and the first integrator's runs from 81.8 to 85.5 degrees.
+
+The sign-off's corners span RC 0.75 to 1.29 only, because ngspice drops the body temperature coefficient of `res_xhigh_po`. The same decks of `signoff sim signoff/ctdsm.toml loop --corner ss_cold` and `--corner ff_hot`, run again in ngspice with the body length of every `res_xhigh_po` of the extracted cells and of the copy of `r1` scaled by 1.17 and 0.78, gave `gbw_rc_ratio` 1.012 and 1.090 at ss, -40 C (rc 1.514, 2.7 and 3.6 V) and 0.912 and 0.955 at ff, 125 C (rc 0.585), inside the window, with `ota_pm` at least 62.5 degrees (ff, 125 C, 3.6 V). The crossings study that runs the modulator at both ends stays pending (`hyaline:build:study_crossings`).
+
 ## Layout
 
 The layout is drawn from the project's primitives by the cell plan of `hyaline_loop/layout/cells.py`. The resistors stand in three arrays of `res_xhigh_po` units with a dummy at both ends: `r` alone, the divider with `rf` (order CDAABAABAABADC, where A is the seven units above `ref`, B the three below and C and D the two strings of `rf`), and the `vcm` divider (ABBAABBA). `m1` and `m2` are a ratioed pair in the order BBABBBBABB with a dummy at both ends. The cell sits in its own p guard ring and measures 58151 um2, most of it the single rows of nmos and pmos, which the placer does not fold.

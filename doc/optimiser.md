@@ -98,6 +98,8 @@ The runs were `signoff sim signoff/ctdsm.toml step --corner CORNER --at vdd=2.7,
 
 Each round calibrates the study from the extracted cell of the sizes before it, with that layout's wiring, sizes again with `make size`, and runs the new cell extracted at the reference's current of each corner (`signoff sim signoff/ctdsm.toml loop swing --corner CORNER --at ibias_ota=CURRENT -j 8`). `python3 -m hyaline_loop.optimise.against SIZES LOGS --calibration ... --wiring ... --round` compares the prediction with the runs and fails unless every use's phase margin agrees within 3 degrees at every corner and supply. From round 2 on, the calibration also scales the study's quiescent spread by the largest sigma over the mismatch-free current of three 40-sample Monte Carlo runs at ss_cold, 2.7 V (seeds 0, 7 and 8, `signoff sim signoff/ctdsm.toml iq --corner ss_cold --samples 40 --seed N --at vdd=2.7 --at iq_tolerance=0.3`), and the study keeps three sigma of the scaled spread under 25%. The logs are committed in `tests/fixtures/calibration/`.
 
+The rounds ran the `loop` bench with the ideal source. Since the bias cell, `loop` biases each `ota` from `bias` and prints the current drawn, and `against` takes that current for the prediction where a log has it, in place of `ibias_ota`.
+
 | Round | Calibration from | Worst supply current, study | Extracted phase margin | Predicted less extracted, furthest |
 |---|---|---|---|---|
 | 0 | run 4's extracted cell, applied to run 5 under the loop for the trimmed span | 79.2 uA (run 5) | 57.5 to 79.7 degrees | -11.2 degrees (follower, tt_cold, 2.7 V) |

@@ -64,6 +64,8 @@ The benches load `ota` with the loop of `ctdsm` at nominal RC. The build copies 
 
 The capacitances are estimates of the nets and are held until `ctdsm` is extracted.
 
+`loop` takes the bias current of each `ota` from a `bias` cell through a meter and prints it (`ibias1_ua` to `ibias3_ua`), so that the GBW goes as the reference's 1/R (the document bias). `swing`, `step` and `iq` still bias `ota` from an ideal `ibias_ota` source.
+
 `swing` servoes the output to each level through a loop that opens above a few millihertz and reads the gain by an AC analysis at 1 Hz, whose operating point it keeps to check that the servo found one. It walks from 1.3 V off each rail toward the rail, in 50 mV steps down to 0.6 V and 10 mV steps below, and stops at the first point under the gain floor after the first point, which is the last point that the swing figure reads. On the extracted cell of calibration round 3 and its quartered output nmos at ss, 125 C and 2.7 V, the walk gives the same gains at every point and the same figures as the earlier bench, which ran an operating point of its own before each AC analysis and ran every point, in 92 s for the cell and 106 s for its fault against 201 and 184 s, with two runs side by side on one machine.
 
 The DAC will make its unit current from a fraction of `vdd` across a `res_xhigh_po` of the width of `r1`. `swing` therefore puts `fs_ratio` times `dac1_ratio` times `vdd` across a kit `res_xhigh_po` of `r1_w_um` by `r1_l_um` and mirrors its current into the output, so the current follows the corner and the supply. The bench prints it as `idac_ua`. The build chooses the width of 1.41 um and the length that gives `r1` at tt and 27 C from the kit's sheet resistance (2 kOhm per square) and head resistance, 67.665 um for 100 kOhm, until the resistor array sets both. `tests/test_bench_loads.py` holds the current at ff, 125 C and 3.6 V within 2% of a hand calculation from the kit's sheet resistance at that corner and requires it to exceed the current at ss, -40 C and 2.7 V.

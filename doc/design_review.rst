@@ -200,9 +200,9 @@ Each row gives the case in which the plan would fail, its severity, the fix, and
      - ``x1`` solved in the mirror path: a pole at gm of ``mp8`` over its capacitance for the nmos half, and that capacitance seen at ``x2`` through the floating source.
      - ``ota.x1_node`` (the document optimiser, section Hand equations); with each cell's own wiring and no calibration the hand phase margins lie -3.8 to +2.7 degrees from the three extracted cells, which ``tests/test_against.py`` holds within 4 degrees, and ``tests/test_gmid_ota.py`` holds the node against a hand figure.
    * - R38, the body model of res_xhigh_po has a second solution
-     - The kit's body resistance falls with the voltage across it, through a square root of the voltage squared, and reaches zero near 390 V across a unit of ``r1``'s size. Started from zero, Newton can land there: a transient of ``bias`` with 100 ns steps on a 1 us ramp settled with 1.9 kV across the DAC divider and no full-scale current, and the direct operating-point iteration overflowed the model in 4 of 60 mismatch samples.
+     - The kit's body resistance falls with the voltage across it, through a square root of the voltage squared, and reaches zero near 390 V across a unit of ``r1``'s size. Started from zero, Newton can land there: a transient of ``bias`` with 100 ns steps on a 1 us ramp settled with 1.9 kV across the DAC divider and no full-scale current, and the direct operating-point iteration overflowed the model in 4 of 60 mismatch samples. With ``iq`` biased from the cell, source stepping, a guess at the DAC reference's inputs and gmin stepping in fixed steps still voided 30 and 6 of its 280 mismatch runs and 40 of the first 241.
      - medium
-     - The start-up bench steps at most a hundredth of its ramp, and the ``bias`` bench skips the direct iteration for gmin stepping.
+     - The start-up bench steps at most a hundredth of its ramp, the ``bias`` and ``loop`` benches skip the direct iteration for gmin stepping, ``iq_supply`` guesses the DAC reference's inputs, and ``iq`` keeps its ideal source until every mismatch sample reaches its operating point.
      - ``benches/startup.sp`` and ``benches/bias.sp`` (the document bias, section Benches); a run on the second solution reads as a current that never started, which fails ``bias_startup``.
    * - R39, the reference current spreads in mismatch
      - Over 30 mismatch samples at tt on the extracted ``bias`` the sink currents spread with a sigma of 7.6 to 8.0%, of which 7.5% is common to the three sinks and about 2.5% lies between them. The constant-gm reference sets its current by a drop of 62 mV across ``r``, against which the threshold mismatch of the replica ``m1`` (17.6 um2) and ``m2`` and the mismatch of ``r`` (17 um2) weigh, so the spread adds to the quiescent spread of ``iq_mc`` and moves the GBW once the benches take their bias from the cell.

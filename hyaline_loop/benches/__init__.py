@@ -1,4 +1,5 @@
 import math
+import sys
 from pathlib import Path
 
 from hyaline_loop.files import BuildError
@@ -27,3 +28,16 @@ def number(word, line):
     if not math.isfinite(value):
         raise BuildError(f"can't read '{line.strip()}'")
     return value
+
+
+def post(environment, compute):
+    """A post script's run: the figures that compute makes of the run log and its folder, printed as signoff
+    reads them, or the error on stderr and exit status 1."""
+    try:
+        (folder,) = settings(environment, "SIGNOFF_DIR")
+        for name, value in compute(run_log(folder), folder).items():
+            print(f"{name} = {value:.4f}")
+    except BuildError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0

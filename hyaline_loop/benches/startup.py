@@ -1,7 +1,6 @@
-import sys
 from pathlib import Path
 
-from hyaline_loop.benches import number, run_log, settings
+from hyaline_loop.benches import number, post
 from hyaline_loop.files import BuildError
 
 RAMPS = {"1u": ("fast", 1e-6), "100u": ("slow", 100e-6)}
@@ -77,11 +76,4 @@ def figures(text, folder):
 
 
 def main(environment):
-    try:
-        (folder,) = settings(environment, "SIGNOFF_DIR")
-        for name, value in figures(run_log(folder), folder).items():
-            print(f"{name} = {value:.4f}")
-    except BuildError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post(environment, lambda text, folder: figures(text, folder))

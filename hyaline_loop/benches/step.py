@@ -1,6 +1,4 @@
-import sys
-
-from hyaline_loop.benches import number, run_log, settings
+from hyaline_loop.benches import number, post
 from hyaline_loop.files import BuildError
 
 SLEWING = ("follower", "int1")
@@ -75,11 +73,4 @@ def figures(text):
 
 
 def main(environment):
-    try:
-        (folder,) = settings(environment, "SIGNOFF_DIR")
-        for name, value in figures(run_log(folder)).items():
-            print(f"{name} = {value:.4f}")
-    except BuildError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post(environment, lambda text, folder: figures(text))

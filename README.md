@@ -47,4 +47,4 @@ Every Python package that the project names (numpy, scipy, optuna, spicelib, kla
 
 ## Time
 
-`.ci/run` in the worktree with an empty HOME took 23 minutes on this machine, which has 8 cores and 23 GiB, with six fault entries (run of the landing of the comparator). Of that, the tests took about two minutes, the sign-off's spec check 704 s, most of it the comparator's `delay` bench at fourteen points of about five minutes each, and its fault pass 516 s. CI must end within 60 minutes.
+A clean clone's `.ci/run` with an empty HOME took 56 minutes on this machine, which has 8 cores and 23 GiB, at the landing of the loop bench biased from the `bias` cell, while other simulations shared the machine. Of that, the tests took 5.5 minutes, the sign-off's spec check 1148 s and its fault pass 1755 s, most of it the `swing` bench of the two quartered-output-nmos faults on the extracted `ota` of calibration round 3, one corner after another. CI must end within 60 minutes.

@@ -33,7 +33,7 @@ The resistors of the size of `r1` take their width and length from the loop file
 
 `m1` is a diode at the input pairs' gm/ID and length, and `m2`, four times as wide with `r` in its source, carries the same current, so that the drop across `r` is the difference of their gate voltages. The nmos cascodes stack a diode `mc1` on `m1` and put `m2`'s drain at `m1`'s, as the optimiser's model of the reference assumes, and the pmos mirror `mp1`, `mp2` is cascoded by `mq1`, `mq2`, whose gate `vcp` is a long pmos diode `mb3` fed by a copy of the reference current. The reference current then moves by 0.08% from 2.7 to 3.6 V at tt on the extracted cell. Each sink is a copy of `m1` under a copy of `mc1`, so its drain sits at `m1`'s and it carries the reference current into the pmos diode of its `ota`.
 
-The zero-current state is left through `ms6` and `ms7`, which pull the pmos mirror's gate `pg` and the cascode bias `vcp` low while `su` is high. `su` is pulled up by four long pmos in series (`ms1` to `ms4`, gates at `vss`) and pulled down by `ms5`, a copy of one finger of `m1`, once the reference runs. Pulling `pg` alone does not start the cell, since `vcp` then rests a threshold below `vdd` and the pmos cascodes stay off. Once the reference runs, the stack draws at most 0.68 uA (ff_cold, 3.6 V) and `su` rests below 34 mV at every corner and supply on the schematic, where `tests/test_bias_cell.py` reads the stack's current and holds it under 1 uA.
+The zero-current state is left through `ms6` and `ms7`, which pull the pmos mirror's gate `pg` and the cascode bias `vcp` low while `su` is high. `su` is pulled up by four long pmos in series (`ms1` to `ms4`, gates at `vss`) and pulled down by `ms5`, a copy of one finger of `m1`, once the reference runs. A draft that pulled `pg` alone stayed at zero current in the start-up transient, since `vcp` then rests a threshold below `vdd` and the pmos cascodes stay off. Once the reference runs, the stack draws at most 0.68 uA (ff_cold, 3.6 V) and `su` rests below 34 mV at every corner and supply on the schematic, where `tests/test_bias_cell.py` reads the stack's current and holds it under 1 uA.
 
 The DAC reference divides `vdd` by ten units, so that the tap `ref` lies at 3/10 of `vdd` whatever the sheet resistance. The amplifier's pmos pair takes that low common mode (0.81 V at 2.7 V), and its second stage reaches the gate of `mf`, a source follower whose source `vr` is held at `ref` across `rf1` to `rf4`. The current of `mf`'s drain is `ifs`. `rf` is made of four resistors of the size of `r1` so that its mismatch is half that of one. The amplifier is compensated by the MiM capacitor `ca` between its stages.
 
@@ -91,6 +91,26 @@ From `signoff sim signoff/ctdsm.toml loop -j 4` on the extracted cells at the se
 The row `gbw_tracking` holds 0.8 to 1.2 and is met, from 0.893 (ff_cold, 2.7 V) to 1.115 (ss_hot, 3.6 V). The phase margins of the same runs are 67.0 to 76.1 degrees (`ota_pm`, the least of the three uses), and the first integrator's runs from 81.8 to 85.5 degrees.
 
 The sign-off's corners span RC 0.75 to 1.29 only, because ngspice drops the body temperature coefficient of `res_xhigh_po`. The same decks of `signoff sim signoff/ctdsm.toml loop --corner ss_cold` and `--corner ff_hot`, run again in ngspice with the body length of every `res_xhigh_po` of the extracted cells and of the copy of `r1` scaled by 1.17 and 0.78, gave `gbw_rc_ratio` 1.012 and 1.090 at ss, -40 C (rc 1.514, 2.7 and 3.6 V) and 0.912 and 0.955 at ff, 125 C (rc 0.585), inside the window, with `ota_pm` at least 62.5 degrees (ff, 125 C, 3.6 V). The crossings study that runs the modulator at both ends stays pending (`hyaline:build:study_crossings`).
+
+## Quiescent current against supply
+
+`iq_supply` biases `ota` from a `bias` cell, as `loop` does, and sweeps `vdd` from 2.7 to 3.6 V in 0.1 V steps with the output at `vdd/2` and no load. No row holds it. The plot `doc/iq_supply.svg` is written by `python3 -m hyaline_loop.benches.iq_supply LOG doc/iq_supply.svg` from the output of `signoff sim signoff/ctdsm.toml iq_supply -j 3` on the extracted cells, and shows tt, ss_cold and ff_hot.
+
+![class-AB quiescent current against supply](iq_supply.svg)
+
+| Corner | 2.7 V (uA) | 3.6 V (uA) |
+|---|---|---|
+| tt | 97.2 | 127.1 |
+| tt_cold | 75.0 | 103.4 |
+| tt_hot | 135.0 | 169.1 |
+| ss_cold | 52.5 | 73.9 |
+| ss_hot | 103.7 | 130.4 |
+| ff_cold | 108.5 | 147.1 |
+| ff_hot | 179.0 | 223.8 |
+
+The current rises by 25 to 41% from 2.7 to 3.6 V. At ff_hot and 3.6 V three `ota` draw 671 uA, above the 600 uA that the specification allows the whole modulator (`ctdsm:spec:current`). `tests/test_iq_supply.py` holds the sweep's point at tt and 2.7 V within 0.5% of the `iq` bench run with its ideal source at the current that the `bias` bench reads.
+
+The `iq` bench itself still takes the ideal source. Biased from the cell, with the record's nominals written from the same bench, the overflow of the `res_xhigh_po` body model voided 30 of its 280 mismatch runs with source stepping, 6 of 280 with a guess at the DAC reference's inputs, and 40 of the first 241 with that guess and gmin stepping in twenty fixed steps, so that change waits for an operating point that every sample reaches (the document Design review, finding R38).
 
 ## Layout
 

@@ -151,7 +151,28 @@ The hand-sized `ota` misses the GBW window by a factor of about two and runs fro
 
 ## Predicted against simulated
 
-The sizes were simulated in a copy of the project with them as its sizes and sizing record, after `make all`, each corner alone with the ideal source set to the reference's predicted current there:
+The committed sizes, those of calibration round 3, against their extracted cell, predicted (with the wiring and the calibration) / simulated, each corner with the ideal source at the reference's current there, from the committed logs of the round (`signoff sim signoff/ctdsm.toml loop swing --corner CORNER --at ibias_ota=CURRENT -j 8`, then `python3 -m hyaline_loop.optimise.against sizes/ota.toml tests/fixtures/calibration/round3/CORNER.out ... --calibration sizes/ota.calibration.toml --wiring sizes/ota.wiring.toml`):
+
+| Corner | vdd (V) | ibias (uA) | Crossover (MHz) | PM int1 (deg) | PM int2 | PM follower | Gain 0.3 V above vss (dB) | Gain 0.3 V below vdd |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.7 | 3.523 | 8.83 / 9.16 | 79.7 / 84.4 | 68.6 / 72.7 | 76.5 / 80.9 | 91.6 / 96.0 | 94.0 / 97.7 |
+| tt | 3.6 | 3.523 | 9.32 / 9.67 | 79.6 / 83.8 | 67.8 / 71.6 | 76.7 / 80.7 | 92.7 / 97.2 | 95.3 / 99.1 |
+| tt_cold | 2.7 | 2.658 | 8.62 / 8.89 | 80.4 / 84.6 | 69.4 / 73.1 | 77.1 / 81.1 | 95.5 / 97.8 | 97.9 / 99.4 |
+| tt_cold | 3.6 | 2.658 | 9.25 / 9.55 | 80.2 / 83.9 | 68.4 / 71.7 | 77.3 / 80.8 | 96.5 / 99.2 | 99.1 / 101.1 |
+| tt_hot | 2.7 | 4.914 | 9.10 / 9.49 | 79.0 / 84.1 | 67.6 / 72.2 | 75.7 / 80.6 | 86.8 / 89.9 | 88.4 / 91.2 |
+| tt_hot | 3.6 | 4.914 | 9.50 / 9.90 | 78.8 / 83.6 | 66.8 / 71.2 | 75.9 / 80.4 | 87.8 / 91.0 | 89.5 / 92.3 |
+| ss_cold | 2.7 | 2.248 | 7.22 / 7.13 | 83.1 / 85.4 | 74.3 / 75.9 | 79.4 / 81.5 | 94.0 / 96.4 | 96.6 / 98.2 |
+| ss_cold | 3.6 | 2.248 | 7.84 / 7.78 | 83.2 / 84.7 | 73.5 / 74.7 | 80.0 / 81.4 | 95.5 / 98.2 | 98.3 / 100.0 |
+| ss_hot | 2.7 | 4.103 | 7.54 / 7.65 | 81.8 / 85.5 | 72.4 / 75.5 | 78.3 / 81.9 | 87.5 / 90.9 | 89.4 / 92.3 |
+| ss_hot | 3.6 | 4.103 | 7.90 / 8.04 | 81.7 / 85.0 | 71.8 / 74.6 | 78.5 / 81.7 | 88.7 / 91.8 | 90.9 / 93.4 |
+| ff_cold | 2.7 | 3.247 | 9.75 / 11.40 | 78.8 / 83.5 | 64.3 / 69.4 | 76.3 / 80.3 | 95.7 / 98.5 | 97.9 / 100.3 |
+| ff_cold | 3.6 | 3.247 | 10.36 / 12.13 | 78.4 / 82.7 | 63.2 / 67.9 | 76.3 / 79.8 | 96.6 / 99.8 | 99.1 / 101.6 |
+| ff_hot | 2.7 | 6.114 | 10.96 / 12.01 | 76.3 / 82.3 | 62.0 / 67.9 | 73.3 / 78.9 | 82.6 / 86.4 | 84.6 / 86.8 |
+| ff_hot | 3.6 | 6.114 | 11.41 / 12.49 | 76.1 / 81.7 | 61.2 / 66.8 | 73.4 / 78.7 | 83.5 / 87.5 | 85.5 / 87.9 |
+
+The phase margins are predicted 1.1 to 6.0 degrees low, the most at ff_hot and 2.7 V (first integrator), where the round asks for 3 degrees. The crossover lies -3.6% from the prediction at tt and 2.7 V, within 10%, and up to 17.1% above it at ff_cold. The gains 0.3 V from a rail are predicted 1.5 to 4.5 dB low, and 4.3 and 3.8 dB low at tt and 2.7 V against the 3 dB asked, listed misses of `tests/test_optimise_schematic.py`. Since the bias cell, the `loop` bench prints the GBW as `gbw_rc_ratio` reads it, 0.893 to 1.115 of G on the extracted cells (the document bias, section GBW tracking).
+
+The tables below are those of run 5, the design before the calibration rounds. Its sizes were simulated in a copy of the project with them as its sizes and sizing record, after `make all`, each corner alone with the ideal source set to the reference's predicted current there:
 
 ```
 signoff sim signoff/ctdsm.toml loop swing --schematic --corner CORNER --at ibias_ota=CURRENT -j 4

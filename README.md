@@ -47,4 +47,4 @@ Every Python package that the project names (numpy, scipy, optuna, spicelib, kla
 
 ## Time
 
-A clean clone's `.ci/run` with an empty HOME took 56 minutes on this machine, which has 8 cores and 23 GiB, at the landing of the loop bench biased from the `bias` cell, while other simulations shared the machine. Of that, the tests took 5.5 minutes, the sign-off's spec check 1148 s and its fault pass 1755 s, most of it the `swing` bench of the two quartered-output-nmos faults on the extracted `ota` of calibration round 3, one corner after another. CI must end within 60 minutes.
+A clean clone's `.ci/run` with an empty HOME took 53 minutes on this machine, which has 8 cores and 23 GiB, at the landing of the `iq_supply` bench. Of that, the tests took 7 minutes, the sign-off's spec check 981 s and its fault pass 1656 s, most of it the `swing` bench of the two quartered-output-nmos faults on the extracted `ota` of calibration round 3, one corner after another. CI must end within 60 minutes.

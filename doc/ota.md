@@ -8,7 +8,7 @@
 |---|---|---|
 | `inp`, `inm` | input | non-inverting and inverting inputs |
 | `out` | output | class-AB output |
-| `ibias` | input | 2 uA bias current, sunk from the cell |
+| `ibias` | input | bias current, sunk from the cell by a sink of `bias` (3.454 uA at tt and 2.7 V, the document bias, section Sign-off figures); the sizes file's `ibias_ua` is 3.5232 uA |
 | `vdd` | supply | bias, input and summing stages |
 | `vddo` | supply | source and well of the output PMOS `mpo` only |
 | `vss` | supply | ground and substrate |
@@ -78,7 +78,7 @@ The DAC will make its unit current from a fraction of `vdd` across a `res_xhigh_
 
 These currents are from `signoff run signoff/ctdsm.toml`. ngspice applies no temperature coefficient to the body of `res_xhigh_po` (hyaline-loop architecture, section Loop model), so the current at ff and 125 C is set by the low sheet resistance alone. The kit's body coefficients would give about 16 uA there at 3.6 V, and the bench does not load the output with that.
 
-`loop` prints the least phase margin of the three uses as `pm_deg`. In the schematic run at tt and 2.7 V the second integrator, with `rz` and the virtual-ground capacitance, has 78.5 degrees against 82.4 in the first. In `signoff run signoff/ctdsm.toml` on the extracted cell the follower has the least margin at five of the seven corners, and the second integrator at ss_cold and tt_cold.
+`loop` prints the least phase margin of the three uses as `pm_deg`. In `signoff sim signoff/ctdsm.toml loop --schematic --corner tt` at 2.7 V the second integrator, with `rz` and the virtual-ground capacitance, has 74.7 degrees against 88.0 in the first and 84.7 in the follower. In `signoff sim signoff/ctdsm.toml loop -j 8` on the extracted cells, each `ota` biased from `bias`, the second integrator has the least margin at all seven corners at 2.7 and 3.6 V: 67.0 to 76.1 degrees (`pm_int2_deg`), against 78.7 to 81.9 for the follower and 81.8 to 85.5 for the first integrator.
 
 ## Step bench
 
@@ -131,13 +131,13 @@ The build copies the currents from the record into the design parameter file and
 
 | Corner | Quiescent current at 2.7 V |
 |---|---|
-| tt | 11.20 uA |
-| tt_cold | 10.94 uA |
-| tt_hot | 11.86 uA |
-| ss_cold | 7.97 uA |
-| ss_hot | 10.03 uA |
-| ff_cold | 14.21 uA |
-| ff_hot | 13.96 uA |
+| tt | 98.54 uA |
+| tt_cold | 92.63 uA |
+| tt_hot | 109.84 uA |
+| ss_cold | 73.15 uA |
+| ss_hot | 95.50 uA |
+| ff_cold | 115.54 uA |
+| ff_hot | 126.32 uA |
 
 ## Planted fault
 
